@@ -1,0 +1,72 @@
+"""Run a plain ngspice deck at a corner of the kit, outside signoff.
+
+Used by the sizing checks and block benches while designing. A deck body has no
+.lib and no .temp of its own (as signoff's decks); this adds the kit's corner
+sections, the temperature, .param vdd and process_id, and the cells, then runs
+ngspice on one thread in the given run folder and returns what it printed.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+# process -> (MOS, resistor, capacitor) sections, as the locked corners pair them
+PROCESS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", 0),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs", 1),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs", 2),
+}
+CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.08, -40), "ff_hot": ("ff", 1.32, 105)}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=1):
+    mos, res, cap, pid = PROCESS[process]
+    sfx = "_mismatch" if mismatch else ""
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib {mos}{sfx}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".option seed={seed}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param process_id={pid}",
+    ]) + "\n"
+
+
+def cell_includes(cells):
+    return "".join(f".include {ROOT / 'cells' / (c + '.spice')}\n" for c in cells)
+
+
+def run(body: str, folder, cells=(), corner="tt", process=None, vdd=None, temp=None,
+        mismatch=False, seed=1, timeout=1800, name="run"):
+    """Write title + header + cells + body into folder/name.sp, run ngspice -b, return (rc, log, figures)."""
+    proc, v0, t0 = CORNERS.get(corner, (corner, 1.2, 27))
+    process = process or proc
+    vdd = v0 if vdd is None else vdd
+    temp = t0 if temp is None else temp
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = MODELS.parent / ".spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    lines = body.splitlines()
+    title = lines[0] if lines and lines[0].startswith("*") else f"* {name}"
+    rest = "\n".join(lines[1:] if lines and lines[0].startswith("*") else lines)
+    deck = title + "\n" + header(process, vdd, temp, mismatch, seed) + cell_includes(cells) + rest + "\n"
+    (folder / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                         capture_output=True, text=True, timeout=timeout)
+    log = res.stdout + res.stderr
+    (folder / f"{name}.log").write_text(log)
+    figs = {}
+    for line in res.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return res.returncode, log, figs
