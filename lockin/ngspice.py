@@ -57,6 +57,7 @@ def run(body: str, folder, cells=(), corner="tt", process=None, vdd=None, temp=N
     lines = body.splitlines()
     title = lines[0] if lines and lines[0].startswith("*") else f"* {name}"
     rest = "\n".join(lines[1:] if lines and lines[0].startswith("*") else lines)
+    rest = rest.replace("$ROOT", str(ROOT))
     deck = title + "\n" + header(process, vdd, temp, mismatch, seed) + cell_includes(cells) + rest + "\n"
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

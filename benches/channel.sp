@@ -1,0 +1,26 @@
+* channel: magnitude gain and supply current of the whole channel at 200 MHz
+* 20 mV differential peak through 50 ohm per side at input phase {phase};
+* gain code of the corner's process, offset codes at zero (15). The outputs
+* are averaged over the 20 LO periods centred on 1 us after the carrier starts.
+.param f_lo = 200e6
+.param f_rf = 200e6
+.param vin = 20m
+.param ph = {phase}
+.param osi_code = 15
+.param osq_code = 15
+.include $ROOT/benches/include/top.inc
+.include $ROOT/benches/include/rf.inc
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(oip) v(oin) v(oqp) v(oqn) i(vsup)
+tran 20p 1.05u 0 20p
+meas tran vi avg v(oip,oin) from=0.95u to=1.05u
+meas tran vq avg v(oqp,oqn) from=0.95u to=1.05u
+meas tran isup avg i(vsup) from=0.95u to=1.05u
+let mag = sqrt(vi^2 + vq^2)/20m
+let idd = -isup*1000
+echo "mag_gain = $&mag"
+echo "idd_ma = $&idd"
+.endc
+.end

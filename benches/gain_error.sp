@@ -1,0 +1,35 @@
+* gain_error: magnitude gain at 25 mV differential peak against the gain at
+* 2.5 mV (small signal), 200 MHz, input phase 45 deg so both channels carry
+* the signal. A zero-input run is subtracted from both, so a residual offset
+* or LO feedthrough does not pass for compression. Absolute value, in %.
+.param f_lo = 200e6
+.param f_rf = 200e6
+.param vin = 25m
+.param ph = 45
+.param osi_code = 15
+.param osq_code = 15
+.include $ROOT/benches/include/top.inc
+.include $ROOT/benches/include/rf.inc
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(oip) v(oin) v(oqp) v(oqn)
+tran 20p 1.05u 0 20p
+meas tran vi_l avg v(oip,oin) from=0.95u to=1.05u
+meas tran vq_l avg v(oqp,oqn) from=0.95u to=1.05u
+alterparam vin = 2.5m
+reset
+tran 20p 1.05u 0 20p
+meas tran vi_s avg v(oip,oin) from=0.95u to=1.05u
+meas tran vq_s avg v(oqp,oqn) from=0.95u to=1.05u
+alterparam vin = 0
+reset
+tran 20p 1.05u 0 20p
+meas tran vi_0 avg v(oip,oin) from=0.95u to=1.05u
+meas tran vq_0 avg v(oqp,oqn) from=0.95u to=1.05u
+let g_l = sqrt((vi_l-vi_0)^2 + (vq_l-vq_0)^2)/25m
+let g_s = sqrt((vi_s-vi_0)^2 + (vq_s-vq_0)^2)/2.5m
+let gerr = 100*abs(g_l/g_s - 1)
+echo "gain_error_pct = $&gerr"
+.endc
+.end
