@@ -8,7 +8,7 @@ XMCN npd  VCMRF nr VSS sg13_lv_nmos w=0.88u l=0.2u ng=1
 XMPD npd  npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
 XMPR VCMRF npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
 XMRF VCMRF VCMRF xr VSS sg13_lv_nmos w=0.88u l=0.2u ng=1
-XRR  xr VSS VSS rppd w=0.5u l=38.9u
+XRR  xr VSS VSS rppd w=0.5u l=48.68u
 XCB  IBPSD VSS cap_cmim w=25.8u l=25.8u
 XCV  VCMRF VSS cap_cmim w=25.8u l=25.8u
 * ---- shared input ----
@@ -29,7 +29,9 @@ XRDI1 si1 rdi1 VSS rppd w=2u l=2.834u
 XRDI2 rdi1 rdi2 VSS rppd w=2u l=2.834u
 XRDI3 rdi2 rdi3 VSS rppd w=2u l=2.834u
 XRDI4 rdi3 rdi4 VSS rppd w=2u l=2.834u
-XRDI5 rdi4 si2 VSS rppd w=2u l=2.834u
+XRDI5 rdi4 rdi5 VSS rppd w=2u l=2.834u
+XRDI6 rdi5 si2 VSS rppd w=2u l=2.834u
+XRDI7 rdi5 si2 VSS rppd w=2u l=2.834u
 XSI1 ION LOIP ai VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSI2 IOP LOIP bi VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSI3 IOP LOIN ai VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
@@ -51,7 +53,9 @@ XRDQ1 sq1 rdq1 VSS rppd w=2u l=2.834u
 XRDQ2 rdq1 rdq2 VSS rppd w=2u l=2.834u
 XRDQ3 rdq2 rdq3 VSS rppd w=2u l=2.834u
 XRDQ4 rdq3 rdq4 VSS rppd w=2u l=2.834u
-XRDQ5 rdq4 sq2 VSS rppd w=2u l=2.834u
+XRDQ5 rdq4 rdq5 VSS rppd w=2u l=2.834u
+XRDQ6 rdq5 sq2 VSS rppd w=2u l=2.834u
+XRDQ7 rdq5 sq2 VSS rppd w=2u l=2.834u
 XSQ1 QON LOQP aq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSQ2 QOP LOQP bq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSQ3 QOP LOQN aq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16

@@ -59,10 +59,11 @@ def main():
                 "unit current source; L=4 for matching and low gds; one finger = one unit", w_fixed=0.5)
     # Self-cascode top: W/L 16x the bottom's, so the bottom sits near 70 mV in the IBU
     # diode and in every sink alike, whatever OUTP/OUTN and the switch do.
-    wt = finger("DAC sink top", "nmos", 0.5, 15.0, i_u, 0.3,
-                "self-cascode, W/L 16x the bottom's: the bottom's VDS is the same in reference and sinks",
-                w_fixed=1.0)
-    print(f"  top/bottom W/L ratio {(wt/0.5)/(wb/4.0):.0f}")
+    wt = finger("DAC sink top", "nmos", 1.0, 15.0, i_u, 0.6,
+                "self-cascode, W/L 32x the bottom's: the bottom's VDS is the same in reference and sinks; "
+                "L 1 against DIBL (the step read 7 % high with a 16x top at L 0.5)",
+                w_fixed=4.0)
+    print(f"  top/bottom W/L ratio {(wt/1.0)/(wb/4.0):.0f}")
     finger("DAC steering switch", "nmos", 0.5, 15.0, i_u, 0.3,
            "ng = 2^k like its sink: equal density, equal VGS, so every sink sees one drain voltage; "
            "gate at VDD: source ~VDD-0.35 (tt), ~VDD-0.5 (ss_cold) keeps the stack saturated", w_fixed=0.5)
@@ -71,12 +72,14 @@ def main():
 
     print("== lockin_bias ==")
     # NMOS reference: 2 uA a finger.
-    finger("NMOS ref bottom", "nmos", 4.0, 9.0, 2e-6, 0.3,
-           "IBIAS diode ng=5 (10 uA); sinks: ng=5 to mirror A, ng=2 to mirror B, ng=5 replica")
-    finger("NMOS ref top", "nmos", 0.5, 15.0, 2e-6, 0.3,
-           "self-cascode, W/L 4 = 16x the bottom's 0.25: the sinks' drains sit at VDD-|VGS|p "
-           "(0.35..0.75 V), the diode near 0.45 V; at gm/gds ~48 a simple mirror would move 3-5 % with them",
-           w_fixed=2.0)
+    wbn = finger("NMOS ref bottom", "nmos", 4.0, 9.0, 2e-6, 0.3,
+                 "IBIAS diode ng=5 (10 uA); sinks: ng=5 to mirror A, ng=2 to mirror B, ng=5 replica",
+                 w_fixed=1.1)
+    wtn = finger("NMOS ref top", "nmos", 1.0, 15.0, 2e-6, 0.6,
+                 "self-cascode, W/L 32x the bottom's: the sinks' drains sit at VDD-|VGS|p "
+                 "(0.35..0.75 V), the diode near 0.45 V; at gm/gds ~48 a simple mirror would move 3-5 % with them; "
+                 "L 1 against DIBL (outputs +3 % with 16x at L 0.5)", w_fixed=8.8)
+    print(f"  top/bottom W/L ratio {(wtn/1.0)/(wbn/4.0):.0f}")
     wa = finger("PMOS mirror A", "pmos", 4.0, 8.0, 0.4e-6, 0.6,
                 "untrimmed: diode ng=25 (10 uA), IBPSD 25, IBU 5, IBF 25, IBG base 22 (8.8 uA)")
     wb = finger("PMOS mirror B", "pmos", 4.0, 8.0, 0.16e-6, 0.6,

@@ -3,7 +3,8 @@
 * IBPSD 10 uA from a bench source, each output loaded with the biquad's Gm1 gate estimate
 * (0.3 pF per pin). I and Q are the differential outputs IOP-ION and QOP-QON averaged over
 * n_avg whole LO periods from t_avg0 (a whole number of periods, after the first pole and the
-* input high-pass have settled). The check script sets vin, f_rf, ph, f_lo, n_skip, n_avg.
+* input high-pass have settled). The check script sets vin, f_rf, ph, f_lo, n_skip, n_avg and
+* reads the four .meas lines (vi_avg, vq_avg in V, vcm_avg in V, idd_avg in A from VDD).
 .param vin=25m f_rf=200e6 ph=0 f_lo=200e6 n_skip=10 n_avg=20
 .param t_avg0={n_skip/f_lo} t_avg1={(n_skip+n_avg)/f_lo} t_step={0.005/f_lo} t_max={min(0.01/f_lo, 10p)}
 .include $ROOT/benches/include/lo.inc
@@ -16,20 +17,18 @@ cgip iop 0 0.3p
 cgin ion 0 0.3p
 cgqp qop 0 0.3p
 cgqn qon 0 0.3p
+* bench-side differential read-outs (measurement only, outside the IP)
+bvi vi 0 v=v(iop)-v(ion)
+bvq vq 0 v=v(qop)-v(qon)
 .option method=gear reltol=1e-4
 .tran {t_step} {t_avg1} 0 {t_max}
-.meas tran vi_avg avg v(iop,ion) from={t_avg0} to={t_avg1}
-.meas tran vq_avg avg v(qop,qon) from={t_avg0} to={t_avg1}
+.meas tran vi_avg avg v(vi) from={t_avg0} to={t_avg1}
+.meas tran vq_avg avg v(vq) from={t_avg0} to={t_avg1}
 .meas tran vcm_avg avg v(iop) from={t_avg0} to={t_avg1}
 .meas tran idd_avg avg i(vdd) from={t_avg0} to={t_avg1}
 .control
 set num_threads=1
-save v(iop) v(ion) v(qop) v(qon) i(vdd)
+save v(vi) v(vq) v(iop) i(vdd)
 run
-let i_out = vi_avg
-let q_out = vq_avg
-let out_cm = vcm_avg
-let idd_ma = -1e3*idd_avg
-print i_out q_out out_cm idd_ma
 .endc
 .end

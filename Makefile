@@ -1,0 +1,33 @@
+# gorse-lockin
+#   make          the channel at typical (8 input phases), its figures printed
+#   make test     the project's tests, then signoff run on each configuration
+#   make tables   rebuild the gm/ID tables from ngspice sweeps
+#   make codes    trim/codes.inc from trim/codes.toml
+#   make blocks   each block's sizing check at typical (outside the sign-off)
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: channel test unit signoff tables codes blocks pending
+channel:
+	signoff sim signoff/lockin.toml channel --corner tt
+
+test: unit pending signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending: rows, parts and faults not met or not built yet"
+	@cat signoff/pending
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+tables:
+	$(PYTHON) sizing/gmid_tables.py
+
+codes:
+	$(PYTHON) trim/write_codes.py
+
+blocks:
+	@set -e; for s in sizing/check_*.py; do echo "== $$s"; $(PYTHON) $$s; done

@@ -1,0 +1,38 @@
+* biquad block bench: input-referred noise (.noise), the source resistors noiseless
+* The biquad in its surroundings: bias currents from bench sources into IBF
+* and IBG, VCMREF from a bench source at VDD - 0.24 V, the input from a
+* differential source at CM VDD - 0.24 V through the detector's output
+* impedance (0.8 kohm per side, 2.5 pF across), outputs loaded with 0.5 pF.
+.include $ROOT/cells/lockin_biquad.spice
+.option method=gear reltol=1e-4
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd-0.24}
+vref vcmref 0 {vdd-0.24}
+* differential input vd (ac 1 = 1 V differential), split in antiphase around cm
+vd dd 0 dc 0 ac 1
+ep inp_s cm dd 0 0.5
+en inn_s cm dd 0 -0.5
+rsp inp_s inp 800 noisy=0
+rsn inn_s inn 800 noisy=0
+csrc inp inn 2.5p
+* bias: IBF 10 uA, IBG at code 8 (10 uA x (0.88 + 0.016 x 8))
+ibf 0 ibf 10u
+ibg 0 ibg 10.08u
+xbq vdd 0 inp inn outp outn ibf ibg vcmref lockin_biquad
+clp outp 0 0.5p
+.control
+set num_threads=1
+save v(outp) v(outn)
+noise v(outp,outn) vd dec 20 1k 10Meg
+setplot noise1
+meas noise vn100k find inoise_spectrum at=100k
+meas noise vn10k find inoise_spectrum at=10k
+meas noise vn1m find inoise_spectrum at=1Meg
+let a = vn100k*1e9
+let b = vn10k*1e9
+let c = vn1m*1e9
+echo "noise_in_100k_nv = $&a"
+echo "noise_in_10k_nv = $&b"
+echo "noise_in_1m_nv = $&c"
+.endc
+.end

@@ -1,0 +1,69 @@
+* lockin_biquad: second-order Gm-C low-pass of one channel, 2 MHz, Q 0.707.
+* Ports: VDD VSS INP INN OUTP OUTN IBF IBG VCMREF
+*   INP/INN   detector output (CM VDD - 0.24 V)   OUTP/OUTN  filter output
+*   IBF       10 uA sourced in (fixed bias: Gm2, Gm3, GmQ, CMFB tails)
+*   IBG       10 uA x (0.88 + 0.016 k) sourced in (Gm1 tail: the gain trim)
+*   VCMREF    common-mode reference of both nodes (gates only)
+* Node equations, V1 = n1p - n1n, V2 = OUTP - OUTN, C the differential
+* capacitance of a node, Gm = gm/2 of one pair device:
+*   C dV1/dt = Gm1 Vin - Gm2 V2 - GmQ V1,   C dV2/dt = Gm3 V1
+*   H(0) = Gm1/Gm2, w0 = sqrt(Gm2 Gm3)/C, Q = sqrt(Gm2 Gm3)/GmQ
+* Gm in units of lockin_ota (25 uS): Gm2 = Gm3 = 9 (0.225 mS), GmQ and Gm1
+* set against the OTAs' output conductance (see sizing/size_biquad.py and the
+* block bench): GmQ = 10 (1.41 Gm2 less the nodes' output conductance),
+* Gm1 = 26 (2.73 Gm2 plus 7 % lost to the output node's conductance).
+*
+* The file holds the biquad's circuit once, as lockin_biquad_core, whose
+* extra ports split the two VCMFB lines and the Gm2 feedback input so that
+* benches/stability.sp can break each loop (Tian); lockin_biquad joins them.
+.subckt lockin_biquad VDD VSS INP INN OUTP OUTN IBF IBG VCMREF
+xcore VDD VSS INP INN OUTP OUTN IBF IBG VCMREF vcf1 vcf1 vcf2 vcf2 OUTP OUTN lockin_biquad_core
+.ends lockin_biquad
+
+* CF1/CG1: node 1's CMFB output / the gates of the loads on node 1 (joined in use)
+* CF2/CG2: the same for node 2; FBP/FBN: Gm2's inputs (joined to OUTP/OUTN in use)
+.subckt lockin_biquad_core VDD VSS INP INN OUTP OUTN IBF IBG VCMREF CF1 CG1 CF2 CG2 FBP FBN
+* bias diodes: two tail fingers each (5 uA per finger, L 4 um), as the tails
+xdf IBF IBF VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
+xdg IBG IBG VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
+* Gm1: input, 26 units from IBG (131 uA at code 8), gm 1.3 mS per device
+xg1 VDD VSS INP INN n1p n1n IBG CG1 lockin_ota nu=27
+* Gm2: feedback from the output into node 1, inverted
+xg2 VDD VSS FBP FBN n1n n1p IBF CG1 lockin_ota nu=9
+* GmQ: damping of node 1, its own input inverted
+xgq VDD VSS n1p n1n n1n n1p IBF CG1 lockin_ota nu=11
+* Gm3: node 1 into the output node
+xg3 VDD VSS n1p n1n OUTP OUTN IBF CG2 lockin_ota nu=9
+* one CMFB per node, driving every OTA on it (R4); the OTA loads are its
+* second stage (node 1: 45 load units per side, node 2: 9)
+xc1 VDD VSS n1p n1n VCMREF CF1 IBF lockin_cmfb na=2
+xc2 VDD VSS OUTP OUTN VCMREF CF2 IBF lockin_cmfb na=1
+* CMFB Miller compensation: loads' gate line to each side of its node, 0.5 pF
+* (18.3 um square); CM only, a grounded 0.5 pF per side for the difference
+xcc1p n1p CG1 cap_cmim w=18.3e-6 l=18.3e-6
+xcc1n n1n CG1 cap_cmim w=18.3e-6 l=18.3e-6
+xcc2p OUTP CG2 cap_cmim w=18.3e-6 l=18.3e-6
+xcc2n OUTN CG2 cap_cmim w=18.3e-6 l=18.3e-6
+* estimate: their bottom plates (on the gate line), 3 % of 1 pF, and wire
+cbcc1 CG1 VSS 30f
+cbcc2 CG2 VSS 30f
+* integrating MIM, node 1: two halves in opposite orientation so each side
+* carries one bottom plate; 2 x 8.0 pF + gates and wires ~ 17.9 pF
+xc1a n1p n1n cap_cmim w=76e-6 l=76e-6
+xc1b n1n n1p cap_cmim w=76e-6 l=76e-6
+* estimate: bottom plate and wire of each half, 3 % of 8.0 pF, to VSS
+cbp1a n1n VSS 260f
+cbp1b n1p VSS 260f
+* integrating MIM, node 2 (the output)
+xc2a OUTP OUTN cap_cmim w=76e-6 l=76e-6
+xc2b OUTN OUTP cap_cmim w=76e-6 l=76e-6
+cbp2a OUTN VSS 260f
+cbp2b OUTP VSS 260f
+* estimate: wiring of the long nets between the OTAs
+cw1p n1p VSS 20f
+cw1n n1n VSS 20f
+cw2p OUTP VSS 20f
+cw2n OUTN VSS 20f
+cwf1 CG1 VSS 10f
+cwf2 CG2 VSS 10f
+.ends lockin_biquad_core

@@ -1,0 +1,121 @@
+Design review of gorse-lockin
+=============================
+
+The plan was reviewed before any design work by reviewers who had no part
+in it; their findings R1-R9 hold and the plan carries each fix. A second
+review of the plan gave cases C1-C3. Each row names the test or run of this
+project that covers the finding; where that run is not built yet, the row
+says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - The detector gain formula was off by 2: (2/pi)(R_L/R_D)x/(1+x) gives
+       0.19 where the split-tail cell gives (4/pi)(R_L/R_D)x/(1+x) = 0.382; a
+       model from it reads 50 % low and R_L sized from it puts the switch
+       quad in triode.
+     - serious
+     - Formula corrected; chain 0.96 x 0.382 x 2.73 = 1.00 at mid code.
+     - ``sizing/check_psd_pair.py`` prints the simulated conversion gain at
+       200 MHz beside the formula with x from the simulated gm; bench
+       ``channel`` (row function_tt) at the tt gain code.
+   * - R2
+     - A sign-only offset search stops on one side of zero: the residual can
+       reach a whole step (1.74 mV input-referred) and, with DNL at the
+       01111/10000 carry, pass a sample near the 2 mV limit.
+     - serious
+     - After the search, codes c and c+1 are measured and the smaller
+       magnitude kept.
+     - ``lockin/trim.py`` search, tested in ``tests/test_trim.py`` on channels
+       whose best code is known, with unequal channels in both orders and a
+       wide carry; bench ``offset`` (rows offset_i, offset_q, 8 samples).
+   * - R3
+     - Gain codes keyed by MOS corner alone: the ss code set with wcs
+       passives and reused with bcs at 105 C gives 0.899; R_D's absolute
+       value moves x by +-2.5 %.
+     - serious
+     - Codes per process (MOS corner with its resistor and capacitor corners,
+       and view), set at 1.2 V, 27 C, recorded with the run that found them.
+     - ``trim/codes.toml`` keyed by process_id and view, read by every deck
+       through ``trim/codes.inc``. The tt code is recorded with its run; the
+       ss and ff codes and the crossing runs come with release 0.2 (pending).
+   * - R4
+     - Several OTAs each with its own CMFB on one node: breaking one loop with
+       the others closed never crosses 0 dB, so a bench prints a stale or
+       absent margin; the node's real loop has 39 deg.
+     - serious
+     - One CMFB per node (``lockin_cmfb``) drives every OTA on the node.
+     - Bench ``stability``: each node's common mode broken (Tian) with every
+       loop closed, one pm_deg per loop; a failed measure fails the run. A
+       planted fault on the CMFB compensation is pending.
+   * - R5
+     - A complementary LO crossing at VDD/2 leaves both switches of a pair
+       off at ss_cold: the RF pair and tail fall into triode at every edge.
+     - serious
+     - LO pairs overlap high and cross at 0.8 VDD, 30 ps 20-80 % edges
+       through 50 ohm.
+     - ``benches/include/lo.inc``, used by every bench. The run outside CI
+       with a VDD/2 crossing at ss_cold is recorded in doc/failures.md.
+   * - R6
+     - A start-up deck at 0 deg reads only I: a Q channel stuck at a rail
+       passes.
+     - minor
+     - Start-up at 45 deg, where a dead channel reads 0.71.
+     - Bench ``startup`` (row startup, every corner). The planted fault that
+       holds one CMFB off is pending.
+   * - R7
+     - At 150 uA tails and 25 uS / 2 pF the input noise is at least
+       46 nV/rtHz, over the 30 nV stretch row.
+     - serious (stretch row)
+     - 300 uA tails, Gm1 ~0.6 mS with large devices, ~18 pF integrators.
+     - Bench ``noise`` (stretch, estimate) at typical; row supply_current.
+   * - R8
+     - Referring .noise to an input high-passed at 8 MHz reads 49 times high,
+       and counts Rb's 100 kHz noise that the running mixer moves to f_LO.
+     - minor
+     - Baseband sources at 100 kHz, input-side sources at f_LO times pi/2,
+       all referred to the conversion gain; the bench says it is an estimate.
+     - Bench ``noise``; the referral is tested on a resistor of known noise
+       in ``tests/test_noise.py``.
+   * - R9
+     - The CPU count left out several benches and the faults.
+     - minor
+     - Every bench counted; tmax and windows cut rather than time-outs.
+     - CI's wall and CPU time printed by ``.ci/run`` and recorded in the
+       README with each release.
+   * - C1
+     - Offsets printed signed pass a lone maximum: a sample left at -6 mV
+       after the search (DAC out of range) prints -6 < 2. The model's error
+       has the same hole.
+     - serious
+     - offset_i_mv and offset_q_mv are magnitudes; only the pre-trim figures
+       are signed. model_err_pct is to be a magnitude (model not built).
+     - ``tests/test_offset_bench.py``: a channel left at -6 mV reads 6 mV.
+       The model's case is pending with the model.
+   * - C2
+     - Offset trimmed and checked only at 200 MHz grows with the LO
+       frequency (switch-pair charge 2 f Cp Vos): a channel trimmed at
+       200 MHz can read 3 mV at 1 GHz.
+     - serious
+     - With the kept codes, check runs at 200 MHz, 50 MHz and 1 GHz; the
+       largest magnitude is the figure.
+     - Bench ``offset`` (``lockin/offset_bench.py``); its worst-of-three is
+       tested in ``tests/test_offset_bench.py`` with each channel worst at
+       another frequency.
+   * - C3
+     - Rows that require the extracted detector pair (mag_gain, phase_var,
+       phase_var_mc, flatness) pass on its schematic: a layout's LO coupling
+       would go unseen.
+     - serious
+     - From release 0.2 the channel, phase1g and flatness decks instantiate
+       the pair's netlist extracted in the same CI run and fail if it is
+       missing, printing the view with each figure.
+     - Not built yet: the drawn pair is pending (release 0.2); until then the
+       figures are marked schematic in the README.
