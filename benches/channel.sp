@@ -10,13 +10,15 @@
 .param osq_code = 15
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn) i(vsup)
-tran 20p 1.05u 0 20p
-meas tran vi avg v(oip,oin) from=0.95u to=1.05u
-meas tran vq avg v(oqp,oqn) from=0.95u to=1.05u
+tran 100p 1.05u 0 100p
+let vdi = v(oip) - v(oin)
+meas tran vi avg vdi from=0.95u to=1.05u
+let vdq = v(oqp) - v(oqn)
+meas tran vq avg vdq from=0.95u to=1.05u
 meas tran isup avg i(vsup) from=0.95u to=1.05u
 let mag = sqrt(vi^2 + vq^2)/20m
 let idd = -isup*1000

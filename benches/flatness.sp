@@ -11,7 +11,7 @@
 .param osq_code = 15
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(xdut.iop) v(xdut.ion) v(xdut.qop) v(xdut.qon)

@@ -10,23 +10,29 @@
 .param osq_code = 15
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
-tran 20p 1.05u 0 20p
-meas tran vi_l avg v(oip,oin) from=0.95u to=1.05u
-meas tran vq_l avg v(oqp,oqn) from=0.95u to=1.05u
+tran 100p 1.05u 0 100p
+let vdi = v(oip) - v(oin)
+meas tran vi_l avg vdi from=0.95u to=1.05u
+let vdq = v(oqp) - v(oqn)
+meas tran vq_l avg vdq from=0.95u to=1.05u
 alterparam vin = 2.5m
 reset
-tran 20p 1.05u 0 20p
-meas tran vi_s avg v(oip,oin) from=0.95u to=1.05u
-meas tran vq_s avg v(oqp,oqn) from=0.95u to=1.05u
+tran 100p 1.05u 0 100p
+let vdi = v(oip) - v(oin)
+meas tran vi_s avg vdi from=0.95u to=1.05u
+let vdq = v(oqp) - v(oqn)
+meas tran vq_s avg vdq from=0.95u to=1.05u
 alterparam vin = 0
 reset
-tran 20p 1.05u 0 20p
-meas tran vi_0 avg v(oip,oin) from=0.95u to=1.05u
-meas tran vq_0 avg v(oqp,oqn) from=0.95u to=1.05u
+tran 100p 1.05u 0 100p
+let vdi = v(oip) - v(oin)
+meas tran vi_0 avg vdi from=0.95u to=1.05u
+let vdq = v(oqp) - v(oqn)
+meas tran vq_0 avg vdq from=0.95u to=1.05u
 let g_l = sqrt((vi_l-vi_0)^2 + (vq_l-vq_0)^2)/25m
 let g_s = sqrt((vi_s-vi_0)^2 + (vq_s-vq_0)^2)/2.5m
 let gerr = 100*abs(g_l/g_s - 1)

@@ -18,7 +18,7 @@ brfp rfp_s 0 v = v(amp)/2*sin(2*pi*f_rf*time + (v(win)-1)*pi/4)
 brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + (v(win)-1)*pi/4)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(win) v(xdut.iop) v(xdut.ion) v(xdut.qop) v(xdut.qon)

@@ -14,11 +14,11 @@ brfp rfp_s 0 v = v(amp)/2*sin(2*pi*f_rf*time + pi/6)
 brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + pi/6)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
-tran 50p 2.2u 0 50p
+tran 200p 2.2u 0 200p
 wrdata settling.txt v(oip,oin) v(oqp,oqn)
 .endc
 .end

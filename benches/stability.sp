@@ -11,7 +11,8 @@
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(y) with the voltage probe,
 * Ti = -(1 + i(vz))/i(vz) with the current probe (i(vz) from y to x).
 * Prints one pm_deg per loop; a loop whose gain does not cross 0 dB, or whose
-* low-frequency phase is not near 0 (wrong sign), prints no figure and an error.
+* low-frequency phase is not near 0 (wrong sign), prints no figure and an error,
+* and refers to a vector that does not exist, so ngspice fails and the run is void.
 .include $ROOT/cells/lockin_biquad.spice
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd-0.24}
@@ -67,6 +68,7 @@ if ugf > 0 & abs(ph0) < 30 & ph < 999
   echo "pm_deg = $&pm"
 else
   echo "error: node 1 CM loop: no 0 dB crossing or wrong sign (ugf $&ugf, phase at 1 kHz $&ph0)"
+  let failed_loop_has_no_margin = no_such_vector_a_failed_loop_voids_the_run
 end
 setplot const
 * ---- node 2 (output) common mode ----
@@ -95,6 +97,7 @@ if ugf > 0 & abs(ph0) < 30 & ph < 999
   echo "pm_deg = $&pm"
 else
   echo "error: node 2 CM loop: no 0 dB crossing or wrong sign (ugf $&ugf, phase at 1 kHz $&ph0)"
+  let failed_loop_has_no_margin = no_such_vector_a_failed_loop_voids_the_run
 end
 setplot const
 * ---- differential two-integrator loop ----
@@ -127,6 +130,7 @@ if ugf > 0 & abs(ph0) < 30 & ph < 999
   echo "pm_deg = $&pm"
 else
   echo "error: differential loop: no 0 dB crossing or wrong sign (ugf $&ugf, phase at 1 kHz $&ph0)"
+  let failed_loop_has_no_margin = no_such_vector_a_failed_loop_voids_the_run
 end
 setplot const
 .endc

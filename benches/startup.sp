@@ -8,6 +8,7 @@
 .param ph = 45
 .param tr_lo = 50p
 .param t_lo = {1/f_lo}
+.include $ROOT/cells/lockin_biquad.spice
 .include $ROOT/cells/lockin_top.spice
 .include $ROOT/trim/codes.inc
 .include $ROOT/benches/include/rf.inc
@@ -38,13 +39,15 @@ cloip oip 0 0.5p
 cloin oin 0 0.5p
 cloqp oqp 0 0.5p
 cloqn oqn 0 0.5p
-.option method=gear reltol=1e-4
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
-tran 20p 3.05u 0 20p
-meas tran vi avg v(oip,oin) from=2.95u to=3.05u
-meas tran vq avg v(oqp,oqn) from=2.95u to=3.05u
+tran 100p 3.05u 0 100p
+let vdi = v(oip) - v(oin)
+meas tran vi avg vdi from=2.95u to=3.05u
+let vdq = v(oqp) - v(oqn)
+meas tran vq avg vdq from=2.95u to=3.05u
 let mag = sqrt(vi^2 + vq^2)/20m
 echo "startup_gain = $&mag"
 .endc

@@ -9,9 +9,10 @@
 *   C dV1/dt = Gm1 Vin - Gm2 V2 - GmQ V1,   C dV2/dt = Gm3 V1
 *   H(0) = Gm1/Gm2, w0 = sqrt(Gm2 Gm3)/C, Q = sqrt(Gm2 Gm3)/GmQ
 * Gm in units of lockin_ota (25 uS): Gm2 = Gm3 = 9 (0.225 mS), GmQ and Gm1
-* set against the OTAs' output conductance (see sizing/size_biquad.py and the
-* block bench): GmQ = 10 (1.41 Gm2 less the nodes' output conductance),
-* Gm1 = 26 (2.73 Gm2 plus 7 % lost to the output node's conductance).
+* set against the OTAs' output conductance (sizing/size_biquad.py, then the
+* block bench at tt): GmQ = 11 (1.41 Gm2 less the damping of the nodes'
+* output conductance: Q 0.729), Gm1 = 26 (2.73 Gm2 IBF/IBG plus ~5 % lost to
+* the output node's conductance: gain 2.72 at code 8).
 *
 * The file holds the biquad's circuit once, as lockin_biquad_core, whose
 * extra ports split the two VCMFB lines and the Gm2 feedback input so that
@@ -26,8 +27,9 @@ xcore VDD VSS INP INN OUTP OUTN IBF IBG VCMREF vcf1 vcf1 vcf2 vcf2 OUTP OUTN loc
 * bias diodes: two tail fingers each (5 uA per finger, L 4 um), as the tails
 xdf IBF IBF VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
 xdg IBG IBG VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
-* Gm1: input, 26 units from IBG (131 uA at code 8), gm 1.3 mS per device
-xg1 VDD VSS INP INN n1p n1n IBG CG1 lockin_ota nu=27
+* Gm1: input, 26 units from IBG (131 uA at code 8), gm 1.3 mS per device,
+* pair 2 x 179 um x 2 um for the 1/f corner
+xg1 VDD VSS INP INN n1p n1n IBG CG1 lockin_ota nu=26
 * Gm2: feedback from the output into node 1, inverted
 xg2 VDD VSS FBP FBN n1n n1p IBF CG1 lockin_ota nu=9
 * GmQ: damping of node 1, its own input inverted
@@ -38,20 +40,21 @@ xg3 VDD VSS n1p n1n OUTP OUTN IBF CG2 lockin_ota nu=9
 * second stage (node 1: 45 load units per side, node 2: 9)
 xc1 VDD VSS n1p n1n VCMREF CF1 IBF lockin_cmfb na=2
 xc2 VDD VSS OUTP OUTN VCMREF CF2 IBF lockin_cmfb na=1
-* CMFB Miller compensation: loads' gate line to each side of its node, 0.5 pF
-* (18.3 um square); CM only, a grounded 0.5 pF per side for the difference
-xcc1p n1p CG1 cap_cmim w=18.3e-6 l=18.3e-6
-xcc1n n1n CG1 cap_cmim w=18.3e-6 l=18.3e-6
-xcc2p OUTP CG2 cap_cmim w=18.3e-6 l=18.3e-6
-xcc2n OUTN CG2 cap_cmim w=18.3e-6 l=18.3e-6
-* estimate: their bottom plates (on the gate line), 3 % of 1 pF, and wire
-cbcc1 CG1 VSS 30f
-cbcc2 CG2 VSS 30f
+* CMFB Miller compensation: loads' gate line to each side of its node, 1.0 pF
+* (25.8 um square); CM only, a grounded 1.0 pF per side for the difference
+xcc1p n1p CG1 cap_cmim w=25.8e-6 l=25.8e-6
+xcc1n n1n CG1 cap_cmim w=25.8e-6 l=25.8e-6
+xcc2p OUTP CG2 cap_cmim w=25.8e-6 l=25.8e-6
+xcc2n OUTN CG2 cap_cmim w=25.8e-6 l=25.8e-6
+* estimate: their bottom plates (on the gate line), 3 % of 2 pF, and wire
+cbcc1 CG1 VSS 60f
+cbcc2 CG2 VSS 60f
 * integrating MIM, node 1: two halves in opposite orientation so each side
-* carries one bottom plate; 2 x 8.0 pF + gates and wires ~ 17.9 pF
+* carries one bottom plate; 2 x 8.66 pF (76 um square) + gate, Miller and
+* wire loads ~ 17.9 pF differential (f0 2.0 MHz at tt in the block bench)
 xc1a n1p n1n cap_cmim w=76e-6 l=76e-6
 xc1b n1n n1p cap_cmim w=76e-6 l=76e-6
-* estimate: bottom plate and wire of each half, 3 % of 8.0 pF, to VSS
+* estimate: bottom plate and wire of each half, 3 % of 8.66 pF, to VSS
 cbp1a n1n VSS 260f
 cbp1b n1p VSS 260f
 * integrating MIM, node 2 (the output)

@@ -24,9 +24,10 @@ xm2b VCMFB VCMREF sb VSS sg13_lv_nmos w={na*0.48e-6} l=1e-6 ng=1
 * tails: the OTA tail finger (5 uA, L 4 um)
 xta sa IBN VSS VSS sg13_lv_nmos w={na*3.6e-6} l=4e-6 ng={na}
 xtb sb IBN VSS VSS sg13_lv_nmos w={na*3.6e-6} l=4e-6 ng={na}
-* mirror load: the OTA load finger (2.5 uA, 2.4 um, L 0.5 um); at balance its
-* Vsg equals the loads' Vsg, so the output VCMFB sits where the loads need it
-* and the amplifier has no systematic offset
+* mirror load: 2.5 uA per 2.4 um finger at L 0.5 um, gm/ID 14: short, so the
+* mirror pole (~300 MHz) stays far above the loop's crossing; the loads (L 2)
+* need a Vsg ~30 mV lower, which the amplifier's gain turns into a CM
+* error of about a millivolt
 xdm dm dm VDD VDD sg13_lv_pmos w={na*4.8e-6} l=0.5e-6 ng={2*na}
 xmo VCMFB dm VDD VDD sg13_lv_pmos w={na*4.8e-6} l=0.5e-6 ng={2*na}
 .ends lockin_cmfb

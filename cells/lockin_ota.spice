@@ -16,8 +16,10 @@ xm1 OUTN INP tail VSS sg13_lv_nmos w={nu*6.9e-6} l=2e-6 ng={2*nu}
 xm2 OUTP INN tail VSS sg13_lv_nmos w={nu*6.9e-6} l=2e-6 ng={2*nu}
 * tail: 5 uA per finger, L 4 um, gm/ID 10 (Vdsat ~0.15 V; tail Vds >= 0.3 V at ss_cold)
 xmt tail IBN VSS VSS sg13_lv_nmos w={nu*3.6e-6} l=4e-6 ng={nu}
-* PMOS loads: 2.5 uA per finger, L 0.5 um, gm/ID 14: Vov ~0.1 V under the 0.24 V
-* that the output CM leaves them; short L keeps the VCMFB mirror pole high
-xmlp OUTP VCMFB VDD VDD sg13_lv_pmos w={nu*2.4e-6} l=0.5e-6 ng={nu}
-xmln OUTN VCMFB VDD VDD sg13_lv_pmos w={nu*2.4e-6} l=0.5e-6 ng={nu}
+* PMOS loads: 2.5 uA per unit, L 2 um, gm/ID 14 (0.29 uA/um): 2 fingers x 4.3 um;
+* Vov ~0.1 V under the 0.24 V that the output CM leaves them. L 2 (not 0.5)
+* for their flicker noise, which dominated the input noise at L 0.5, and for
+* gm/gds ~60 at |Vds| 0.24 V (~35 at L 0.5)
+xmlp OUTP VCMFB VDD VDD sg13_lv_pmos w={nu*8.6e-6} l=2e-6 ng={2*nu}
+xmln OUTN VCMFB VDD VDD sg13_lv_pmos w={nu*8.6e-6} l=2e-6 ng={2*nu}
 .ends lockin_ota

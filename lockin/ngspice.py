@@ -60,7 +60,7 @@ def run(body: str, folder, cells=(), corner="tt", process=None, vdd=None, temp=N
     rest = rest.replace("$ROOT", str(ROOT))
     deck = title + "\n" + header(process, vdd, temp, mismatch, seed) + cell_includes(cells) + rest + "\n"
     (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", ROOT=str(ROOT))
     res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                          capture_output=True, text=True, timeout=timeout)
     log = res.stdout + res.stderr

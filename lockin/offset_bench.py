@@ -14,9 +14,11 @@ Figures, referred to the input through the trimmed channel gain (1.0 V/V,
 the gain trim's target): offset_i_mv, offset_q_mv as magnitudes; the
 pre-trim offset_i_pre_mv, offset_q_pre_mv signed, for their spread.
 
-Each run's output is the mean of the differential outputs over the last 20
-LO periods of a 1 us transient; the DAC code is in the operating point, so
-the biquads start settled and only the LO's running shifts them.
+Each run's output is the mean of the differential outputs over the whole LO
+periods of its last 0.1 us. The DAC code is in the operating point, so the
+biquads start settled and only the LO's running shifts them: that shift
+settles within ~0.4 us (tt, mismatch sample 3: 0.77 mV of Q moved, 0.01 mV
+left at 0.5 us), so search runs last 0.5 us and check runs 0.6 us.
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR; exits non-zero when a
 simulation fails or prints no result.
 """
@@ -31,8 +33,9 @@ from lockin import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 GAIN = 1.0                       # trimmed channel gain, V/V: the referral to the input
-T_SIM = 1.0e-6
-PERIODS = 20
+T_SEARCH = 0.5e-6               # search runs: the LO's shift of the outputs settles in ~0.4 us
+T_CHECK = 0.6e-6                # check runs, whose outputs are the figures
+T_AVG = 0.1e-6                  # outputs averaged over the whole LO periods of the last 0.1 us
 DECK = """* offset run {name}: f_lo = {f_lo:g} Hz, codes I {ci} Q {cq}
 .include {header}
 .include {netlist}
@@ -42,15 +45,17 @@ DECK = """* offset run {name}: f_lo = {f_lo:g} Hz, codes I {ci} Q {cq}
 .param ph = 0
 .param osi_code = {ci}
 .param osq_code = {cq}
-.include {root}/benches/include/top.inc
-.include {root}/benches/include/rf.inc
-.option method=gear reltol=1e-4
+.include $ROOT/benches/include/top.inc
+.include $ROOT/benches/include/rf.inc
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
 tran {tstep} {tsim} 0 {tstep}
-meas tran yi avg v(oip,oin) from={t0} to={tsim}
-meas tran yq avg v(oqp,oqn) from={t0} to={tsim}
+let vdi = v(oip) - v(oin)
+meas tran yi avg vdi from={t0} to={tsim}
+let vdq = v(oqp) - v(oqn)
+meas tran yq avg vdq from={t0} to={tsim}
 echo "result_yi = $&yi"
 echo "result_yq = $&yq"
 .endc
@@ -63,11 +68,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def inline(text):
-    """Expand $ROOT includes of the fixture files for a plain ngspice run."""
-    return text.replace("$ROOT", str(ROOT))
-
-
 class Runner:
     def __init__(self, header, netlist, folder):
         self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
@@ -75,26 +75,20 @@ class Runner:
         init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         self.init = init if init.is_file() else None
 
-    def __call__(self, ci, cq, f_lo=200e6, label="search"):
+    def __call__(self, ci, cq, f_lo=200e6, label="search", t_sim=T_SEARCH):
         self.count += 1
         name = f"{self.count:02d}_{label}"
         run_dir = self.folder / name
         run_dir.mkdir(parents=True, exist_ok=True)
-        # the fixture includes go through a copy with $ROOT expanded
-        fixture = run_dir / "include"
-        fixture.mkdir(exist_ok=True)
-        for inc in ("top.inc", "lo.inc", "rf.inc"):
-            (fixture / inc).write_text(inline((ROOT / "benches" / "include" / inc).read_text())
-                                       .replace(f"{ROOT}/benches/include/", f"{fixture}/"))
-        tstep = min(20e-12, 1 / (40 * f_lo))
+        tstep = min(100e-12, 1 / (40 * f_lo))
+        periods = max(int(T_AVG * f_lo), 1)
         deck = DECK.format(name=name, f_lo=f_lo, ci=ci, cq=cq, header=self.header, netlist=self.netlist,
-                           root=ROOT, tstep=f"{tstep:.4g}", tsim=f"{T_SIM:.4g}",
-                           t0=f"{T_SIM - PERIODS / f_lo:.6g}")
-        deck = deck.replace(f"{ROOT}/benches/include/", f"{fixture}/")
+                           tstep=f"{tstep:.4g}", tsim=f"{t_sim:.4g}",
+                           t0=f"{t_sim - periods / f_lo:.6g}")
         (run_dir / "run.sp").write_text(deck)
         if self.init:
             shutil.copy(self.init, run_dir / ".spiceinit")
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", ROOT=str(ROOT))
         res = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, env=env,
                              capture_output=True, text=True)
         log = res.stdout + res.stderr
@@ -113,7 +107,7 @@ def offset_figures(runner):
     pre_i, pre_q = runner(trim.ZERO_CODE, trim.ZERO_CODE, label="pretrim")
     result = trim.search(lambda ci, cq: runner(ci, cq), slope=-1)
     ci, cq = result["code_i"], result["code_q"]
-    checks = [runner(ci, cq, f_lo=f, label=f"check_{f:.0e}") for f in (200e6, 50e6, 1e9)]
+    checks = [runner(ci, cq, f_lo=f, label=f"check_{f:.0e}", t_sim=T_CHECK) for f in (200e6, 50e6, 1e9)]
     worst_i = max(abs(y[0]) for y in checks)
     worst_q = max(abs(y[1]) for y in checks)
     return {

@@ -20,6 +20,7 @@ Figures (all schematic, transistors, at the corner asked):
          LO periods averaged; magnitude of (I,Q) minus the zero-input (I,Q);
          phase_var_pct = largest |mag/mean - 1| in %.
 Usage: python3 sizing/check_psd_pair.py [--corner tt|ss_cold|ff_hot] [--only op,gain,flat,phase]
+       [--seed N]   (N > 0: the kit's mismatch sections, fixed seed N)
 At most two ngspice runs at once, one thread each.
 """
 import argparse
@@ -39,12 +40,15 @@ TRAN = (ROOT / "benches" / "block" / "psd_pair_tran.sp").read_text()
 CELLS = ["lockin_psd_pair"]
 # R_D / R_L by construction: R_L = 2 series units, R_D = 5 series units + 2 units in parallel
 RD_OVER_RL = 5.5 / 2.0
-MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s+from=")
+MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s+(?:from|at)=")
 PARAM = re.compile(r"^\.param vin=.*$", re.M)
 
 
+MC = {"mismatch": False, "seed": 1}
+
+
 def run_op(corner):
-    rc, log, figs = ngspice.run(OP, RUN / corner / "op", cells=CELLS, corner=corner, name="op")
+    rc, log, figs = ngspice.run(OP, RUN / corner / "op", cells=CELLS, corner=corner, name="op", **MC)
     need = ("gm_stat", "coupling_200m", "rf_gm_ms", "tail_margin")
     if rc != 0 or any(k not in figs for k in need):
         raise RuntimeError(f"op bench failed at {corner} (rc {rc}); see {RUN / corner / 'op'}")
@@ -59,14 +63,14 @@ def run_tran(corner, vin, f, ph, n_avg, tag):
     if n != 1:
         raise RuntimeError("psd_pair_tran.sp has no single '.param vin=' line")
     folder = RUN / corner / tag
-    rc, log, _ = ngspice.run(body, folder, cells=CELLS, corner=corner, name="tran")
+    rc, log, _ = ngspice.run(body, folder, cells=CELLS, corner=corner, name="tran", **MC)
     out = {}
     for line in log.splitlines():
         m = MEAS.match(line)
         if m:
             out[m.group(1)] = float(m.group(2))
     need = ("vi_avg", "vq_avg", "vcm_avg", "idd_avg")
-    if rc != 0 or any(k not in out for k in need) or "failed" in log.lower().split("measurements")[-1]:
+    if rc != 0 or any(k not in out for k in need) or re.search(r"^\s*\.meas.*failed!", log, re.M):
         raise RuntimeError(f"tran bench failed: {tag} at {corner} (rc {rc}); see {folder}")
     return out
 
@@ -85,7 +89,6 @@ def formula(op):
     x = gm * r_d / 2
     g_formula = 4 / math.pi * (r_l / r_d) * x / (1 + x)
     r_s = 1 / (2 / r_d + op["tail_gds_ms"] * 1e-3)       # half circuit: R_D/2 || tail r_o
-    g_refined = 4 / math.pi * r_l * gm / (1 + (gm + gmb + gds) * r_s) / 2 * 2
     # (i1 - i2) = vin gm / (1 + (gm+gmb+gds) R_s); out = (2/pi) R_L (i1 - i2)
     g_refined = 2 / math.pi * r_l * gm / (1 + (gm + gmb + gds) * r_s)
     return x, r_d, g_formula, g_refined
@@ -99,10 +102,16 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
     ap.add_argument("--only", default="op,gain,flat,phase")
+    ap.add_argument("--seed", type=int, default=0, help="mismatch draw (0: none)")
     a = ap.parse_args()
     c = a.corner
+    if a.seed:
+        MC.update(mismatch=True, seed=a.seed)
+        global RUN
+        RUN = RUN / f"mc{a.seed}"
     parts = set(a.only.split(","))
-    print(f"# lockin_psd_pair block checks, corner {c}, schematic with estimated wire loads")
+    print(f"# lockin_psd_pair block checks, corner {c}, schematic with estimated wire loads"
+          + (f", mismatch seed {a.seed}" if a.seed else ""))
 
     op = run_op(c)
     x, r_d, g_formula, g_refined = formula(op)
@@ -170,6 +179,10 @@ def main():
             show(f"mag_1g_ph{ph}", m)
         mean = sum(mags) / len(mags)
         show("phase_var_pct", 100 * max(abs(m / mean - 1) for m in mags), "+- about the mean")
+        r = res["ph1g_0"]
+        show("edge_rf_vds_min_1g", r["rfvds_min"], "I cell RF device Vds, lowest over the LO cycle")
+        show("edge_tail_vds_min_1g", r["tailvds_min"], "tail Vds, lowest over the LO cycle")
+        show("edge_src_min_1g", r["src_min"], "switch common source, lowest (at the LO crossings)")
     return 0
 
 

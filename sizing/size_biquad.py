@@ -28,7 +28,7 @@ I_UNIT = 5e-6            # A, one tail finger
 # node CM = VDD - 0.24 = 0.84 V there
 PAIR = dict(dev="nmos", l=2.0, gm_id=20.0, vds=0.3)   # pair Vds = its Vgs ~ 0.25-0.4 V
 TAIL = dict(dev="nmos", l=4.0, gm_id=10.0, vds=0.3)   # tail Vds ~ 0.4-0.7 V
-LOAD = dict(dev="pmos", l=0.5, gm_id=14.0, vds=0.15)  # load |Vds| = 0.24 V only (VDD - CM)
+LOAD = dict(dev="pmos", l=2.0, gm_id=14.0, vds=0.15)  # load |Vds| = 0.24 V only (VDD - CM); L 2 for 1/f
 CMIN = dict(dev="nmos", l=1.0, gm_id=10.0, vds=0.3)   # CMFB sense devices
 
 
@@ -85,25 +85,23 @@ def main():
     show("IBF/IBG diode fingers", IBF / I_UNIT, "", "10 uA into two tail fingers: one tail finger = 5 uA")
 
     w_load = width_for(LOAD["dev"], LOAD["l"], LOAD["gm_id"], i_side, 0.3)
-    show("load L", LOAD["l"], "um", f"fT {l['ft_hz']/1e6:.0f} MHz keeps the VCMFB mirror pole high")
-    show("load W per finger", w_load, "um", f"2.5 uA at gm/ID 14: Vov ~0.1 V under |Vds| 0.24 V")
+    show("load L", LOAD["l"], "um", "flicker noise of the loads dominated at L 0.5 (24 nV at 100 kHz)")
+    show("load W per unit", w_load, "um", "2.5 uA at gm/ID 14: Vov ~0.1 V under |Vds| 0.24 V; 2 fingers")
 
     cm = lookup(CMIN["dev"], CMIN["l"], CMIN["gm_id"], CMIN["vds"])
     w_cm = width_for(CMIN["dev"], CMIN["l"], CMIN["gm_id"], I_UNIT / 2, CMIN["vds"])
     show("CMFB sense W per 2.5 uA", w_cm, "um", f"gm/ID 10, L 1: Vgs {cm['vgs']:.2f} V, tail Vds > 0.25 V at ss_cold")
 
-    # CMFB loop: per-side load current change per volt of node CM
-    for node, nload, na, nfix in (("node1", n1 + n2 + nq, 2, 4), ("node2", n2, 2, 0)):
-        ia = na * I_UNIT
-        ifix = nfix * I_UNIT
-        iload = nload * i_side
-        gloop = iload * CMIN["gm_id"] * (ia / 2) / (ia + ifix)
-        fmirror = l["ft_hz"] * (ia + ifix) / (ia + ifix + 2 * iload)
-        show(f"{node} CMFB loop gm", gloop * 1e3, "mS", f"Ia {ia*1e6:.0f} uA, fixed sink {ifix*1e6:.0f} uA in the VCMFB diode")
-        show(f"{node} VCMFB mirror pole", fmirror / 1e6, "MHz", f"diode {2*(na+nfix)} fingers, loads {2*nload:.0f} fingers")
-        show(f"{node} UGB at 1 pF CM load", gloop / (2 * math.pi * 1e-12) / 1e6, "MHz", "keep under half the mirror pole")
-
-    i_tot = (n1 * IBG8 / IBF + 2 * n2 + nq) * I_UNIT + (2 * 2 + 4 + 2 * 2) * I_UNIT
+    # CMFB: error amplifier (DDA, gm_amp = 2 gm_c) into the high-impedance
+    # VCMFB line, the loads as second stage, Miller caps Cc per side
+    cc = 1e-12
+    for node, nload, na in (("node1", n1 + n2 + nq, 2), ("node2", n2, 1)):
+        gm_amp = 2 * CMIN["gm_id"] * na * I_UNIT / 2
+        gbw = gm_amp / (2 * cc) / (2 * math.pi)
+        gm_l = LOAD["gm_id"] * nload * i_side
+        show(f"{node} CMFB na", na, "", f"gm_amp {gm_amp*1e6:.0f} uS, loads gm {gm_l*1e3:.2f} mS per side")
+        show(f"{node} CM loop GBW", gbw / 1e6, "MHz", "gm_amp/(2 Cc), Cc 1 pF per side; keep well under the loads' fT/10")
+    i_tot = (n1 * IBG8 / IBF + 2 * n2 + nq) * I_UNIT + (2 * 2 + 2 * 1) * I_UNIT
     show("supply current", i_tot * 1e6, "uA", "tails + CMFB, without the 20 uA of IBF and IBG")
     vn = math.sqrt(8 * 1.380649e-23 * 300 * 0.7 * (1 + LOAD["gm_id"] / PAIR["gm_id"]) / (2 * n1 * gm_unit_G)
                    * (1 + (n2 + nq) / n1))

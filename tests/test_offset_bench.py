@@ -18,7 +18,7 @@ class FakeChannel:
         self.fail_at = fail_at
         self.calls = 0
 
-    def __call__(self, ci, cq, f_lo=200e6, label="search"):
+    def __call__(self, ci, cq, f_lo=200e6, label="search", t_sim=None):
         self.calls += 1
         if self.fail_at == self.calls:
             raise ob.BenchError("simulated crash")

@@ -46,6 +46,9 @@ let g0 = gain_dc
 let hn = h/g0
 meas ac f3db_hz when hn=0.7071 fall=1
 meas ac hmax max hn
+meas ac h10k find h at=10k
+meas ac h100k find h at=100k
+meas ac h300k find h at=300k
 echo "gain_code8 = $&gain_dc"
 echo "f3db_hz = $&f3db_hz"
 let pk = 20*log10(hmax)

@@ -22,17 +22,18 @@ xbq vdd 0 inp inn outp outn ibf ibg vcmref lockin_biquad
 clp outp 0 0.5p
 .control
 set num_threads=1
-save v(outp) v(outn)
 noise v(outp,outn) vd dec 20 1k 10Meg
 setplot noise1
-meas noise vn100k find inoise_spectrum at=100k
-meas noise vn10k find inoise_spectrum at=10k
-meas noise vn1m find inoise_spectrum at=1Meg
-let a = vn100k*1e9
-let b = vn10k*1e9
-let c = vn1m*1e9
+* dec 20 from 1 kHz: index 20 is 10 kHz, 40 is 100 kHz, 60 is 1 MHz
+let f100k = frequency[40]
+let a = inoise_spectrum[40]*1e9
+let b = inoise_spectrum[20]*1e9
+let c = inoise_spectrum[60]*1e9
+let o = onoise_spectrum[40]*1e9
+echo "freq_check_hz = $&f100k"
 echo "noise_in_100k_nv = $&a"
 echo "noise_in_10k_nv = $&b"
 echo "noise_in_1m_nv = $&c"
+echo "noise_out_100k_nv = $&o"
 .endc
 .end

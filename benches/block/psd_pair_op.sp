@@ -18,6 +18,8 @@ cgip iop 0 0.3p
 cgin ion 0 0.3p
 cgqp qop 0 0.3p
 cgqn qon 0 0.3p
+* start the operating-point search near the replica solution (without it, and at ss_cold even
+* with it, ngspice falls back to a transient op, which finds the same unique point)
 .nodeset v(xdut.vcmrf)=0.75 v(xdut.npd)=0.7 v(ibpsd)=0.45
 .control
 set num_threads=1
@@ -45,7 +47,6 @@ let rf_gm_ms = 1e3*@n.xdut.xmi1.nsg13_lv_nmos[gm]
 let rf_gmb_ms = 1e3*@n.xdut.xmi1.nsg13_lv_nmos[gmb]
 let rf_gds_ms = 1e3*@n.xdut.xmi1.nsg13_lv_nmos[gds]
 let tail_gds_ms = 1e3*@n.xdut.xti1.nsg13_lv_nmos[gds]
-let rd_ohm = 0
 print idd_static_ma out_cm out_drop vcmrf r_l tail_ua tail_vds rf_vds sw_vds tail_margin rf_margin sw_margin pmos_margin rf_gm_ms rf_gmb_ms rf_gds_ms tail_gds_ms
 ac lin 1 1e6 1e6
 let gm_stat = mag(v(iop)-v(ion))/mag(v(xdut.gp)-v(xdut.gn))

@@ -4,6 +4,7 @@
 * levels, and each output loaded with 0.5 pF (the off-IP load estimate).
 * Needs in the deck: .param f_lo, osi_code, osq_code; a carrier source on
 * nodes rfp and rfn (rf.inc or the deck's own).
+.include $ROOT/cells/lockin_biquad.spice
 .include $ROOT/cells/lockin_top.spice
 .include $ROOT/trim/codes.inc
 .include $ROOT/benches/include/lo.inc

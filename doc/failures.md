@@ -1,0 +1,67 @@
+# Design failures of gorse-lockin
+
+Each failure met while designing, with its cause and its fix. Figures name
+the run (command and corner) that showed them.
+
+## Offset DAC and bias (lockin_dac, lockin_bias)
+
+1. **Self-cascode top too short.** With the top device of each self-cascode
+   at 16 times the bottom's W/L and L = 0.5 um, the DAC step read 0.857 uA
+   (+7 %) and the bias outputs +3 % (`python3 sizing/check_dac_bias.py
+   --corner tt`). Cause: DIBL of the short top device; its VDS is about
+   0.3 V in the diode and 0.6 V in the sinks, so the bottom devices sat at
+   0.088 V against 0.101 V. Fix: top at L = 1 um and 32 times the W/L; step
+   0.815 uA (+1.9 %), bias outputs +1.0 %.
+2. **The DAC bench lost its vectors.** A bench that looped `alter`/`op` over
+   the codes printed blank or wrong figures: each `op` starts a new plot and
+   the earlier vectors are gone. Fix: one `dc` sweep of a code source,
+   decoded into the bits by bench sources.
+3. **A `>` inside `let` stopped a figure.** ngspice reads it as an output
+   redirect ("ambiguous output redirect"), so a flag was never printed.
+   Fix: the comparison operators `gt` and `and`.
+
+## Biquad, OTA and CMFB (lockin_biquad, lockin_ota, lockin_cmfb)
+
+Figures from `python3 sizing/check_biquad.py tt` unless said.
+
+1. **Single-stage CMFB left -29 mV (node 1) and -19 mV (output) of CM
+   error.** Cause: the loop gain was only gm/g_out ~ 2 because the OTA
+   outputs have low impedance (NMOS gm/gds 24-30), and the CMFB mirror diode
+   (Vsd 0.46 V) carried ~9 % more current than the loads (Vsd 0.24 V). Fix:
+   a two-stage CMFB (error amplifier into a high-impedance VCMFB line, the
+   OTA loads as second stage, Miller capacitors); error now 0.3 mV.
+2. **Miller capacitors inside lockin_cmfb.** Cause: a break between the CMFB
+   and the loads left the path through the capacitors closed, so the
+   stability bench would not open the whole loop. Fix: the capacitors sit in
+   the biquad on the loads' gate line, behind the break.
+3. **Input noise 24 nV/rtHz at 100 kHz.** Cause: flicker noise of the
+   L = 0.5 um PMOS loads (~9.5 nV/rtHz each, input-referred). Fix: loads at
+   L = 2 um; 12.8 nV/rtHz.
+4. **CM phase margins fell to 52-54 deg after fix 3.** Cause: the CMFB
+   mirror had been lengthened to L = 2 um as well, a mirror pole near
+   23 MHz, with the loads' fT only ~45 MHz. Fix: mirror back to L = 0.5 um,
+   Miller capacitors from 0.5 to 1 pF; margins 73-75 deg (tt, ss_cold,
+   ff_hot).
+
+## Detector pair (lockin_psd_pair)
+
+Figures from `python3 sizing/check_psd_pair.py --corner C`.
+
+1. **Tail nearly in triode.** With the tails' drains at 0.20 V the tail's
+   margin (Vds - Vdsat) was 30 mV at tt and 3 mV at ff_hot, and its output
+   resistance ~3.9 kohm. Cause: the replica VCMRF set too low. Fix: replica
+   resistor 20 -> 25 kohm, tails' drains at 0.25 V; ss_cold margins tail
+   0.094 V, RF device 0.091 V.
+2. **Gain 8 % high** (0.398 with R_D = 2.0 kohm, tt). Cause: the input
+   coupling is 0.975 at 200 MHz, not the 0.96 of the budget. Fix: R_D
+   2.2 kohm (5 units in series plus 2 in parallel of the 400 ohm rppd unit
+   that R_L also uses); gain 0.362 at tt.
+3. **DC operating point fails by gmin stepping** at tt and ss_cold on the
+   block bench; ngspice fell back to a transient operating point. Cause:
+   Newton iteration through the self-biased replica loop. Fix on the block
+   bench: a .nodeset (works at tt, not at ss_cold). On the whole channel
+   ngspice's source stepping completes the operating point (channel bench,
+   tt); the decks watch for a transient operating point in their logs.
+4. **Bench ran twice.** A netlist .tran plus `run` in .control under
+   `ngspice -b` ran the transient twice, doubling the CPU time. Fix: the
+   .control block alone starts the analysis.
