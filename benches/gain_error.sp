@@ -19,6 +19,8 @@ let vdi = v(oip) - v(oin)
 meas tran vi_l avg vdi from=0.95u to=1.05u
 let vdq = v(oqp) - v(oqn)
 meas tran vq_l avg vdq from=0.95u to=1.05u
+set vil = $&vi_l
+set vql = $&vq_l
 alterparam vin = 2.5m
 reset
 tran 100p 1.05u 0 100p
@@ -26,6 +28,8 @@ let vdi = v(oip) - v(oin)
 meas tran vi_s avg vdi from=0.95u to=1.05u
 let vdq = v(oqp) - v(oqn)
 meas tran vq_s avg vdq from=0.95u to=1.05u
+set vis = $&vi_s
+set vqs = $&vq_s
 alterparam vin = 0
 reset
 tran 100p 1.05u 0 100p
@@ -33,8 +37,9 @@ let vdi = v(oip) - v(oin)
 meas tran vi_0 avg vdi from=0.95u to=1.05u
 let vdq = v(oqp) - v(oqn)
 meas tran vq_0 avg vdq from=0.95u to=1.05u
-let g_l = sqrt((vi_l-vi_0)^2 + (vq_l-vq_0)^2)/25m
-let g_s = sqrt((vi_s-vi_0)^2 + (vq_s-vq_0)^2)/2.5m
+* each tran starts a new plot: the earlier results travel as variables
+let g_l = sqrt((($vil)-vi_0)^2 + (($vql)-vq_0)^2)/25m
+let g_s = sqrt((($vis)-vi_0)^2 + (($vqs)-vq_0)^2)/2.5m
 let gerr = 100*abs(g_l/g_s - 1)
 echo "gain_error_pct = $&gerr"
 .endc

@@ -13,9 +13,10 @@
 * finger (XMRF) over rppd R_R: VCMRF = V(R_R) + Vgs(RF), so the tails' drains sit at
 * V(R_R) ~0.25 V at every corner; XMCB holds XMB's drain there too, so the x30 mirror
 * is not skewed by channel-length modulation. The replica's 10 uA is the pin current
-* mirrored by XMRN (cascode XMCN) and turned by the PMOS mirror XMPD/XMPR. There is no
-* zero-current state: with VCMRF low, XMCB starves, the pin rises, XMRN pulls the PMOS
-* mirror on and VCMRF rises.
+* mirrored by XMRN (cascode XMCN) and turned by the PMOS mirror XMPD/XMPR. That loop
+* has a zero-current state (VCMRF at 0 turns both cascodes off; a supply ramp found it,
+* doc/failures.md), so the start-up follower XMSU lifts VCMRF whenever the starved pin
+* rises towards VDD, and is off (Vgs < 0) once the loop runs.
 * Sizes: sizing/size_psd_pair.py (gm/ID tables, tt 27 C); checks: sizing/check_psd_pair.py.
 * Estimated parasitics (schematic only, marked "est."): MIM bottom plate 3 % of the MIM to
 * VSS on the plate's net, wire loads of a few fF on the long nets.
@@ -38,6 +39,11 @@ XMPR VCMRF npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
 XMRF VCMRF VCMRF xr VSS sg13_lv_nmos w=0.87u l=0.2u ng=1
 * R_R 25 k (w 0.5, l 48.7): 0.25 V = the tails' Vds; margins balanced tail/RF at ss_cold.
 XRR  xr    VSS VSS rppd w=0.5u l=48.70u
+* XMSU: start-up follower, VDD -> VCMRF, gate on the pin. Running, its Vgs is the pin's
+* Vgs less VCMRF: 0.43 - 0.60 V at tt (off, sub-pA); starved, the pin is pulled to VDD
+* by lockin_bias and XMSU lifts VCMRF to ~VDD - 0.5 V, which turns XMCB and XMCN on.
+* Minimum width, L 0.5: it only has to charge VCMRF's 1 pF within the supply ramp.
+XMSU VDD   IBPSD VCMRF VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * 1 pF MIMs: tail gate line against 2 f_LO kick-back through the tails' Cgd, and VCMRF
 * (common-mode noise of the replica). Bottom plates on VSS.
 XCB  IBPSD VSS cap_cmim w=25.8u l=25.8u
