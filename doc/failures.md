@@ -65,3 +65,23 @@ Figures from `python3 sizing/check_psd_pair.py --corner C`.
 4. **Bench ran twice.** A netlist .tran plus `run` in .control under
    `ngspice -b` ran the transient twice, doubling the CPU time. Fix: the
    .control block alone starts the analysis.
+
+## LO interface (R5): a run outside CI with a VDD/2 crossing
+
+`python3 sizing/run_lo_crossing.py` (2026-12-22): the channel at ss_cold
+(ss, wcs passives, 1.08 V, -40 C, gain code 8, 200 MHz, 20 mV, phase 0),
+magnitude gain with three LOs:
+
+| LO | mag_gain |
+|---|---|
+| pairs overlapping high, crossing at 0.8 VDD, 30 ps edges (the interface) | 1.0643 |
+| complementary, crossing at VDD/2, 30 ps edges | 1.0645 |
+| complementary, crossing at VDD/2, 150 ps edges | 1.0595 |
+
+What the VDD/2 crossing lost: nothing measurable with 30 ps edges, 0.45 %
+with 150 ps edges, against the review's estimate of ~3 %. The switch quad's
+common source here sits high enough (the replica puts the tails' drains at
+0.25 V and the switches carry gm/ID 14) that the dip at a VDD/2 crossing
+leaves the RF device saturated for most of an edge. The overlapping LO stays
+the interface: it costs nothing, and the loss grows with edge time, which a
+host's LO buffer does not guarantee.
