@@ -53,8 +53,9 @@ says so and the item stands in ``signoff/pending``.
      - serious
      - One CMFB per node (``lockin_cmfb``) drives every OTA on the node.
      - Bench ``stability``: each node's common mode broken (Tian) with every
-       loop closed, one pm_deg per loop; a failed measure fails the run. A
-       planted fault on the CMFB compensation is pending.
+       loop closed, one pm_deg per loop; a failed measure fails the run.
+       Planted fault ``cmfb_miller_small`` (node 1's Miller capacitors
+       0.1 pF for 1 pF; a trial run read 37 deg at tt) must fail it.
    * - R5
      - A complementary LO crossing at VDD/2 leaves both switches of a pair
        off at ss_cold: the RF pair and tail fall into triode at every edge.
@@ -62,14 +63,17 @@ says so and the item stands in ``signoff/pending``.
      - LO pairs overlap high and cross at 0.8 VDD, 30 ps 20-80 % edges
        through 50 ohm.
      - ``benches/include/lo.inc``, used by every bench. The run outside CI
-       with a VDD/2 crossing at ss_cold is recorded in doc/failures.md.
+       with a VDD/2 crossing at ss_cold (``sizing/run_lo_crossing.py``) is
+       recorded in doc/failures.md: no loss with 30 ps edges, 0.45 % with
+       150 ps edges.
    * - R6
      - A start-up deck at 0 deg reads only I: a Q channel stuck at a rail
        passes.
      - minor
      - Start-up at 45 deg, where a dead channel reads 0.71.
-     - Bench ``startup`` (row startup, every corner). The planted fault that
-       holds one CMFB off is pending.
+     - Bench ``startup`` (row startup, every corner). Planted fault
+       ``q_vcmref_grounded`` (the Q biquad's CM reference on VSS, a dead Q
+       channel; a trial run read 0.674 at tt) must fail it.
    * - R7
      - At 150 uA tails and 25 uS / 2 pF the input noise is at least
        46 nV/rtHz, over the 30 nV stretch row.

@@ -15,10 +15,10 @@ Figures (all schematic, transistors, at the corner asked):
          the phase pair 0/180 deg (offset and even order cancel); r1_ratio = conversion
          gain referred to the gates / g_formula; compression 25 mV against 2.5 mV.
   flat:  magnitude sqrt(dI^2+dQ^2) at 50, 100, 200, 500, 1000 MHz (f_lo = f_rf), 25 mV;
-         flatness_db = max - min.
+         flatness_db = 20 log10(max/min) (lockin.measure, as the flatness row).
   phase: 1 GHz, 25 mV, 8 input phases and one zero-input window, each 50 ns settle + 200
          LO periods averaged; magnitude of (I,Q) minus the zero-input (I,Q);
-         phase_var_pct = largest |mag/mean - 1| in %.
+         phase_var_pct = 100 (max - min)/(max + min) (lockin.measure, as the phase1g row).
 Usage: python3 sizing/check_psd_pair.py [--corner tt|ss_cold|ff_hot] [--only op,gain,flat,phase]
        [--seed N]   (N > 0: the kit's mismatch sections, fixed seed N)
 At most two ngspice runs at once, one thread each.
@@ -33,6 +33,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from lockin import ngspice  # noqa: E402
+from lockin import measure  # noqa: E402
 
 RUN = ROOT / "build" / "work" / "psd_pair"
 OP = (ROOT / "benches" / "block" / "psd_pair_op.sp").read_text()
@@ -165,8 +166,7 @@ def main():
             m = math.hypot(p0["vi_avg"] - p1["vi_avg"], p0["vq_avg"] - p1["vq_avg"]) / (2 * 25e-3)
             mags.append(m)
             show(f"mag_{f/1e6:g}mhz", m, "sqrt(I^2+Q^2)/vin, 25 mV")
-        db = [20 * math.log10(m) for m in mags]
-        show("flatness_db", max(db) - min(db), "50 MHz .. 1 GHz")
+        show("flatness_db", measure.flatness_db(mags), "50 MHz .. 1 GHz")
     if "phase" in parts:
         z = res["ph1g_zero"]
         show("zero_i_mv", 1e3 * z["vi_avg"], "zero-input I at 1 GHz LO")
@@ -177,8 +177,7 @@ def main():
             m = math.hypot(r["vi_avg"] - z["vi_avg"], r["vq_avg"] - z["vq_avg"]) / 25e-3
             mags.append(m)
             show(f"mag_1g_ph{ph}", m)
-        mean = sum(mags) / len(mags)
-        show("phase_var_pct", 100 * max(abs(m / mean - 1) for m in mags), "+- about the mean")
+        show("phase_var_pct", measure.phase_variation_pct(mags), "100 (max - min)/(max + min), as the phase1g row")
         r = res["ph1g_0"]
         show("edge_rf_vds_min_1g", r["rfvds_min"], "I cell RF device Vds, lowest over the LO cycle")
         show("edge_tail_vds_min_1g", r["tailvds_min"], "tail Vds, lowest over the LO cycle")

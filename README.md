@@ -26,7 +26,48 @@ transistors, first cuts at typical, every bench written.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor-level simulation of the schematics with
+estimated junction areas and wire loads (no layout yet: release 0.2 draws the
+detector pair). Rows of the locked limits, as `signoff run` judged them:
+
+SIGNOFF_TABLE
+
+Block figures at typical from the sizing checks (outside the sign-off; each
+line names the command that made it, run on 2026-12-22):
+
+| block | figure | value | run |
+|---|---|---|---|
+| detector pair | conversion gain, 200 MHz, from the RF pins (budget 0.367) | 0.3624 | `python3 sizing/check_psd_pair.py --corner tt` |
+| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.014 (x = 3.81) | same |
+| detector pair | flatness 50 MHz - 1 GHz | 0.128 dB | same |
+| detector pair | supply current, LO at 200 MHz | 1.233 mA | same |
+| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.720 / 2.03 MHz / 0.729 | `python3 sizing/check_biquad.py tt` |
+| biquad | gain at codes 0 and 15 | -8.8 % / +7.3 % | same |
+| biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | same |
+| offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
+| bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 24.2 uA | same |
+| channel | gain code of tt: magnitude gain at codes 8 / 9 / 10 | 0.99179 / 1.00254 / 1.01321 (code 9 kept) | `python3 trim/find_gain_code.py --process tt --codes 8,9,10` |
+| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py` |
+
+### What was run and what was not
+
+- Run: every bench of every row at tt, ss_cold and ff_hot and the
+  mismatch samples, by `signoff run` in CI; the block sizing checks at
+  typical (and once at ss_cold and ff_hot, figures in doc/failures.md);
+  the R5 crossing run; the gain-code search at tt.
+- Not run: the gain codes of the ss and ff processes (they use the mid code
+  8 until release 0.2 finds them with the same search); the crossing runs
+  of the corners (ss with bcs passives at 105 C, ff with wcs at -40 C); any
+  layout, DRC, LVS or extraction (the detector pair is drawn in release
+  0.2, and until then every figure is the schematic's: review case C3); the
+  model, its rows and its fault (release 0.3); the production trim
+  procedure as a make target (release 0.3); the datasheet (release 0.3).
+- Estimates: the noise row is an estimate from .noise with static
+  switches (ngspice has no periodic noise analysis), referred as R8 says;
+  it is a stretch row and gates nothing.
+- The IP has no logic in releases 0.1-0.3 (trim codes are static inputs
+  from the host's register), so no logic fault and no logic flow apply.
+- Everything still open is in `signoff/pending`, which CI prints.
 
 ## Commands
 
