@@ -44,8 +44,10 @@ says so and the item stands in ``signoff/pending``.
      - Codes per process (MOS corner with its resistor and capacitor corners,
        and view), set at 1.2 V, 27 C, recorded with the run that found them.
      - ``trim/codes.toml`` keyed by process_id and view, read by every deck
-       through ``trim/codes.inc``. The tt code is recorded with its run; the
-       ss and ff codes and the crossing runs come with release 0.2 (pending).
+       through ``trim/codes.inc``; each code found at 1.2 V, 27 C with
+       ``trim/find_gain_code.py`` and recorded with its run (tt 9, ss 6,
+       ff 12). The crossing runs (ss with bcs at 105 C, ff with wcs at
+       -40 C) are pending.
    * - R4
      - Several OTAs each with its own CMFB on one node: breaking one loop with
        the others closed never crosses 0 dB, so a bench prints a stale or

@@ -47,6 +47,8 @@ line names the command that made it, run on 2026-12-22):
 | offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
 | bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 24.2 uA | same |
 | channel | gain code of tt: magnitude gain at codes 8 / 9 / 10 | 0.99179 / 1.00254 / 1.01321 (code 9 kept) | `python3 trim/find_gain_code.py --process tt --codes 8,9,10` |
+| channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98781 / 0.99914 / 1.01041 (code 6 kept) | `python3 trim/find_gain_code.py --process ss --codes 5,6,7` |
+| channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 11 / 12 / 13 | 0.99419 / 1.00434 / 1.01447 (code 12 kept) | `python3 trim/find_gain_code.py --process ff --codes 11,12,13` |
 | channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py` |
 
 ### What was run and what was not
@@ -54,10 +56,9 @@ line names the command that made it, run on 2026-12-22):
 - Run: every bench of every row at tt, ss_cold and ff_hot and the
   mismatch samples, by `signoff run` in CI; the block sizing checks at
   typical (and once at ss_cold and ff_hot, figures in doc/failures.md);
-  the R5 crossing run; the gain-code search at tt.
-- Not run: the gain codes of the ss and ff processes (they use the mid code
-  8 until release 0.2 finds them with the same search); the crossing runs
-  of the corners (ss with bcs passives at 105 C, ff with wcs at -40 C); any
+  the R5 crossing run; the gain-code search at 1.2 V, 27 C for each of the
+  three processes (tt 9, ss 6, ff 12, in `trim/codes.toml` with their runs).
+- Not run: the crossing runs of the corners (ss with bcs passives at 105 C, ff with wcs at -40 C); any
   layout, DRC, LVS or extraction (the detector pair is drawn in release
   0.2, and until then every figure is the schematic's: review case C3); the
   model, its rows and its fault (release 0.3); the production trim
