@@ -62,7 +62,19 @@ Figures from `python3 sizing/check_psd_pair.py --corner C`.
    bench: a .nodeset (works at tt, not at ss_cold). On the whole channel
    ngspice's source stepping completes the operating point (channel bench,
    tt); the decks watch for a transient operating point in their logs.
-4. **Bench ran twice.** A netlist .tran plus `run` in .control under
+4. **The channel did not start after a supply ramp** (bench `startup`, tt:
+   startup_gain 1.8e-5, supply current 0.77 mA instead of 2.0 mA). Cause:
+   the replica bias loop of the pair has a zero-current state: with VCMRF
+   at 0 both cascodes (XMCB, XMCN) are off, the IBPSD pin is pulled to VDD
+   by lockin_bias and no current reaches the PMOS mirror that lifts VCMRF.
+   The DC operating point found the working state by source stepping, which
+   hid it from the channel bench. Fix: a start-up follower XMSU (VDD to
+   VCMRF, gate on the pin) that lifts VCMRF while the pin is starved and is
+   off (Vgs < 0) in operation; startup_gain 0.989 at tt, 1.059 at ss_cold,
+   0.902 at ff_hot (with the mid gain code 8; `signoff sim signoff/lockin.toml
+   startup`). It also let the operating point of offset-search runs converge
+   by gmin stepping where source stepping had failed (mismatch sample 2).
+5. **Bench ran twice.** A netlist .tran plus `run` in .control under
    `ngspice -b` ran the transient twice, doubling the CPU time. Fix: the
    .control block alone starts the analysis.
 
@@ -85,3 +97,19 @@ common source here sits high enough (the replica puts the tails' drains at
 leaves the RF device saturated for most of an edge. The overlapping LO stays
 the interface: it costs nothing, and the loss grows with edge time, which a
 host's LO buffer does not guarantee.
+
+## Open shortfalls of the first cut (no fix yet)
+
+1. **Noise stretch row missed: 43.3 nV/rtHz against 30** (bench `noise`, tt,
+   `signoff sim signoff/lockin.toml noise --corner tt`, an estimate). Of it,
+   38.7 nV/rtHz are baseband sources, mostly the biquads' Gm1 pairs and
+   their PMOS loads (12.8 nV/rtHz at the biquad input, divided by the
+   detector's 0.36), and 19.5 nV/rtHz the input side (tails, R_D). Attempt
+   1 (biquad loads from L = 0.5 to 2 um) took the biquad from 24 to
+   12.8 nV/rtHz at its input; the plan's 8.5 nV/rtHz needs more Gm1 current
+   or larger devices. A stretch row: printed, gates nothing.
+2. **Gain trim range -8.8 / +7.3 %, not +-12 %** (`python3
+   sizing/check_biquad.py tt`, codes 0 and 15). Cause: Gm1 at gm/ID 20
+   grows as about the 0.75 power of its current, and IBG spans 0.88-1.12.
+   The codes found at 1.2 V, 27 C (tt 9, ss 6, ff 12) lie inside the range;
+   a wider IBG span (about 0.84-1.17) would restore the planned range.
