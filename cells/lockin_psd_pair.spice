@@ -12,11 +12,11 @@
 * (XMB, XMCB), so the pin sits at one Vgs (~0.43 V at tt). The replica VCMRF is one RF
 * finger (XMRF) over rppd R_R: VCMRF = V(R_R) + Vgs(RF), so the tails' drains sit at
 * V(R_R) ~0.25 V at every corner; XMCB holds XMB's drain there too, so the x30 mirror
-* is not skewed by channel-length modulation. The replica's 10 uA is the pin current
-* mirrored by XMRN (cascode XMCN) and turned by the PMOS mirror XMPD/XMPR. That loop
-* has a zero-current state (VCMRF at 0 turns both cascodes off; a supply ramp found it,
-* doc/failures.md), so the start-up follower XMSU lifts VCMRF whenever the starved pin
-* rises towards VDD, and is off (Vgs < 0) once the loop runs.
+* is not skewed by channel-length modulation. The replica's current is the pin current
+* mirrored by XMRN (no cascode) and turned by the PMOS mirror XMPD/XMPR. A cascode on
+* XMRN with its gate at VCMRF made a loop with a zero-current state and an operating
+* point that ngspice could not find at ss_cold (doc/failures.md); without it the bias
+* has one state: a starved pin rises, XMRN conducts harder and VCMRF rises.
 * Sizes: sizing/size_psd_pair.py (gm/ID tables, tt 27 C); checks: sizing/check_psd_pair.py.
 * Estimated parasitics (schematic only, marked "est."): MIM bottom plate 3 % of the MIM to
 * VSS on the plate's net, wire loads of a few fF on the long nets.
@@ -29,21 +29,17 @@
 XMB  nd    IBPSD VSS VSS sg13_lv_nmos w=1.63u l=0.5u ng=1
 * XMCB: one RF finger (L 0.2, 0.87 um) at 10 uA, gate at VCMRF: holds nd at the tails' Vds.
 XMCB IBPSD VCMRF nd  VSS sg13_lv_nmos w=0.87u l=0.2u ng=1
-* XMRN/XMCN: copy of XMB/XMCB, sinks the replica's 10 uA from the PMOS diode.
-XMRN nr    IBPSD VSS VSS sg13_lv_nmos w=1.63u l=0.5u ng=1
-XMCN npd   VCMRF nr  VSS sg13_lv_nmos w=0.87u l=0.2u ng=1
+* XMRN: copy of XMB, sinks the replica's current from the PMOS diode. Its Vds (~0.6 V)
+* exceeds XMB's (0.25 V), so it carries ~20 % more than 10 uA; R_R is sized for that.
+XMRN npd   IBPSD VSS VSS sg13_lv_nmos w=1.63u l=0.5u ng=1
 * XMPD/XMPR: PMOS 1:1, L 1, gm/ID 14 (4 x 4.44 um): Vdsat ~0.1 V, XMPR keeps ~0.24 V at ss_cold.
 XMPD npd   npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
 XMPR VCMRF npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
 * XMRF: one RF finger at 10 uA = the RF pair's current density, diode-connected: VCMRF.
 XMRF VCMRF VCMRF xr VSS sg13_lv_nmos w=0.87u l=0.2u ng=1
-* R_R 25 k (w 0.5, l 48.7): 0.25 V = the tails' Vds; margins balanced tail/RF at ss_cold.
-XRR  xr    VSS VSS rppd w=0.5u l=48.70u
-* XMSU: start-up follower, VDD -> VCMRF, gate on the pin. Running, its Vgs is the pin's
-* Vgs less VCMRF: 0.43 - 0.60 V at tt (off, sub-pA); starved, the pin is pulled to VDD
-* by lockin_bias and XMSU lifts VCMRF to ~VDD - 0.5 V, which turns XMCB and XMCN on.
-* Minimum width, L 0.5: it only has to charge VCMRF's 1 pF within the supply ramp.
-XMSU VDD   IBPSD VCMRF VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* R_R ~21 k (w 0.5, l 40.3): 0.25 V = the tails' Vds at the replica's ~12 uA (l scaled
+* from 48.7 um by 0.25/0.30 V measured without the cascode); margins balanced at ss_cold.
+XRR  xr    VSS VSS rppd w=0.5u l=40.30u
 * 1 pF MIMs: tail gate line against 2 f_LO kick-back through the tails' Cgd, and VCMRF
 * (common-mode noise of the replica). Bottom plates on VSS.
 XCB  IBPSD VSS cap_cmim w=25.8u l=25.8u

@@ -46,9 +46,9 @@ line names the command that made it, run on 2026-12-22):
 | biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | same |
 | offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
 | bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 24.2 uA | same |
-| channel | gain code of tt: magnitude gain at codes 8 / 9 / 10 | 0.99179 / 1.00254 / 1.01321 (code 9 kept) | `python3 trim/find_gain_code.py --process tt --codes 8,9,10` |
-| channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98781 / 0.99914 / 1.01041 (code 6 kept) | `python3 trim/find_gain_code.py --process ss --codes 5,6,7` |
-| channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 11 / 12 / 13 | 0.99419 / 1.00434 / 1.01447 (code 12 kept) | `python3 trim/find_gain_code.py --process ff --codes 11,12,13` |
+| channel | gain code of tt, 1.2 V, 27 C: codes 8 / 9 / 10 | 0.98296 / 0.99360 / 1.00418 (code 10 kept) | `python3 trim/find_gain_code.py --process tt --codes 8,9,10` |
+| channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98107 / 0.99231 / 1.00351 (code 7 kept) | `python3 trim/find_gain_code.py --process ss --codes 5,6,7` |
+| channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 12 / 13 / 14 | 0.99321 / 1.00322 / 1.01317 (code 13 kept) | `python3 trim/find_gain_code.py --process ff --codes 12,13,14` |
 | channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py` |
 
 ### What was run and what was not
@@ -57,7 +57,7 @@ line names the command that made it, run on 2026-12-22):
   mismatch samples, by `signoff run` in CI; the block sizing checks at
   typical (and once at ss_cold and ff_hot, figures in doc/failures.md);
   the R5 crossing run; the gain-code search at 1.2 V, 27 C for each of the
-  three processes (tt 9, ss 6, ff 12, in `trim/codes.toml` with their runs).
+  three processes (tt 10, ss 7, ff 13, in `trim/codes.toml` with their runs).
 - Not run: the crossing runs of the corners (ss with bcs passives at 105 C, ff with wcs at -40 C); any
   layout, DRC, LVS or extraction (the detector pair is drawn in release
   0.2, and until then every figure is the schematic's: review case C3); the

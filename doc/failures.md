@@ -64,16 +64,19 @@ Figures from `python3 sizing/check_psd_pair.py --corner C`.
    tt); the decks watch for a transient operating point in their logs.
 4. **The channel did not start after a supply ramp** (bench `startup`, tt:
    startup_gain 1.8e-5, supply current 0.77 mA instead of 2.0 mA). Cause:
-   the replica bias loop of the pair has a zero-current state: with VCMRF
-   at 0 both cascodes (XMCB, XMCN) are off, the IBPSD pin is pulled to VDD
-   by lockin_bias and no current reaches the PMOS mirror that lifts VCMRF.
-   The DC operating point found the working state by source stepping, which
-   hid it from the channel bench. Fix: a start-up follower XMSU (VDD to
-   VCMRF, gate on the pin) that lifts VCMRF while the pin is starved and is
-   off (Vgs < 0) in operation; startup_gain 0.989 at tt, 1.059 at ss_cold,
-   0.902 at ff_hot (with the mid gain code 8; `signoff sim signoff/lockin.toml
-   startup`). It also let the operating point of offset-search runs converge
-   by gmin stepping where source stepping had failed (mismatch sample 2).
+   the replica bias loop of the pair had a zero-current state: the replica
+   mirror XMRN had a cascode XMCN with its gate at VCMRF, so with VCMRF at 0
+   no current reached the PMOS mirror that lifts VCMRF. The DC operating
+   point found the working state by source stepping, which hid it from the
+   channel bench. Attempt 1: a start-up follower (VDD to VCMRF, gate on the
+   starved pin): startup_gain 0.989 at tt, but the whole channel's operating
+   point then failed at ss_cold (gmin and source stepping failed, one run
+   of `signoff run` with no value at ss_cold, phase 315; the others only by
+   ngspice's transient fallback). Fix: XMCN removed, XMRN's drain on the
+   PMOS diode, follower removed: the bias has one state, the operating point
+   converges by gmin stepping at tt, ss_cold and ff_hot; XMRN's larger Vds
+   gives the replica ~20 % more current, so R_R went from 48.7 to 40.3 um
+   (tails' drains 0.27 / 0.24 / 0.29 V at tt / ss_cold / ff_hot).
 5. **Bench ran twice.** A netlist .tran plus `run` in .control under
    `ngspice -b` ran the transient twice, doubling the CPU time. Fix: the
    .control block alone starts the analysis.
@@ -111,5 +114,5 @@ host's LO buffer does not guarantee.
 2. **Gain trim range -8.8 / +7.3 %, not +-12 %** (`python3
    sizing/check_biquad.py tt`, codes 0 and 15). Cause: Gm1 at gm/ID 20
    grows as about the 0.75 power of its current, and IBG spans 0.88-1.12.
-   The codes found at 1.2 V, 27 C (tt 9, ss 6, ff 12) lie inside the range;
+   The codes found at 1.2 V, 27 C (tt 10, ss 7, ff 13) lie inside the range;
    a wider IBG span (about 0.84-1.17) would restore the planned range.
