@@ -95,7 +95,8 @@ says so and the item stands in ``signoff/pending``.
      - minor
      - Every bench counted; tmax and windows cut rather than time-outs.
      - CI's wall and CPU time printed by ``.ci/run`` and recorded in the
-       README with each release.
+       README: about 48 min on 8 cores for release 0.1, over the 30 min aim
+       (phase1g dominates; listed in the README).
    * - C1
      - Offsets printed signed pass a lone maximum: a sample left at -6 mV
        after the search (DAC out of range) prints -6 < 2. The model's error
@@ -114,7 +115,8 @@ says so and the item stands in ``signoff/pending``.
        largest magnitude is the figure.
      - Bench ``offset`` (``lockin/offset_bench.py``); its worst-of-three is
        tested in ``tests/test_offset_bench.py`` with each channel worst at
-       another frequency.
+       another frequency. It showed the case: offset_i reads 2.03 mV at
+       1 GHz on one sample (pending, doc/failures.md).
    * - C3
      - Rows that require the extracted detector pair (mag_gain, phase_var,
        phase_var_mc, flatness) pass on its schematic: a layout's LO coupling

@@ -30,7 +30,44 @@ All figures are from transistor-level simulation of the schematics with
 estimated junction areas and wire loads (no layout yet: release 0.2 draws the
 detector pair). Rows of the locked limits, as `signoff run` judged them:
 
-SIGNOFF_TABLE
+Run: `.ci/run` (its `signoff run signoff/lockin.toml`) on a clean clone of commit f0e673f, 2026-12-23, 8 cores; verdict `SIGNOFF FAIL: offset_i missed and not yet listed as pending`; wall time about 48 min (spec 2323 s, faults 231 s). Values are the worst over the corners and samples each row names; "schematic" means the cells' SPICE with estimated parasitics.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.0042 | V/V | tt phase=0 | 1.0008 | 1.0042 | met on the schematic |
+| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9332 | V/V | ff_hot phase=225 | 0.9332 | 1.048 | met on the schematic |
+| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0274 | mA | tt phase=45 | 2.0274 | 2.0274 | met on the schematic |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.018867 | % | ss_cold | 0.0039742 | 0.018867 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 3 | 0.64499 | % | tt sample 3 | 0.11427 | 0.64499 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.13332 | dB | tt | 0.13332 | 0.13332 | met on the schematic |
+| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 2.0257 | mV | tt sample 6 | 0.45298 | 2.0257 | missed on the schematic |
+| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.6032 | mV | tt sample 7 | 0.37998 | 1.6032 | met on the schematic |
+| I channel offset referred to input before trim (spread printed) | no limit | 4.2417 | mV | tt, sigma of 8 samples | 4.2417 | 4.2417 | measured on the schematic (stretch) |
+| Q channel offset referred to input before trim (spread printed) | no limit | 5.1612 | mV | tt, sigma of 8 samples | 5.1612 | 5.1612 | measured on the schematic (stretch) |
+| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 0.90557 | % | ss_cold | 0.28196 | 0.90557 | met on the schematic |
+| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.54357 | us | ff_hot | 0.48342 | 0.54357 | met on the schematic |
+| phase margin of every common-mode feedback loop | at least 60 | 68.487 | deg | ss_cold | 68.487 | 75.186 | met on the schematic |
+| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93332 | V/V | ff_hot | 0.93332 | 1.0417 | met on the schematic |
+| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 |  | % |  |  |  | not measured |
+| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 |  | dB |  |  |  | not measured |
+| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 43.754 | nV/rtHz | tt | 43.754 | 43.754 | missed on the schematic (stretch) |
+| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 |  | dB |  |  |  | not measured (stretch) |
+
+After that run, the missed row offset_i (2.026 mV at tt sample 6, against
+2 mV; doc/failures.md) was added to `signoff/pending` with its best figure;
+the whole of CI was not run again after that change, which touches only the
+pending list and the documents. The planted faults `cmfb_miller_small` and
+`q_vcmref_grounded` were both caught (faults: 2 of 2 passed).
+
+CPU time of that CI run (R9): about 48 minutes wall on 8 cores, against the
+aim of 30. phase1g dominates: 11 runs of about 20 minutes each (230,000
+timepoints of the whole channel at 1 GHz); cutting its load to the
+architecture's smaller circuit is the next step.
+
+![channel magnitude after the 10 -> 25 mV step](doc/settling_tt.png)
+
+`doc/settling_tt.png` is made by `python3 doc/plot_settling.py` from the
+settling run (tt) of that CI run.
 
 Block figures at typical from the sizing checks (outside the sign-off; each
 line names the command that made it, run on 2026-12-22):

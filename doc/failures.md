@@ -116,3 +116,20 @@ host's LO buffer does not guarantee.
    grows as about the 0.75 power of its current, and IBG spans 0.88-1.12.
    The codes found at 1.2 V, 27 C (tt 10, ss 7, ff 13) lie inside the range;
    a wider IBG span (about 0.84-1.17) would restore the planned range.
+
+## Offset trim (bench offset)
+
+1. **offset_i missed by 1 %: 2.026 mV against 2 mV, tt mismatch sample 6**
+   (`.ci/run` on a clean clone of commit f0e673f, 2026-12-23). Its check
+   runs read -1.23 mV at 200 MHz, -1.07 mV at 50 MHz and -2.03 mV at 1 GHz
+   with code 15 kept; the pre-trim run at the same code (0.5 us) read
+   -0.91 mV, the 0.6 us check run -1.23 mV. Cause: the 0.5 us search runs
+   end ~0.3 mV short of settled with the resistor mismatch of the sign-off's
+   samples (the 0.4 us settling of the LO's shift was measured on a sample
+   with MOS mismatch only), so the compare step kept 15 where 14 leaves
+   about +0.6 mV at 200 MHz and -0.2 mV at 1 GHz; and the trim is made at
+   200 MHz while the row takes the worst of 50 MHz, 200 MHz and 1 GHz (review
+   case C2), which adds up to 0.8 mV here. Attempt 1 of 3. Next: search and
+   compare runs long enough to settle (about 1 us), and the compare step
+   judging the kept code on the worst of the three frequencies. Listed in
+   signoff/pending with its best figure.
