@@ -91,7 +91,7 @@ def main():
          f"gm/ID 12: gm {12*I_TAIL*1e3:.1f} mS, Vgs {d['vgs']:.2f} V, fT {d['ft_hz']/1e9:.0f} GHz; "
          f"L 0.2 not 0.13: Vth {lookup('nmos',0.2,12,0.3)['vth']:.2f} vs {lookup('nmos',0.13,12,0.3)['vth']:.2f} V "
          f"and better matching; one finger at 10 uA is the replica")
-    line("replica XMRF, XMCB, XMCN", f"L 0.2 W {wf_rf} (1 finger)",
+    line("replica XMRF, XMCB", f"L 0.2 W {wf_rf} (1 finger)",
          "one RF finger at I_REF: same current density, so the replica's Vgs is the RF pair's")
 
     # tails: L 0.5, gm/ID 12: Vdsat ~0.13 V at Vds ~0.25 V; r_o ~4-5 k (V_A ~1.8 V at this L)
@@ -142,7 +142,10 @@ def main():
     r_b = 5e3                                              # R_B: with C_c, 1/(2 pi R_b C_c)
     line("R_b per side", f"w 1 l {rppd_len(r_b, 1.0, rsh, heads):.2f} um = {r_b:.0f} ohm",
          f"high-pass {1/(2*math.pi*r_b*C_C)/1e6:.1f} MHz with C_c; noise is common to both cells, moved to f_LO (R8)")
-    r_r = V_XR / I_REF
+    # XMRN has no cascode (one bias state, doc/failures.md): at its Vds of ~0.6 V
+    # against XMB's 0.25 V it carries ~20 % more; measured 0.30 V on 25 k at tt,
+    # so R_R is scaled by 0.25/0.30 to keep the tails' drains at V_XR
+    r_r = V_XR / I_REF * 0.25 / 0.30
     line("R_R replica", f"w 0.5 l {rppd_len(r_r, 0.5, rsh, heads):.2f} um = {r_r/1e3:.0f} k",
          f"sets the replica source, so the tails' Vds, to {V_XR} V: tail and RF margins balanced "
          f"at ss_cold (check_psd_pair --corner ss_cold)")
