@@ -35,7 +35,8 @@ XMRN npd   IBPSD VSS VSS sg13_lv_nmos w=1.63u l=0.5u ng=1
 * XMPD/XMPR: PMOS 1:1, L 1, gm/ID 14 (4 x 4.44 um): Vdsat ~0.1 V, XMPR keeps ~0.24 V at ss_cold.
 XMPD npd   npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
 XMPR VCMRF npd VDD VDD sg13_lv_pmos w=17.8u l=1u ng=4
-* XMRF: one RF finger at 10 uA = the RF pair's current density, diode-connected: VCMRF.
+* XMRF: one RF finger, diode-connected: VCMRF. At the replica's ~12 uA its Vgs is a few mV
+* above the RF pair's (10 uA a finger); R_R's sizing takes up the difference.
 XMRF VCMRF VCMRF xr VSS sg13_lv_nmos w=0.87u l=0.2u ng=1
 * R_R ~21 k (w 0.5, l 40.3): 0.25 V = the tails' Vds at the replica's ~12 uA (l scaled
 * from 48.7 um by 0.25/0.30 V measured without the cascode); margins balanced at ss_cold.

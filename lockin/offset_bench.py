@@ -16,9 +16,11 @@ pre-trim offset_i_pre_mv, offset_q_pre_mv signed, for their spread.
 
 Each run's output is the mean of the differential outputs over the whole LO
 periods of its last 0.1 us. The DAC code is in the operating point, so the
-biquads start settled and only the LO's running shifts them: that shift
-settles within ~0.4 us (tt, mismatch sample 3: 0.77 mV of Q moved, 0.01 mV
-left at 0.5 us), so search runs last 0.5 us and check runs 0.6 us.
+biquads start settled and only the LO's running shifts them. On a sample
+with MOS mismatch only that shift settled within ~0.4 us (0.77 mV moved,
+0.01 mV left at 0.5 us), so search runs last 0.5 us and check runs 0.6 us;
+with the sign-off's resistor mismatch too, one sample was still ~0.3 mV
+short at 0.5 us, which cost offset_i its limit (doc/failures.md, attempt 1).
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR; exits non-zero when a
 simulation fails or prints no result.
 """
@@ -33,7 +35,7 @@ from lockin import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 GAIN = 1.0                       # trimmed channel gain, V/V: the referral to the input
-T_SEARCH = 0.5e-6               # search runs: the LO's shift of the outputs settles in ~0.4 us
+T_SEARCH = 0.5e-6               # search runs: short of settled on some samples (doc/failures.md)
 T_CHECK = 0.6e-6                # check runs, whose outputs are the figures
 T_AVG = 0.1e-6                  # outputs averaged over the whole LO periods of the last 0.1 us
 DECK = """* offset run {name}: f_lo = {f_lo:g} Hz, codes I {ci} Q {cq}

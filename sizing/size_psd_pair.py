@@ -103,7 +103,8 @@ def main():
          f"at 0.3 V shunts R_D/2 (in g_refined); longer L would load the sources (HF gain peaking)")
     line("bias XMB, XMRN", f"L 0.5 W {wf_t} (1 finger)",
          f"one tail finger at {I_REF*1e6:.0f} uA: tails mirror x{N_MIRROR}; XMB's drain held at the "
-         f"tails' Vds by the cascode XMCB (gate VCMRF), so CLM does not skew the ratio")
+         f"tails' Vds by the cascode XMCB (gate VCMRF), so CLM does not skew the ratio; XMRN, "
+         f"uncascoded at Vds ~0.6 V, gives the replica ~20 % more")
 
     # switches: L 0.2 (Vth 0.36 vs 0.44 at 0.13 raises the switch source by ~0.07 V), gm/ID 14
     d = lookup("nmos", 0.2, 14, 0.3)
@@ -118,7 +119,7 @@ def main():
     w_p = width_for("pmos", 1.0, 14, I_REF, 0.3)
     line("PMOS mirror XMPD, XMPR", f"L 1 W {4*round(w_p/4, 2):.1f} (4 x {round(w_p/4, 2)} um)",
          f"gm/ID 14: |Vgs| {d['vgs']:.2f} V, Vdsat ~0.1 V: XMPR keeps ~0.25 V at ss_cold, 1.08 V "
-         f"(VCMRF ~0.82 V); L 1 for gm/gds {d['gm_gds']:.0f}")
+         f"(VCMRF ~0.88 V, channel op at ss_cold); L 1 for gm/gds {d['gm_gds']:.0f}")
 
     # resistors
     r_l = V_DROP / I_TAIL

@@ -70,14 +70,15 @@ architecture's smaller circuit is the next step.
 settling run (tt) of that CI run.
 
 Block figures at typical from the sizing checks (outside the sign-off; each
-line names the command that made it, run on 2026-12-22):
+line names the command that made it, run on 2026-12-22 and 2026-12-23; the
+biquad, DAC and bias cells have not changed since their runs):
 
 | block | figure | value | run |
 |---|---|---|---|
-| detector pair | conversion gain, 200 MHz, from the RF pins (budget 0.367) | 0.3624 | `python3 sizing/check_psd_pair.py --corner tt` |
-| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.014 (x = 3.81) | same |
-| detector pair | flatness 50 MHz - 1 GHz | 0.128 dB | same |
-| detector pair | supply current, LO at 200 MHz | 1.233 mA | same |
+| detector pair | conversion gain, 200 MHz, from the RF pins (budget 0.367) | 0.3592 | `python3 sizing/check_psd_pair.py --corner tt --only op,gain,flat` on commit d453f24's cells |
+| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 | same |
+| detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
+| detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
 | biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.720 / 2.03 MHz / 0.729 | `python3 sizing/check_biquad.py tt` |
 | biquad | gain at codes 0 and 15 | -8.8 % / +7.3 % | same |
 | biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | same |
@@ -86,7 +87,7 @@ line names the command that made it, run on 2026-12-22):
 | channel | gain code of tt, 1.2 V, 27 C: codes 8 / 9 / 10 | 0.98296 / 0.99360 / 1.00418 (code 10 kept) | `python3 trim/find_gain_code.py --process tt --codes 8,9,10` |
 | channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98107 / 0.99231 / 1.00351 (code 7 kept) | `python3 trim/find_gain_code.py --process ss --codes 5,6,7` |
 | channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 12 / 13 / 14 | 0.99321 / 1.00322 / 1.01317 (code 13 kept) | `python3 trim/find_gain_code.py --process ff --codes 12,13,14` |
-| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py` |
+| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py`, before the replica change of f0e673f |
 
 ### What was run and what was not
 

@@ -83,7 +83,8 @@ Figures from `python3 sizing/check_psd_pair.py --corner C`.
 
 ## LO interface (R5): a run outside CI with a VDD/2 crossing
 
-`python3 sizing/run_lo_crossing.py` (2026-12-22): the channel at ss_cold
+`python3 sizing/run_lo_crossing.py` (2026-12-22, on the detector pair before
+the replica change of commit f0e673f; not run again since): the channel at ss_cold
 (ss, wcs passives, 1.08 V, -40 C, gain code 8, 200 MHz, 20 mV, phase 0),
 magnitude gain with three LOs:
 
@@ -104,7 +105,8 @@ host's LO buffer does not guarantee.
 ## Open shortfalls of the first cut (no fix yet)
 
 1. **Noise stretch row missed: 43.3 nV/rtHz against 30** (bench `noise`, tt,
-   `signoff sim signoff/lockin.toml noise --corner tt`, an estimate). Of it,
+   `signoff sim signoff/lockin.toml noise --corner tt`, an estimate, before
+   the replica change of f0e673f; 43.75 in `.ci/run` on f0e673f). Of it,
    38.7 nV/rtHz are baseband sources, mostly the biquads' Gm1 pairs and
    their PMOS loads (12.8 nV/rtHz at the biquad input, divided by the
    detector's 0.36), and 19.5 nV/rtHz the input side (tails, R_D). Attempt
