@@ -76,7 +76,7 @@ biquad, DAC and bias cells have not changed since their runs):
 | block | figure | value | run |
 |---|---|---|---|
 | detector pair | conversion gain, 200 MHz, from the RF pins (budget 0.367) | 0.3592 | `python3 sizing/check_psd_pair.py --corner tt --only op,gain,flat` on commit d453f24's cells |
-| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 | same |
+| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 (x = 3.81) | same |
 | detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
 | detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
 | biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.720 / 2.03 MHz / 0.729 | `python3 sizing/check_biquad.py tt` |
