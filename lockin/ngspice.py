@@ -40,12 +40,17 @@ def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=1):
 
 
 def cell_includes(cells):
-    return "".join(f".include {ROOT / 'cells' / (c + '.spice')}\n" for c in cells)
+    paths = [Path(c) if str(c).endswith(".spice") else ROOT / "cells" / f"{c}.spice" for c in cells]
+    for path in paths:
+        if not path.is_file():
+            raise FileNotFoundError(f"no netlist {path}")
+    return "".join(f".include {path}\n" for path in paths)
 
 
 def run(body: str, folder, cells=(), corner="tt", process=None, vdd=None, temp=None,
         mismatch=False, seed=1, timeout=1800, name="run"):
-    """Write title + header + cells + body into folder/name.sp, run ngspice -b, return (rc, log, figures)."""
+    """Write title + header + cells + body into folder/name.sp, run ngspice -b, return (rc, log, figures).
+    A cell is a name under cells/ or the path of a netlist (an extracted view)."""
     proc, v0, t0 = CORNERS.get(corner, (corner, 1.2, 27))
     process = process or proc
     vdd = v0 if vdd is None else vdd

@@ -29,9 +29,42 @@ def test_record_writes_only_its_process(tmp_path, monkeypatch):
     text = (ROOT / "trim" / "codes.toml").read_text()
     (tmp_path / "trim" / "codes.toml").write_text(text)
     monkeypatch.setattr(fg, "ROOT", tmp_path)
-    fg.record("ff", 11, "a run")
+    fg.record("ff", 11, "a run", view="schematic")
     import tomllib
-    codes = {c["process_id"]: c for c in tomllib.loads((tmp_path / "trim" / "codes.toml").read_text())["code"]}
+    codes = {c["process_id"]: c for c in tomllib.loads((tmp_path / "trim" / "codes.toml").read_text())["code"] if c["view"] == "schematic"}
     assert codes[2]["gain_code"] == 11 and codes[2]["run"] == "a run"
-    old = {c["process_id"]: c for c in tomllib.loads(text)["code"]}
+    old = {c["process_id"]: c for c in tomllib.loads(text)["code"] if c["view"] == "schematic"}
     assert codes[0] == old[0] and codes[1] == old[1]
+
+
+def test_record_keeps_the_other_view(tmp_path, monkeypatch):
+    (tmp_path / "trim").mkdir()
+    text = (ROOT / "trim" / "codes.toml").read_text()
+    (tmp_path / "trim" / "codes.toml").write_text(text)
+    monkeypatch.setattr(fg, "ROOT", tmp_path)
+    fg.record("tt", 3, "another run", view="schematic")
+    import tomllib
+    codes = {(c["process_id"], c["view"]): c for c in tomllib.loads((tmp_path / "trim" / "codes.toml").read_text())["code"]}
+    old = {(c["process_id"], c["view"]): c for c in tomllib.loads(text)["code"]}
+    assert codes[(0, "schematic")]["gain_code"] == 3
+    assert codes[(0, "extracted")] == old[(0, "extracted")]
+
+
+def test_extracted_view_needs_the_merged_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(fg, "EXTRACTED_PAIR", tmp_path / "none.spice")
+    with pytest.raises(FileNotFoundError):
+        fg.cells_of("extracted")
+    assert fg.cells_of("schematic")[0] == "lockin_psd_pair"
+
+
+def test_include_holds_one_view():
+    spec = importlib.util.spec_from_file_location("write_codes", ROOT / "trim" / "write_codes.py")
+    wc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(wc)
+    codes = [{"process": p, "process_id": k, "view": v, "gain_code": c, "run": "r"}
+             for k, p in enumerate(("tt", "ss", "ff")) for v, c in (("schematic", 4), ("extracted", 11))]
+    inc = wc.render(codes)
+    assert "process_id == 1 ? 11 : process_id == 2 ? 11 : 11" in inc
+    assert "schematic" not in inc.replace("* Gain", "")
+    with pytest.raises(ValueError):
+        wc.render([c for c in codes if c["view"] == "schematic"])
