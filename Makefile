@@ -4,10 +4,11 @@
 #   make tables   rebuild the gm/ID tables from ngspice sweeps
 #   make codes    trim/codes.inc from trim/codes.toml
 #   make blocks   each block's sizing check at typical (outside the sign-off)
+#   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: channel test unit signoff tables codes blocks pending
+.PHONY: channel test unit signoff tables codes blocks pending layout
 channel:
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -31,3 +32,6 @@ codes:
 
 blocks:
 	@set -e; for s in sizing/check_*.py; do echo "== $$s"; $(PYTHON) $$s; done
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/psd_pair.py

@@ -18,8 +18,9 @@
 * point that ngspice could not find at ss_cold (doc/failures.md); without it the bias
 * has one state: a starved pin rises, XMRN conducts harder and VCMRF rises.
 * Sizes: sizing/size_psd_pair.py (gm/ID tables, tt 27 C); checks: sizing/check_psd_pair.py.
-* Estimated parasitics (schematic only, marked "est."): MIM bottom plate 3 % of the MIM to
-* VSS on the plate's net, wire loads of a few fF on the long nets.
+* The pair is drawn (layout/psd_pair.py), so its schematic holds kit devices only: the
+* estimated wire and MIM bottom-plate capacitors are gone, and the extraction of the
+* layout supplies them.
 *
 * Ports: VDD VSS RFP RFN LOIP LOIN LOQP LOQN IOP ION QOP QON IBPSD
 .subckt lockin_psd_pair VDD VSS RFP RFN LOIP LOIN LOQP LOQN IOP ION QOP QON IBPSD
@@ -50,15 +51,9 @@ XCV  VCMRF VSS cap_cmim w=25.8u l=25.8u
 * C_c 4 pF per side (51.5 um square); top plate on the gate, bottom plate on the pin.
 XCCP gp RFP cap_cmim w=51.5u l=51.5u
 XCCN gn RFN cap_cmim w=51.5u l=51.5u
-* est. bottom plate and wire of C_c: 3 % of 4 pF, on the pin side (driven by the 50 ohm source)
-CBP  RFP VSS 120f
-CBN  RFN VSS 120f
 * R_b 5 k (w 1, l 19.16) to VCMRF: high-pass 1/(2 pi R_b C_c) = 8 MHz.
 XRBP gp VCMRF VSS rppd w=1u l=19.16u
 XRBN gn VCMRF VSS rppd w=1u l=19.16u
-* est. wire of the gate nets to both cells
-CWGP gp VSS 8f
-CWGN gn VSS 8f
 
 * ---------------------------------------------------------------- I cell
 * split tails, L 0.5, gm/ID 12, 30 x 1.63 um: 300 uA each, Vdsat ~0.13 V at Vds ~0.25 V
@@ -68,13 +63,13 @@ XTI2 si2 IBPSD VSS VSS sg13_lv_nmos w=48.9u l=0.5u ng=30
 XMI1 ai gp si1 VSS sg13_lv_nmos w=26.1u l=0.2u ng=30
 XMI2 bi gn si2 VSS sg13_lv_nmos w=26.1u l=0.2u ng=30
 * R_D = 5 units in series + 2 units in parallel = 5.5 x 400 = 2.2 k (gain target 0.367)
-XRDI1 si1  rdi1 VSS rppd w=2u l=2.824u
-XRDI2 rdi1 rdi2 VSS rppd w=2u l=2.824u
-XRDI3 rdi2 rdi3 VSS rppd w=2u l=2.824u
-XRDI4 rdi3 rdi4 VSS rppd w=2u l=2.824u
-XRDI5 rdi4 rdi5 VSS rppd w=2u l=2.824u
-XRDI6 rdi5 si2  VSS rppd w=2u l=2.824u
-XRDI7 rdi5 si2  VSS rppd w=2u l=2.824u
+XRDI1 si1  rdi1 VSS rppd w=2u l=2.825u
+XRDI2 rdi1 rdi2 VSS rppd w=2u l=2.825u
+XRDI3 rdi2 rdi3 VSS rppd w=2u l=2.825u
+XRDI4 rdi3 rdi4 VSS rppd w=2u l=2.825u
+XRDI5 rdi4 rdi5 VSS rppd w=2u l=2.825u
+XRDI6 rdi5 si2  VSS rppd w=2u l=2.825u
+XRDI7 rdi5 si2  VSS rppd w=2u l=2.825u
 * switch quad, L 0.2 (Vth 0.36 V), gm/ID 14 at the full 300 uA, 16 x 2.6 um:
 * LOIP high steers ai to ION and bi to IOP; LOIN high steers ai to IOP and bi to ION.
 XSI1 ION LOIP ai VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
@@ -82,57 +77,34 @@ XSI2 IOP LOIP bi VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSI3 IOP LOIN ai VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSI4 ION LOIN bi VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 * R_L = 2 units in series = 800 ohm per side: 0.24 V drop at 300 uA
-XRLIP1 VDD  rlip VSS rppd w=2u l=2.824u
-XRLIP2 rlip IOP  VSS rppd w=2u l=2.824u
-XRLIN1 VDD  rlin VSS rppd w=2u l=2.824u
-XRLIN2 rlin ION  VSS rppd w=2u l=2.824u
+XRLIP1 VDD  rlip VSS rppd w=2u l=2.825u
+XRLIP2 rlip IOP  VSS rppd w=2u l=2.825u
+XRLIN1 VDD  rlin VSS rppd w=2u l=2.825u
+XRLIN2 rlin ION  VSS rppd w=2u l=2.825u
 * C_1 = 2 x 1.25 pF (28.7 um squares) cross-connected: first pole 1/(2 pi 2 R_L C_1) ~40 MHz
 XC1IA IOP ION cap_cmim w=28.7u l=28.7u
 XC1IB ION IOP cap_cmim w=28.7u l=28.7u
-* est. bottom plates of C_1 (3 % of 1.25 pF), one on each output
-CB1IA ION VSS 37.5f
-CB1IB IOP VSS 37.5f
-* est. wire loads: switch sources, tail nodes, outputs to the biquad and DAC
-CWAI ai  VSS 3f
-CWBI bi  VSS 3f
-CWSI1 si1 VSS 2f
-CWSI2 si2 VSS 2f
-CWIOP IOP VSS 10f
-CWION ION VSS 10f
 
 * ---------------------------------------------------------------- Q cell (same as I)
 XTQ1 sq1 IBPSD VSS VSS sg13_lv_nmos w=48.9u l=0.5u ng=30
 XTQ2 sq2 IBPSD VSS VSS sg13_lv_nmos w=48.9u l=0.5u ng=30
 XMQ1 aq gp sq1 VSS sg13_lv_nmos w=26.1u l=0.2u ng=30
 XMQ2 bq gn sq2 VSS sg13_lv_nmos w=26.1u l=0.2u ng=30
-XRDQ1 sq1  rdq1 VSS rppd w=2u l=2.824u
-XRDQ2 rdq1 rdq2 VSS rppd w=2u l=2.824u
-XRDQ3 rdq2 rdq3 VSS rppd w=2u l=2.824u
-XRDQ4 rdq3 rdq4 VSS rppd w=2u l=2.824u
-XRDQ5 rdq4 rdq5 VSS rppd w=2u l=2.824u
-XRDQ6 rdq5 sq2  VSS rppd w=2u l=2.824u
-XRDQ7 rdq5 sq2  VSS rppd w=2u l=2.824u
+XRDQ1 sq1  rdq1 VSS rppd w=2u l=2.825u
+XRDQ2 rdq1 rdq2 VSS rppd w=2u l=2.825u
+XRDQ3 rdq2 rdq3 VSS rppd w=2u l=2.825u
+XRDQ4 rdq3 rdq4 VSS rppd w=2u l=2.825u
+XRDQ5 rdq4 rdq5 VSS rppd w=2u l=2.825u
+XRDQ6 rdq5 sq2  VSS rppd w=2u l=2.825u
+XRDQ7 rdq5 sq2  VSS rppd w=2u l=2.825u
 XSQ1 QON LOQP aq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSQ2 QOP LOQP bq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSQ3 QOP LOQN aq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
 XSQ4 QON LOQN bq VSS sg13_lv_nmos w=41.6u l=0.2u ng=16
-XRLQP1 VDD  rlqp VSS rppd w=2u l=2.824u
-XRLQP2 rlqp QOP  VSS rppd w=2u l=2.824u
-XRLQN1 VDD  rlqn VSS rppd w=2u l=2.824u
-XRLQN2 rlqn QON  VSS rppd w=2u l=2.824u
+XRLQP1 VDD  rlqp VSS rppd w=2u l=2.825u
+XRLQP2 rlqp QOP  VSS rppd w=2u l=2.825u
+XRLQN1 VDD  rlqn VSS rppd w=2u l=2.825u
+XRLQN2 rlqn QON  VSS rppd w=2u l=2.825u
 XC1QA QOP QON cap_cmim w=28.7u l=28.7u
 XC1QB QON QOP cap_cmim w=28.7u l=28.7u
-CB1QA QON VSS 37.5f
-CB1QB QOP VSS 37.5f
-CWAQ aq  VSS 3f
-CWBQ bq  VSS 3f
-CWSQ1 sq1 VSS 2f
-CWSQ2 sq2 VSS 2f
-CWQOP QOP VSS 10f
-CWQON QON VSS 10f
-* est. LO wires (equal length to both cells)
-CWLOIP LOIP VSS 10f
-CWLOIN LOIN VSS 10f
-CWLOQP LOQP VSS 10f
-CWLOQN LOQN VSS 10f
 .ends lockin_psd_pair

@@ -124,7 +124,8 @@ def main():
     # resistors
     r_l = V_DROP / I_TAIL
     r_u = r_l / 2
-    l_u = rppd_len(r_u, 2.0, rsh, heads)
+    # drawn on the 5 nm grid, which the rppd PCell's heads follow (DRC Offgrid)
+    l_u = round(rppd_len(r_u, 2.0, rsh, heads) / 0.005) * 0.005
     line("unit rppd (R_L, R_D)", f"w 2 l {l_u:.3f} um = {r_u:.0f} ohm",
          "one unit for R_L and R_D, so R_L/R_D is a count of like devices (R1)")
     line("R_L per side", f"2 units in series = {2*r_u:.0f} ohm",

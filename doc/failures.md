@@ -81,6 +81,47 @@ Figures from `python3 sizing/check_psd_pair.py --corner C`.
    `ngspice -b` ran the transient twice, doubling the CPU time. Fix: the
    .control block alone starts the analysis.
 
+## Detector pair layout (layout/psd_pair.py)
+
+Figures from `signoff run signoff/psd_pair.toml --only drc,lvs` after
+`make layout`, and from an operating point at tt outside the sign-off: the
+stimulus of benches/block/psd_pair_op.sp on the schematic, on
+build/extracted/lockin_psd_pair.spice and on its merged netlist (run folder
+/work/runs/layout/opcheck).
+
+1. **Off-grid shapes inside the rppd PCells** (DRC Offgrid on GatPoly, Cont,
+   Metal1, pSD, SalBlock, EXTBlock and PolyRes, 52 to 180 each). Cause: the
+   unit resistor of R_L and R_D was 2.824 um long, and the PCell draws its
+   heads at the body's length, so every head fell 1 nm off the 5 nm grid.
+   Row origins summed from that length (the RF row at y = 86.654) were off
+   the grid as well. Fix: the unit is 2.825 um in the schematic, the sizing
+   script and the layout (0.04 % more resistance, R_L/R_D unchanged), and
+   every row and device origin is snapped to the grid.
+2. **Open gate of XMCB and small Metal1 on single-finger straps** (LVS: a
+   gate net at (116.65, 87.665) floating; DRC M1.d three times, M1.b once).
+   Cause: the gate strap's Metal1 over one contact was 0.26 um square
+   (0.068 um2, under the 0.09 um2 minimum), and XMCB's gate pad sat 10 nm
+   short of it. Fix: the strap's Metal1 of a one-finger device is 0.36 um
+   wide, which also reaches the pad.
+3. **gp and gn shorted through R_B's via stack** (LVS: rppd 10 against 11,
+   the two R_B in parallel; nets VCMRF, gp and gn unmatched; DRC V4.a at
+   (4, 76.79)). Cause: both R_B stood with their tops on the VCMRF track,
+   so their bottom heads landed on the gp track, and the Metal4 pad of the
+   gn stack shorted the two gate nets. On the gp side a second Via4 overlapped
+   the riser's. Fix: each R_B stands on its own gate track, its bottom pad
+   on the track's centre line, and its top joins VCMRF by a Metal4 strap.
+4. **Via4 of the Q R_D drop 0.12 um from a tail riser's** (DRC V4.b at
+   (88.5, 75.4), both on sq2). Fix: the drop moved 0.3 um east.
+5. **Floating dummy resistors stopped the extracted operating point**
+   (the extraction's op at tt: "singular matrix" on a dummy's net, gmin and
+   source stepping failed and ngspice fell back to a transient op, supply
+   current 1.2409 mA against 1.2387 mA of the schematic). Cause: the end
+   dummies of R_D and R_L had their two heads joined to each other and
+   nothing else, so the net had no DC path. Fix: the R_D dummies are tied to
+   the VSS rail and the R_L dummies to VDD. The extraction and its merged
+   netlist now converge directly and read 1.2387 mA, the same as the
+   schematic.
+
 ## LO interface (R5): a run outside CI with a VDD/2 crossing
 
 `python3 sizing/run_lo_crossing.py` (2026-12-22, on the detector pair before
