@@ -5,11 +5,13 @@
 #   make codes    trim/codes.inc from trim/codes.toml
 #   make blocks   each block's sizing check at typical (outside the sign-off)
 #   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
+#   make extract  the pair's extraction, its fingers merged (build/merged/lockin_psd_pair.spice)
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: channel test unit signoff tables codes blocks pending layout
-channel:
+.PHONY: channel test unit signoff tables codes blocks pending layout extract
+channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
 test: unit pending signoff
@@ -21,7 +23,7 @@ pending:
 	@echo "== signoff/pending: rows, parts and faults not met or not built yet"
 	@cat signoff/pending
 
-signoff:
+signoff: extract
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 tables:
@@ -35,3 +37,7 @@ blocks:
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/psd_pair.py
+
+extract: layout
+	signoff extract -D pair_view= signoff/psd_pair.toml lockin_psd_pair
+	$(PYTHON) layout/merge_fingers.py build/extracted/lockin_psd_pair.spice build/merged/lockin_psd_pair.spice
