@@ -5,7 +5,9 @@
 * the trimmed channel gain (1.0 V/V); input-side sources (carrier source,
 * Rb, R_D, RF pairs, tails) at f_LO = 200 MHz at the detector output,
 * referred through the static detector gain at f_LO and scaled by pi/2 for
-* square-wave folding. lockin.post noise sums them (lockin/noise.py).
+* square-wave folding. lockin.post noise sums them (lockin/noise.py), taking
+* a source as input-side by the nets of its device in the flattened listing
+* that this deck writes (noise_netlist.txt), not by its name.
 * LO static: LOIP and LOQP high, LOIN and LOQN low, each through 50 ohm.
 .param osi_code = 15
 .param osq_code = 15
@@ -41,6 +43,7 @@ cloqp oqp 0 0.5p
 cloqn oqn 0 0.5p
 .control
 set num_threads=1
+listing expand > noise_netlist.txt
 op
 * each analysis leaves its spectrum as the current plot
 noise v(oip,oin) vrfp lin 1 100k 100k 1

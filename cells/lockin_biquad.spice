@@ -14,59 +14,71 @@
 * output conductance: Q 0.729), Gm1 = 26 (2.73 Gm2 IBF/IBG plus ~5 % lost to
 * the output node's conductance: gain 2.72 at code 8).
 *
-* The file holds the biquad's circuit once, as lockin_biquad_core, whose
-* extra ports split the two VCMFB lines and the Gm2 feedback input so that
-* benches/stability.sp can break each loop (Tian); lockin_biquad joins them.
+* The file holds the biquad's circuit once: node 1 with its input stage as
+* lockin_biquad_input, the rest in lockin_biquad_core, whose extra ports split
+* the two VCMFB lines and the Gm2 feedback input so that benches/stability.sp
+* can break each loop (Tian); lockin_biquad joins them.
 .subckt lockin_biquad VDD VSS INP INN OUTP OUTN IBF IBG VCMREF
 xcore VDD VSS INP INN OUTP OUTN IBF IBG VCMREF vcf1 vcf1 vcf2 vcf2 OUTP OUTN lockin_biquad_core
 .ends lockin_biquad
 
+* Node 1 with its input: Gm1 from the detector, the damping GmQ, node 1's CMFB
+* and capacitors, and both bias diodes. The 1 GHz benches load the detector
+* pair with this stage alone (benches/include/pair.inc).
 * CF1/CG1: node 1's CMFB output / the gates of the loads on node 1 (joined in use)
-* CF2/CG2: the same for node 2; FBP/FBN: Gm2's inputs (joined to OUTP/OUTN in use)
-.subckt lockin_biquad_core VDD VSS INP INN OUTP OUTN IBF IBG VCMREF CF1 CG1 CF2 CG2 FBP FBN
+.subckt lockin_biquad_input VDD VSS INP INN N1P N1N IBF IBG VCMREF CF1 CG1
 * bias diodes: two tail fingers each (5 uA per finger, L 4 um), as the tails
 xdf IBF IBF VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
 xdg IBG IBG VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
 * Gm1: input, 26 units from IBG (131 uA at code 8), gm 1.3 mS per device,
 * pair 2 x 179 um x 2 um for the 1/f corner
-xg1 VDD VSS INP INN n1p n1n IBG CG1 lockin_ota nu=26
-* Gm2: feedback from the output into node 1, inverted
-xg2 VDD VSS FBP FBN n1n n1p IBF CG1 lockin_ota nu=9
+xg1 VDD VSS INP INN N1P N1N IBG CG1 lockin_ota nu=26
 * GmQ: damping of node 1, its own input inverted
-xgq VDD VSS n1p n1n n1n n1p IBF CG1 lockin_ota nu=11
-* Gm3: node 1 into the output node
-xg3 VDD VSS n1p n1n OUTP OUTN IBF CG2 lockin_ota nu=9
+xgq VDD VSS N1P N1N N1N N1P IBF CG1 lockin_ota nu=11
 * one CMFB per node, driving every OTA on it (R4); the OTA loads are its
-* second stage (node 1: 45 load units per side, node 2: 9)
-xc1 VDD VSS n1p n1n VCMREF CF1 IBF lockin_cmfb na=2
-xc2 VDD VSS OUTP OUTN VCMREF CF2 IBF lockin_cmfb na=1
-* CMFB Miller compensation: loads' gate line to each side of its node, 1.0 pF
+* second stage (45 load units per side with Gm2)
+xc1 VDD VSS N1P N1N VCMREF CF1 IBF lockin_cmfb na=2
+* CMFB Miller compensation: loads' gate line to each side of the node, 1.0 pF
 * (25.8 um square); CM only, a grounded 1.0 pF per side for the difference
-xcc1p n1p CG1 cap_cmim w=25.8e-6 l=25.8e-6
-xcc1n n1n CG1 cap_cmim w=25.8e-6 l=25.8e-6
-xcc2p OUTP CG2 cap_cmim w=25.8e-6 l=25.8e-6
-xcc2n OUTN CG2 cap_cmim w=25.8e-6 l=25.8e-6
+xcc1p N1P CG1 cap_cmim w=25.8e-6 l=25.8e-6
+xcc1n N1N CG1 cap_cmim w=25.8e-6 l=25.8e-6
 * estimate: their bottom plates (on the gate line), 3 % of 2 pF, and wire
 cbcc1 CG1 VSS 60f
-cbcc2 CG2 VSS 60f
-* integrating MIM, node 1: two halves in opposite orientation so each side
-* carries one bottom plate; 2 x 8.66 pF (76 um square) + gate, Miller and
-* wire loads ~ 17.9 pF differential (f0 2.0 MHz at tt in the block bench)
-xc1a n1p n1n cap_cmim w=76e-6 l=76e-6
-xc1b n1n n1p cap_cmim w=76e-6 l=76e-6
+* integrating MIM: two halves in opposite orientation so each side carries
+* one bottom plate; 2 x 8.66 pF (76 um square) + gate, Miller and wire loads
+* ~ 17.9 pF differential (f0 2.0 MHz at tt in the block bench)
+xc1a N1P N1N cap_cmim w=76e-6 l=76e-6
+xc1b N1N N1P cap_cmim w=76e-6 l=76e-6
 * estimate: bottom plate and wire of each half, 3 % of 8.66 pF, to VSS
-cbp1a n1n VSS 260f
-cbp1b n1p VSS 260f
+cbp1a N1N VSS 260f
+cbp1b N1P VSS 260f
+* estimate: wiring of the long nets between the OTAs
+cw1p N1P VSS 20f
+cw1n N1N VSS 20f
+cwf1 CG1 VSS 10f
+.ends lockin_biquad_input
+
+* CF1/CG1: node 1's CMFB output / the gates of the loads on node 1 (joined in use)
+* CF2/CG2: the same for node 2; FBP/FBN: Gm2's inputs (joined to OUTP/OUTN in use)
+.subckt lockin_biquad_core VDD VSS INP INN OUTP OUTN IBF IBG VCMREF CF1 CG1 CF2 CG2 FBP FBN
+* node 1: Gm1, GmQ, CMFB, capacitors, bias diodes
+xin VDD VSS INP INN n1p n1n IBF IBG VCMREF CF1 CG1 lockin_biquad_input
+* Gm2: feedback from the output into node 1, inverted
+xg2 VDD VSS FBP FBN n1n n1p IBF CG1 lockin_ota nu=9
+* Gm3: node 1 into the output node
+xg3 VDD VSS n1p n1n OUTP OUTN IBF CG2 lockin_ota nu=9
+* node 2's CMFB; its loads are Gm3's, 9 units per side
+xc2 VDD VSS OUTP OUTN VCMREF CF2 IBF lockin_cmfb na=1
+* CMFB Miller compensation of node 2, as node 1's
+xcc2p OUTP CG2 cap_cmim w=25.8e-6 l=25.8e-6
+xcc2n OUTN CG2 cap_cmim w=25.8e-6 l=25.8e-6
+cbcc2 CG2 VSS 60f
 * integrating MIM, node 2 (the output)
 xc2a OUTP OUTN cap_cmim w=76e-6 l=76e-6
 xc2b OUTN OUTP cap_cmim w=76e-6 l=76e-6
 cbp2a OUTN VSS 260f
 cbp2b OUTP VSS 260f
-* estimate: wiring of the long nets between the OTAs
-cw1p n1p VSS 20f
-cw1n n1n VSS 20f
 cw2p OUTP VSS 20f
 cw2n OUTN VSS 20f
-cwf1 CG1 VSS 10f
 cwf2 CG2 VSS 10f
 .ends lockin_biquad_core

@@ -3,7 +3,7 @@ folder ($SIGNOFF_DIR, or --dir), printing `name = value` lines.
 
   python3 -m lockin.post settling --f-lo 50e6 --t-step 1e-6 --t-pre 0.2e-6
   python3 -m lockin.post phase1g  --f-lo 1e9 --periods 200 --vin 25e-3
-  python3 -m lockin.post noise    --gain 1.0
+  python3 -m lockin.post noise    --gain 1.0 --pair xdut.xpsd
   python3 -m lockin.post flatness --freqs 50e6,100e6,200e6,500e6,1e9 (as the deck names its files) --periods-max 200 --vin 20e-3
 
 Any record that is missing, short or garbled ends the script with an error
@@ -65,14 +65,12 @@ def flatness(folder, freqs, periods_max, window, vin):
     return {"flatness_db": m.flatness_db(mags)}
 
 
-INPUT_SIDE = ["rrf", "xpsd.xmi", "xpsd.xmq", "xpsd.xrb", "xpsd.xrd", "xpsd.xti", "xpsd.xtq"]
-
-
-def noise_est(folder, gain, patterns=INPUT_SIDE):
+def noise_est(folder, gain, pair):
     from lockin import noise
     try:
         bb = noise.read_contributions((folder / "noise_bb.txt").read_text())
         lo = noise.read_contributions((folder / "noise_lo.txt").read_text())
+        devices = noise.read_listing((folder / "noise_netlist.txt").read_text())
         text = (folder / "ac_lo.txt").read_text()
     except (OSError, noise.NoiseError) as exc:
         raise m.MeasureError(f"noise: {exc}") from exc
@@ -80,7 +78,8 @@ def noise_est(folder, gain, patterns=INPUT_SIDE):
     if len(h) != 1:
         raise m.MeasureError("noise: ac_lo.txt holds no single h_static")
     try:
-        total, base, inp = noise.estimate(bb, lo, h[0], gain, patterns)
+        inside, _ = noise.input_side(devices, set(bb) | set(lo), pair)
+        total, base, inp = noise.estimate(bb, lo, h[0], gain, inside)
     except noise.NoiseError as exc:
         raise m.MeasureError(f"noise: {exc}") from exc
     return {"noise_nv": total * 1e9}
@@ -90,6 +89,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="lockin.post")
     ap.add_argument("bench", choices=["settling", "phase1g", "flatness", "noise"])
     ap.add_argument("--gain", type=float, default=1.0)
+    ap.add_argument("--pair", default="xdut.xpsd")
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     ap.add_argument("--f-lo", type=float, default=None)
     ap.add_argument("--t-step", type=float, default=1e-6)
@@ -108,7 +108,7 @@ def main(argv=None):
         elif a.bench == "phase1g":
             figs = phase1g(folder, a.f_lo or 1e9, a.periods, a.vin or 25e-3)
         elif a.bench == "noise":
-            figs = noise_est(folder, a.gain)
+            figs = noise_est(folder, a.gain, a.pair)
         else:
             freqs = [x.strip() for x in a.freqs.split(",") if x.strip()]
             figs = flatness(folder, freqs, a.periods_max, a.window, a.vin or 20e-3)

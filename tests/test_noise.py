@@ -39,7 +39,7 @@ def test_referral_of_known_resistors():
     # input side: a 50 ohm source at the detector output through h = 0.5, times pi/2
     bb = {"r_load": 2 * johnson(1e3), "rrfp": 99.0}          # rrfp is input-side: ignored at baseband
     lo = {"rrfp": 0.5 * johnson(50), "r_load": 1.0}           # r_load is baseband: ignored at f_LO
-    tot, base, inp = noise.estimate(bb, lo, h_static=0.5, gain=2.0, patterns=["rrf"])
+    tot, base, inp = noise.estimate(bb, lo, h_static=0.5, gain=2.0, inside={"rrfp"})
     assert base == pytest.approx(johnson(1e3))
     assert inp == pytest.approx(johnson(50) * math.pi / 2)
     assert tot == pytest.approx(math.hypot(johnson(1e3), johnson(50) * math.pi / 2))
@@ -47,7 +47,7 @@ def test_referral_of_known_resistors():
 
 def test_no_input_side_device_fails():
     with pytest.raises(noise.NoiseError):
-        noise.estimate({"r": 1e-9}, {"r": 1e-9}, 1.0, 1.0, ["rrf"])
+        noise.estimate({"r": 1e-9}, {"r": 1e-9}, 1.0, 1.0, {"rrfp"})
 
 
 def test_ngspice_resistor_noise_is_johnson(tmp_path):

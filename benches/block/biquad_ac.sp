@@ -23,7 +23,7 @@ clp outp 0 0.5p
 cln outn 0 0.5p
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcmref) v(xbq.xcore.n1p) v(xbq.xcore.n1n) i(vdd) v(xbq.vcf1) v(xbq.vcf2) v(xbq.xcore.xg1.tail) v(xbq.xcore.xg3.tail) v(inp) v(inn)
+save v(outp) v(outn) v(vcmref) v(xbq.xcore.n1p) v(xbq.xcore.n1n) i(vdd) v(xbq.vcf1) v(xbq.vcf2) v(xbq.xcore.xin.xg1.tail) v(xbq.xcore.xg3.tail) v(inp) v(inn)
 op
 let n1cm = (v(xbq.xcore.n1p)+v(xbq.xcore.n1n))/2
 let ocm = (v(outp)+v(outn))/2
@@ -36,7 +36,7 @@ echo "out_cm_err_mv = $&oerr"
 echo "out_diff_mv = $&odiff"
 echo "vcmfb1_v = $&v(xbq.vcf1)"
 echo "vcmfb2_v = $&v(xbq.vcf2)"
-echo "tail_gm1_v = $&v(xbq.xcore.xg1.tail)"
+echo "tail_gm1_v = $&v(xbq.xcore.xin.xg1.tail)"
 echo "tail_gm3_v = $&v(xbq.xcore.xg3.tail)"
 echo "idd_ua = $&idd"
 ac dec 100 1k 100Meg

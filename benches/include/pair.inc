@@ -1,0 +1,49 @@
+* Detector-pair fixture of the 1 GHz benches: lockin_psd_pair with its real
+* next stage as lockin_top connects it. Both offset DACs sit at the zero code
+* (15), both biquads are present up to node 1 (lockin_biquad_input: Gm1, the
+* damping GmQ, node 1's CMFB and capacitors), and lockin_bias hands out every
+* current and VCMREF from 10 uA sourced into IBIAS. The bench gives only the
+* supply, IBIAS, the trim-code levels, the LO (lo.inc) and the carrier.
+* Detector outputs on nets iop, ion, qop, qon.
+* Needs in the deck: .param f_lo; a carrier source on nodes rfp and rfn.
+*
+* The cells are included here because psd_pair.toml lists the pair alone;
+* under lockin.toml, which lists them, signoff drops these copies.
+.include $ROOT/cells/lockin_ota.spice
+.include $ROOT/cells/lockin_cmfb.spice
+.include $ROOT/cells/lockin_dac.spice
+.include $ROOT/cells/lockin_bias.spice
+.include $ROOT/cells/lockin_biquad.spice
+.include $ROOT/trim/codes.inc
+.include $ROOT/benches/include/lo.inc
+
+* SUPPLY, BIAS AND TRIM LEVELS
+vsup vdd 0 {vdd}
+ibias vdd ibias 10u
+vgt0 gt0 0 {gt0_v}
+vgt1 gt1 0 {gt1_v}
+vgt2 gt2 0 {gt2_v}
+vgt3 gt3 0 {gt3_v}
+vos1 os1 0 {vdd}
+
+* BLOCKS
+xpsd vdd 0 rfp rfn loip loin loqp loqn iop ion qop qon ibpsd lockin_psd_pair
+xdaci vdd 0 iop ion os1 os1 os1 os1 0 ibui lockin_dac
+xdacq vdd 0 qop qon os1 os1 os1 os1 0 ibuq lockin_dac
+xbqi vdd 0 iop ion n1ip n1in ibfi ibgi vcmref cgi cgi lockin_biquad_input
+xbqq vdd 0 qop qon n1qp n1qn ibfq ibgq vcmref cgq cgq lockin_biquad_input
+xbias vdd 0 ibias gt0 gt1 gt2 gt3 ibpsd ibui ibuq ibfi ibfq ibgi ibgq vcmref lockin_bias
+
+* WIRE LOADS OF LOCKIN_TOP
+cwiop iop 0 30f
+cwion ion 0 30f
+cwqop qop 0 30f
+cwqon qon 0 30f
+cwpsd ibpsd 0 60f
+cwui ibui 0 60f
+cwuq ibuq 0 60f
+cwfi ibfi 0 60f
+cwfq ibfq 0 60f
+cwgi ibgi 0 60f
+cwgq ibgq 0 60f
+cwcm vcmref 0 60f
