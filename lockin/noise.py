@@ -59,17 +59,31 @@ INPUT_NETS = {
     "carrier source": ("rfp", "rfn"),
     "RF gates": ("{pair}.gp", "{pair}.gn"),
     "common sources": ("{pair}.si1", "{pair}.si2", "{pair}.sq1", "{pair}.sq2"),
-    "R_D taps": tuple(f"{{pair}}.rd{c}{k}" for c in "iq" for k in range(1, 6)),
 }
+# R_D's inner taps are found, not named: the extraction gives some of them
+# names of its own (net_73_5_83_525). They are the nets that resistor bodies
+# join to the common sources.
+TAPS_FROM = "common sources"
 
 # nodes of the elements without a model; the others end at their model's name
 FIXED_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2, "e": 4, "g": 4}
 WITH_MODEL = set("dqjmnz")
 LISTED = re.compile(r"^\s*\d+\s*:\s*(\S.*)$")
+RESISTOR_MODEL = re.compile(r":res_\w+$")
 
 
 def read_listing(text):
     """{device: nets} from ngspice's `listing expand` of the run's circuit."""
+    return _listing(text)[0]
+
+
+def read_resistors(text):
+    """{resistor: (end, end)} of the listing: plain R elements and the kit's
+    resistors, whose nodes are end, body, end, thermal node."""
+    return _listing(text)[1]
+
+
+def _listing(text):
     lines = []
     for raw in text.splitlines():
         mt = LISTED.match(raw)
@@ -77,7 +91,7 @@ def read_listing(text):
             lines.append(mt.group(1).strip())
     models = {ln.split()[1].lower() for ln in lines
               if ln.lower().startswith(".model ") and len(ln.split()) > 2}
-    devices = {}
+    devices, resistors = {}, {}
     for ln in lines:
         tokens = ln.lower().split()
         name, kind = tokens[0], tokens[0][0]
@@ -92,20 +106,26 @@ def read_listing(text):
             if not ends or ends[0] < 3:
                 raise NoiseError(f"listing: no model found after the nodes of {name}")
             nets = tokens[1:ends[0]]
+            if RESISTOR_MODEL.search(tokens[ends[0]]) and len(nets) >= 3:
+                resistors[name] = (nets[0], nets[2])
         else:
             continue
         devices[name] = tuple(nets)
+        if kind == "r":
+            resistors[name] = tuple(nets)
     if not devices:
         raise NoiseError("the listing holds no device")
-    return devices
+    return devices, resistors
 
 
-def input_side(devices, sources, pair):
+def input_side(devices, sources, pair, resistors):
     """The input-side names among sources, and {class: its sources}.
 
     devices: read_listing of the run; sources: names of the noise sources
-    (onoise_ stripped); pair: the detector pair's instance path."""
+    (onoise_ stripped); pair: the detector pair's instance path; resistors:
+    read_resistors of the run."""
     classes = {c: {n.format(pair=pair).lower() for n in nets} for c, nets in INPUT_NETS.items()}
+    classes["R_D taps"] = taps(classes[TAPS_FROM], resistors)
     present = {n for nets in devices.values() for n in nets}
     for c, nets in classes.items():
         missing = sorted(nets - present)
@@ -123,6 +143,23 @@ def input_side(devices, sources, pair):
         if not found:
             raise NoiseError(f"class {c} holds no noise source")
     return set().union(*members.values()), members
+
+
+def taps(ends, resistors):
+    """Nets joined to the nets `ends` through resistor bodies, ends excluded.
+    Ground stops the walk (the extraction ties floating nets to it by 1e15 ohm)."""
+    reached, grown = set(ends), True
+    while grown:
+        grown = False
+        for a, b in resistors.values():
+            for x, y in ((a, b), (b, a)):
+                if x in reached and y not in reached and y != "0":
+                    reached.add(y)
+                    grown = True
+    found = reached - set(ends)
+    if not found:
+        raise NoiseError("class R_D taps: no resistor joins the common sources")
+    return found
 
 
 def estimate(bb, lo, h_static, gain, inside):

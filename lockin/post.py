@@ -70,7 +70,8 @@ def noise_est(folder, gain, pair):
     try:
         bb = noise.read_contributions((folder / "noise_bb.txt").read_text())
         lo = noise.read_contributions((folder / "noise_lo.txt").read_text())
-        devices = noise.read_listing((folder / "noise_netlist.txt").read_text())
+        listing = (folder / "noise_netlist.txt").read_text()
+        devices, resistors = noise.read_listing(listing), noise.read_resistors(listing)
         text = (folder / "ac_lo.txt").read_text()
     except (OSError, noise.NoiseError) as exc:
         raise m.MeasureError(f"noise: {exc}") from exc
@@ -78,7 +79,7 @@ def noise_est(folder, gain, pair):
     if len(h) != 1:
         raise m.MeasureError("noise: ac_lo.txt holds no single h_static")
     try:
-        inside, _ = noise.input_side(devices, set(bb) | set(lo), pair)
+        inside, _ = noise.input_side(devices, set(bb) | set(lo), pair, resistors)
         total, base, inp = noise.estimate(bb, lo, h[0], gain, inside)
     except noise.NoiseError as exc:
         raise m.MeasureError(f"noise: {exc}") from exc

@@ -15,46 +15,65 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 PAIR = "xdut.xpsd"
-TAPS = " ".join(f"{PAIR}.rd{c}{k}" for c in "iq" for k in range(1, 6))
 
 # a listing as ngspice writes it, the pair renumbered as an extraction leaves it
 LISTING = f"""\t* renumbered pair
 
    10 : .model xdut.xpsd.x0:nmod psp103va type=+1 level=103
-   11 : .model xdut.xpsd.x3:rmod r3_cmc rsh=260
+   11 : .model xdut.xpsd.x3:res_rppd r3_cmc rsh=260
    20 : vsup vdd 0 1.2
    21 : rrfp rfp_s rfp 50
    22 : rrfn rfn_s rfn 50
    23 : n.xdut.xpsd.x0.nsg13_lv_nmos xdut.xpsd.ai xdut.xpsd.gp xdut.xpsd.si1 0 xdut.xpsd.x0:nmod w=2.6e-05
    24 : n.xdut.xpsd.x1.nsg13_lv_nmos xdut.xpsd.si1 xdut.ibpsd 0 0 xdut.xpsd.x0:nmod w=4.9e-05
    25 : n.xdut.xpsd.x2.nsg13_lv_nmos xdut.iop xdut.loip xdut.xpsd.ai 0 xdut.xpsd.x0:nmod w=4.2e-05
-   26 : n.xdut.xpsd.x3.nr1 xdut.xpsd.gp 0 xdut.xpsd.vcmrf xdut.xpsd.x3.dt xdut.xpsd.x3:rmod l=1.9e-05
-   27 : n.xdut.xpsd.x4.nr1 xdut.xpsd.rdi1 0 xdut.xpsd.rdi2 xdut.xpsd.x4.dt xdut.xpsd.x3:rmod l=2.8e-06
-   28 : n.xdut.xpsd.x5.nr1 vdd 0 xdut.iop xdut.xpsd.x5.dt xdut.xpsd.x3:rmod l=2.8e-06
+   26 : n.xdut.xpsd.x3.nr1 xdut.xpsd.gp 0 xdut.xpsd.vcmrf xdut.xpsd.x3.dt xdut.xpsd.x3:res_rppd l=1.9e-05
+   27 : n.xdut.xpsd.x4.nr1 xdut.xpsd.net_73_5_83_525 0 xdut.xpsd.net_67_5_80_27 xdut.xpsd.x4.dt xdut.xpsd.x3:res_rppd l=2.8e-06
+   28 : n.xdut.xpsd.x5.nr1 vdd 0 xdut.iop xdut.xpsd.x5.dt xdut.xpsd.x3:res_rppd l=2.8e-06
+   33 : n.xdut.xpsd.x6.nr1 xdut.xpsd.si1 0 xdut.xpsd.net_73_5_83_525 xdut.xpsd.x6.dt xdut.xpsd.x3:res_rppd l=2.8e-06
+   34 : n.xdut.xpsd.x7.nr1 xdut.xpsd.net_67_5_80_27 0 xdut.xpsd.si2 xdut.xpsd.x7.dt xdut.xpsd.x3:res_rppd l=2.8e-06
+   35 : r.xdut.xpsd.rfloat0 xdut.xpsd.net_1_2 0 1e15
+   36 : c.xdut.xpsd.cw3 xdut.xpsd.net_1_2 xdut.xpsd.net_73_5_83_525 1f
    29 : c.xdut.xpsd.cw0 xdut.xpsd.gn 0 8f
    30 : c.xdut.xpsd.cw1 xdut.xpsd.si2 0 2f
    31 : c.xdut.xpsd.cw2 {PAIR}.sq1 {PAIR}.sq2 2f
    32 : r.xdut.xbqi.r9 xdut.xbqi.n1p xdut.xbqi.n1n 1meg
-""" + "".join(f"   {40 + k} : c.tap{k} {net} 0 1f\n" for k, net in enumerate(TAPS.split()))
+"""
 
 INSIDE = {"rrfp", "rrfn", "n.xdut.xpsd.x0.nsg13_lv_nmos", "n.xdut.xpsd.x1.nsg13_lv_nmos",
-          "n.xdut.xpsd.x3.nr1", "n.xdut.xpsd.x4.nr1"}
-BASEBAND = {"n.xdut.xpsd.x2.nsg13_lv_nmos", "n.xdut.xpsd.x5.nr1", "r.xdut.xbqi.r9"}
+          "n.xdut.xpsd.x3.nr1", "n.xdut.xpsd.x4.nr1", "n.xdut.xpsd.x6.nr1", "n.xdut.xpsd.x7.nr1"}
+BASEBAND = {"n.xdut.xpsd.x2.nsg13_lv_nmos", "n.xdut.xpsd.x5.nr1", "r.xdut.xbqi.r9", "r.xdut.xpsd.rfloat0"}
+
+
+RESISTORS = noise.read_resistors(LISTING)
+
+
+def test_taps_found_through_resistor_bodies():
+    assert RESISTORS["n.xdut.xpsd.x4.nr1"] == ("xdut.xpsd.net_73_5_83_525", "xdut.xpsd.net_67_5_80_27")
+    assert RESISTORS["r.xdut.xpsd.rfloat0"] == ("xdut.xpsd.net_1_2", "0")
+    found = noise.taps({f"{PAIR}.si1", f"{PAIR}.si2"}, RESISTORS)
+    assert found == {"xdut.xpsd.net_73_5_83_525", "xdut.xpsd.net_67_5_80_27"}
+
+
+def test_no_resistor_on_the_common_sources_fails():
+    cut = {k: v for k, v in RESISTORS.items() if k not in ("n.xdut.xpsd.x6.nr1", "n.xdut.xpsd.x7.nr1")}
+    with pytest.raises(noise.NoiseError, match="R_D taps"):
+        noise.taps({f"{PAIR}.si1", f"{PAIR}.si2"}, cut)
 
 
 def test_renumbered_listing_classes():
     devices = noise.read_listing(LISTING)
     assert devices["n.xdut.xpsd.x3.nr1"] == ("xdut.xpsd.gp", "0", "xdut.xpsd.vcmrf", "xdut.xpsd.x3.dt")
     assert devices["rrfp"] == ("rfp_s", "rfp")
-    inside, members = noise.input_side(devices, INSIDE | BASEBAND, PAIR)
+    inside, members = noise.input_side(devices, INSIDE | BASEBAND, PAIR, RESISTORS)
     assert inside == INSIDE
     assert members["carrier source"] == {"rrfp", "rrfn"}
-    assert members["R_D taps"] == {"n.xdut.xpsd.x4.nr1"}
+    assert members["R_D taps"] == {"n.xdut.xpsd.x4.nr1", "n.xdut.xpsd.x6.nr1", "n.xdut.xpsd.x7.nr1"}
 
 
 def test_device_on_no_input_net_counts_at_baseband():
     devices = noise.read_listing(LISTING)
-    inside, _ = noise.input_side(devices, INSIDE | BASEBAND, PAIR)
+    inside, _ = noise.input_side(devices, INSIDE | BASEBAND, PAIR, RESISTORS)
     bb = {d: 1e-9 for d in INSIDE | BASEBAND}
     lo = {d: 1e-9 for d in INSIDE | BASEBAND}
     _, base, inp = noise.estimate(bb, lo, h_static=1.0, gain=1.0, inside=inside)
@@ -65,19 +84,20 @@ def test_device_on_no_input_net_counts_at_baseband():
 def test_source_missing_from_listing_fails():
     devices = noise.read_listing(LISTING)
     with pytest.raises(noise.NoiseError, match="not a device"):
-        noise.input_side(devices, INSIDE | {"n.xdut.xpsd.x99.nsg13_lv_nmos"}, PAIR)
+        noise.input_side(devices, INSIDE | {"n.xdut.xpsd.x99.nsg13_lv_nmos"}, PAIR, RESISTORS)
 
 
 def test_class_without_source_fails():
     devices = noise.read_listing(LISTING)
     with pytest.raises(noise.NoiseError, match="R_D taps"):
-        noise.input_side(devices, INSIDE - {"n.xdut.xpsd.x4.nr1"}, PAIR)
+        noise.input_side(devices, INSIDE - {"n.xdut.xpsd.x4.nr1", "n.xdut.xpsd.x6.nr1", "n.xdut.xpsd.x7.nr1"},
+                         PAIR, RESISTORS)
 
 
 def test_renamed_net_fails():
-    text = LISTING.replace("xdut.xpsd.si2 0 2f", "xdut.xpsd.a_12_34# 0 2f")
+    text = LISTING.replace("xdut.xpsd.si2", "xdut.xpsd.a_12_34#")
     with pytest.raises(noise.NoiseError, match="si2"):
-        noise.input_side(noise.read_listing(text), INSIDE, PAIR)
+        noise.input_side(noise.read_listing(text), INSIDE, PAIR, RESISTORS)
 
 
 def test_garbled_listing_fails():
@@ -145,9 +165,10 @@ def test_renumbered_pair_from_ngspice(tmp_path):
     res = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True,
                          env=env, timeout=300)
     assert res.returncode == 0, res.stdout + res.stderr
-    devices = noise.read_listing((tmp_path / "listing.txt").read_text())
+    listing = (tmp_path / "listing.txt").read_text()
+    devices = noise.read_listing(listing)
     sources = {d for d in devices if d[0] in "nr"}
-    inside, _ = noise.input_side(devices, sources, PAIR)
+    inside, _ = noise.input_side(devices, sources, PAIR, noise.read_resistors(listing))
 
     def schematic(name):
         mt = re.match(r"^\w\.xdut\.xpsd\.(\w+)\.", name)
