@@ -6,11 +6,12 @@
 #   make blocks   each block's sizing check at typical (outside the sign-off)
 #   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
 #   make extract  the pair's extraction, its fingers merged (build/merged/lockin_psd_pair.spice)
+#   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: channel test unit signoff tables codes blocks pending layout extract
+.PHONY: channel test unit signoff tables codes blocks pending layout extract crossings
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -41,3 +42,6 @@ layout:
 extract: layout
 	signoff extract -D pair_view= signoff/psd_pair.toml lockin_psd_pair
 	$(PYTHON) layout/merge_fingers.py build/extracted/lockin_psd_pair.spice build/merged/lockin_psd_pair.spice
+
+crossings: extract
+	$(PYTHON) sizing/run_crossings.py

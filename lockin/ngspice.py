@@ -4,6 +4,8 @@ Used by the sizing checks and block benches while designing. A deck body has no
 .lib and no .temp of its own (as signoff's decks); this adds the kit's corner
 sections, the temperature, .param vdd and process_id, and the cells, then runs
 ngspice on one thread in the given run folder and returns what it printed.
+The resistor and capacitor sections follow the MOS corner unless res or cap
+names another (the crossing runs); process_id stays the MOS process's.
 """
 import os
 import re
@@ -21,12 +23,21 @@ PROCESS = {
     "ff": ("mos_ff", "res_bcs", "cap_bcs", 2),
 }
 CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.08, -40), "ff_hot": ("ff", 1.32, 105)}
+PASSIVES = ("typ", "wcs", "bcs")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=1):
-    mos, res, cap, pid = PROCESS[process]
+def passive_section(kind, corner):
+    if corner not in PASSIVES:
+        raise ValueError(f"no {kind} corner {corner!r}; one of {', '.join(PASSIVES)}")
+    return f"{kind}_{corner}"
+
+
+def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=1, res=None, cap=None):
+    mos, res_own, cap_own, pid = PROCESS[process]
+    res = res_own if res is None else passive_section("res", res)
+    cap = cap_own if cap is None else passive_section("cap", cap)
     sfx = "_mismatch" if mismatch else ""
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib {mos}{sfx}",
@@ -48,9 +59,10 @@ def cell_includes(cells):
 
 
 def run(body: str, folder, cells=(), corner="tt", process=None, vdd=None, temp=None,
-        mismatch=False, seed=1, timeout=1800, name="run"):
+        mismatch=False, seed=1, timeout=1800, name="run", res=None, cap=None):
     """Write title + header + cells + body into folder/name.sp, run ngspice -b, return (rc, log, figures).
-    A cell is a name under cells/ or the path of a netlist (an extracted view)."""
+    A cell is a name under cells/ or the path of a netlist (an extracted view).
+    res and cap ("typ", "wcs", "bcs") override the passives that go with the process."""
     proc, v0, t0 = CORNERS.get(corner, (corner, 1.2, 27))
     process = process or proc
     vdd = v0 if vdd is None else vdd
@@ -63,16 +75,16 @@ def run(body: str, folder, cells=(), corner="tt", process=None, vdd=None, temp=N
     title = lines[0] if lines and lines[0].startswith("*") else f"* {name}"
     rest = "\n".join(lines[1:] if lines and lines[0].startswith("*") else lines)
     rest = rest.replace("$ROOT", str(ROOT))
-    deck = title + "\n" + header(process, vdd, temp, mismatch, seed) + cell_includes(cells) + rest + "\n"
+    deck = title + "\n" + header(process, vdd, temp, mismatch, seed, res, cap) + cell_includes(cells) + rest + "\n"
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", ROOT=str(ROOT))
-    res = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True, timeout=timeout)
-    log = res.stdout + res.stderr
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     figs = {}
-    for line in res.stdout.splitlines():
+    for line in done.stdout.splitlines():
         m = FIGURE.match(line)
         if m:
             figs[m.group(1)] = float(m.group(2))
-    return res.returncode, log, figs
+    return done.returncode, log, figs

@@ -143,6 +143,44 @@ leaves the RF device saturated for most of an edge. The overlapping LO stays
 the interface: it costs nothing, and the loss grows with edge time, which a
 host's LO buffer does not guarantee.
 
+## Crossing runs (outside CI)
+
+Figures from `make crossings` (sizing/run_crossings.py, doc/crossings.md),
+detector pair extracted, channel at input phase 0, gain codes of
+trim/codes.inc (ss 7, ff 13).
+
+1. **Trimmed gain outside the mag_gain row at two crossings.** The channel
+   reads 0.8783 at ss with bcs passives, 1.08 V, 105 C (case 3) and 1.117 at
+   ff with wcs passives, 1.08 V, -40 C (case 4), against 0.9 to 1.1. Case 2
+   (ff, bcs, 1.08 V, 105 C, the point of D4) reads 0.9257 against the
+   schematic's 0.934. Cause: each code was found with its process's own
+   passives, so a die whose resistors sit at the other corner keeps the R_D
+   part of x = gm R_D/2, and at these ends the temperature slope of x adds to
+   it in the same direction. We stepped the channel from each trim point to
+   the case with one-off runs of the same decks through lockin/ngspice.py,
+   outside the script:
+
+   | step | ss, code 7 | ff, code 13 |
+   |---|---|---|
+   | own passives, 1.2 V, 27 C (the trim point) | 0.9971 | 0.9947 |
+   | other passives (bcs for ss, wcs for ff) | 0.9357 | 1.0622 |
+   | then 1.08 V | 0.9340 | 1.0562 |
+   | then 105 C (ss) or -40 C (ff) | 0.8783 | 1.117 |
+
+   The passives move the gain by -6.2 % and +6.8 %, against the +-2.5 % of
+   R3, and the temperature by -6.0 % and +5.8 %. The pair carries it all: its
+   conversion gain at 200 MHz goes from 0.3664 to 0.3458 (ss, wcs to bcs) and
+   from 0.3454 to 0.3668 (ff, bcs to wcs), while the biquad's DC gain holds
+   within 0.1 %. With a code found at 1.2 V and 27 C with the case's own
+   passives (ss with bcs: code 13, 0.9964; ff with wcs: code 7, 0.9973) the
+   two cases read 0.9350 and 1.0476, inside the row. So the miss comes from
+   the code keying, and the temperature slope alone stays within the row.
+   Fix: none yet. The choice is between gain codes keyed by MOS corner and
+   passive corner (a die-by-die production trim does this anyway, and the
+   crossing cases then need process ids of their own) and a detector whose x
+   holds over R_D (tails from a current that tracks 1/R, D4), which changes
+   the architecture and needs its own review.
+
 ## Open shortfalls of the first cut (no fix yet)
 
 1. **Noise stretch row missed: 43.3 nV/rtHz against 30** (bench `noise`, tt,
