@@ -3,9 +3,10 @@ Design review of gorse-lockin
 
 The plan was reviewed before any design work by reviewers who had no part
 in it; their findings R1-R9 hold and the plan carries each fix. A second
-review of the plan gave cases C1-C3. Each row names the test or run of this
-project that covers the finding; where that run is not built yet, the row
-says so and the item stands in ``signoff/pending``.
+review of the plan gave cases C1-C3, and the review of release 0.1 gave
+findings D1-D10. Each row names the test or run of this project that covers
+the finding; where that run is not built yet, the row says so and the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -43,11 +44,12 @@ says so and the item stands in ``signoff/pending``.
      - serious
      - Codes per process (MOS corner with its resistor and capacitor corners,
        and view), set at 1.2 V, 27 C, recorded with the run that found them.
-     - ``trim/codes.toml`` keyed by process_id and view, read by every deck
+     - ``trim/codes.toml`` keyed by process and view, read by every deck
        through ``trim/codes.inc``; each code found at 1.2 V, 27 C with
-       ``trim/find_gain_code.py`` and recorded with its run (tt 10, ss 7,
-       ff 13). The crossing runs (ss with bcs at 105 C, ff with wcs at
-       -40 C) are pending.
+       ``trim/find_gain_code.py`` and recorded with its run (extracted view
+       tt 9, ss 7, ff 11). The crossing runs (``make crossings``,
+       doc/crossings.md) showed the passives moving the gain by about 6 %,
+       not 2.5 %; see D4.
    * - R4
      - Several OTAs each with its own CMFB on one node: breaking one loop with
        the others closed never crosses 0 dB, so a bench prints a stale or
@@ -125,5 +127,94 @@ says so and the item stands in ``signoff/pending``.
      - From release 0.2 the channel, phase1g and flatness decks instantiate
        the pair's netlist extracted in the same CI run and fail if it is
        missing, printing the view with each figure.
-     - Not built yet: the drawn pair is pending (release 0.2); until then the
-       figures are marked schematic in the README.
+     - ``signoff/lockin.toml`` gives the pair its layout and the merged
+       extraction as its view (``make extract``), so every bench of the
+       channel, phase1g and flatness simulates it, and a missing netlist
+       fails the run. The README marks each figure with its view.
+   * - D1
+     - CI took 39.7 min and 280 core-minutes, phase1g 130 of them (11 runs
+       of the whole channel at 1 GHz), offset 77; the extracted pair and the
+       model would take it past 50 min.
+     - serious (CI aim)
+     - phase1g and flatness run on the detector pair with its real next
+       stage (``benches/include/pair.inc``): both offset DACs, both biquads'
+       input stage (``lockin_biquad_input``) and lockin_bias. phase1g's
+       windows are 30 ns of settling and 100 LO periods (the figure at tt
+       moved 0.014 points between 100 and 200 periods, against a 3 % limit).
+     - CI's wall and core-minutes per bench in the README, from the
+       clean-clone run.
+   * - D2
+     - offset_i read 2.026 mV at tt sample 6: the search runs ended short
+       of settled, and the 1 GHz check sits 0.8 mV from the 200 MHz trim.
+     - serious (binding row)
+     - Attempts 2 and 3 in doc/failures.md.
+     - Bench ``offset`` (rows offset_i, offset_q, 8 samples).
+   * - D3
+     - gain_error taken at 45 deg reads about half the error of 0 deg.
+     - moderate
+     - The bench runs 0 and 45 deg and prints the worse; the limit stays
+       3 %.
+     - Bench ``gain_error`` at every corner; it prints gain_error_ph0 and
+       gain_error_ph45 beside the figure.
+   * - D4
+     - The trimmed gain falls to 0.934 at ff, 1.08 V, 105 C (schematic).
+     - moderate (margin)
+     - None for the row. The crossing runs record the point (0.926 on the
+       extracted pair) and found more: ss transistors with bcs passives at
+       105 C and ff with wcs at -40 C left the row when trimmed with the
+       code of their MOS corner, because the passives move x by about 6 %.
+       Each such process is trimmed with its own code, as a die is.
+     - ``make crossings`` (``sizing/run_crossings.py``), figures in
+       doc/crossings.md; doc/failures.md.
+   * - D5
+     - Gain codes tt 10, ss 7, ff 13 on a span of -8.8/+7.3 % left ff two
+       codes.
+     - minor
+     - IBG = 10 uA x (0.84 + 0.024 k): tt lands at code 8 on the schematic
+       and 9 on the extracted pair; codes 0 and 15 move the gain about
+       -13/+11 % from code 8.
+     - ``trim/codes.toml`` with each code's run (extracted: tt 9, ss 7,
+       ff 11); ``benches/block/bias_dc.sp`` (IBG at codes 0 and 15:
+       0.849 and 1.211 of 10 uA); mag_gain at every corner.
+   * - D6
+     - Magic extracts one device per finger: 380 fingers against 22
+       instances would make every channel bench about 2.7 times slower.
+     - serious (CI)
+     - ``layout/merge_fingers.py`` merges parallel fingers back into one
+       instance (areas and perimeters summed, drain and source
+       interchangeable), keeping every capacitor; signoff simulates that
+       netlist (``extracted =``) after checking it against the schematic.
+     - ``tests/test_merge_fingers.py``; one channel run at tt, phase 0:
+       95 s of CPU on the merged extraction, 104 s on the schematic (README).
+   * - D7
+     - Codes keyed by view clashed with decks that see only process_id, and
+       the finder simulated cells/.
+     - serious
+     - codes.toml keyed by process and view; codes.inc holds the extracted
+       view alone; the finder simulates the merged extraction by default.
+     - ``tests/test_find_gain_code.py``; ``trim/codes.inc`` and its header.
+   * - D8
+     - The noise split by instance name would count the renumbered
+       extraction's input-side devices at baseband without an error.
+     - moderate (stretch row)
+     - Sources are classed by the nets of their devices in the run's
+       flattened listing; R_D's inner taps are found through resistor
+       bodies, since the extraction names some of them itself; a class with
+       no device fails.
+     - ``tests/test_noise_classes.py`` (a renumbered listing, and the pair
+       renumbered and listed by ngspice); bench ``noise`` on the extracted
+       pair.
+   * - D9
+     - Bench sources on the pair's bias pins would stand in for lockin_bias.
+     - serious (rule)
+     - The fixture holds lockin_bias fed 10 uA into IBIAS; the bench gives
+       only the supply, IBIAS, the trim levels, the LO and the carrier.
+     - ``benches/include/pair.inc``, used by phase1g, flatness and
+       pair_flatness.
+   * - D10
+     - A model fault planted in the drawn pair's schematic alone moves
+       nothing.
+     - moderate (0.3)
+     - For release 0.3: the fault goes in an undrawn block on the carrier
+       path, or patches both the schematic and the drawing script.
+     - Not built yet (model fault, release 0.3; ``signoff/pending``).
