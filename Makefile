@@ -25,7 +25,8 @@ pending:
 	@cat signoff/pending
 
 signoff: extract
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; \
+	  echo "== minutes of each bench, $$c"; $(PYTHON) lockin/run_times.py build/signoff/$$(basename $$c .toml); done
 
 tables:
 	$(PYTHON) sizing/gmid_tables.py
