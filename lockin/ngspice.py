@@ -4,8 +4,8 @@ Used by the sizing checks and block benches while designing. A deck body has no
 .lib and no .temp of its own (as signoff's decks); this adds the kit's corner
 sections, the temperature, .param vdd and process_id, and the cells, then runs
 ngspice on one thread in the given run folder and returns what it printed.
-The resistor and capacitor sections follow the MOS corner unless res or cap
-names another (the crossing runs); process_id stays the MOS process's.
+The resistor and capacitor sections follow the process unless res or cap
+names another; process_id stays the named process's.
 """
 import os
 import re
@@ -16,11 +16,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
-# process -> (MOS, resistor, capacitor) sections, as the locked corners pair them
+# process -> (MOS, resistor, capacitor) sections and process_id
 PROCESS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 0),
     "ss": ("mos_ss", "res_wcs", "cap_wcs", 1),
     "ff": ("mos_ff", "res_bcs", "cap_bcs", 2),
+    # processes of the crossing runs alone; no locked corner names them
+    "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", 3),
+    "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", 4),
 }
 CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.08, -40), "ff_hot": ("ff", 1.32, 105)}
 PASSIVES = ("typ", "wcs", "bcs")

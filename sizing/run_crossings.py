@@ -41,19 +41,31 @@ TRAN_PARAMS = re.compile(r"^\.param vin=.*$", re.M)
 @dataclass(frozen=True)
 class Case:
     name: str
-    process: str
-    passives: str
+    process: str                    # a process of lockin/ngspice.py, with its passives and process_id
     vdd: float
     temp: float
     about: str
 
+    @property
+    def mos(self):
+        return ngspice.PROCESS[self.process][0].removeprefix("mos_")
+
+    @property
+    def passives(self):
+        res, cap = (section.split("_")[1] for section in ngspice.PROCESS[self.process][1:3])
+        return res if res == cap else f"res {res}, cap {cap}"
+
+    @property
+    def process_id(self):
+        return ngspice.PROCESS[self.process][3]
+
 
 CASES = [
-    Case("tt", "tt", "typ", 1.2, 27, "typical, for comparison"),
-    Case("1", "ss", "wcs", 1.08, -40, "slow and cold"),
-    Case("2", "ff", "bcs", 1.08, 105, "fast and hot at low supply (the channel case of D4)"),
-    Case("3", "ss", "bcs", 1.08, 105, "slow transistors, low resistors, hot"),
-    Case("4", "ff", "wcs", 1.08, -40, "fast transistors, high resistors, cold"),
+    Case("tt", "tt", 1.2, 27, "typical, for comparison"),
+    Case("1", "ss", 1.08, -40, "slow and cold"),
+    Case("2", "ff", 1.08, 105, "fast and hot at low supply (the channel case of D4)"),
+    Case("3", "ss_bcs", 1.08, 105, "slow transistors, low resistors, hot"),
+    Case("4", "ff_wcs", 1.08, -40, "fast transistors, high resistors, cold"),
 ]
 
 
@@ -279,7 +291,7 @@ def benches():
             ("vcmref_minus_vdd_2us", "VCMREF - VDD (V)", None),
             ("startup_dev_worst_pct", "worst output at 2 us against 3 us (%)", None),
         ]),
-        Bench("channel", "Channel (channel.sp, input phase 0, gain code of the MOS process)", {
+        Bench("channel", "Channel (channel.sp, input phase 0, gain code of the case's process)", {
             "channel": (channel, [PAIR, "lockin_ota", "lockin_cmfb", "lockin_dac", "lockin_bias"], None),
         }, [
             ("mag_gain", "magnitude gain at 200 MHz", limit_ref("channel.mag_gain")),
@@ -305,7 +317,7 @@ def execute(job):
             pair.write_text(named_like_schematic(MERGED_PAIR.read_text(), PAIR_SCHEMATIC.read_text(), probes))
         cells = [str(pair) if c == PAIR else c for c in cells]
         rc, log, figs = ngspice.run(body, folder, cells=cells, process=case.process, vdd=case.vdd,
-                                    temp=case.temp, res=case.passives, cap=case.passives, name=run)
+                                    temp=case.temp, name=run)
         for line in log.splitlines():
             found = MEAS.match(line)
             if found:
@@ -357,15 +369,30 @@ def cell(bench, case, figures, figure, ref):
 
 # ---------------------------------------------------------------- DOCUMENT
 
-def gain_codes():
-    text = (ROOT / "trim" / "codes.inc").read_text()
-    found = re.search(r"process_id == 1 \? (\d+) : process_id == 2 \? (\d+) : (\d+)", text)
-    views = dict(re.findall(r"^\* process_id (\d): [^:]*?, (\w+): code", text, re.M))
+def gain_codes(text=None):
+    """The gain code that trim/codes.inc gives each process_id, shown with its
+    view. A process_id without a branch of its own takes the last one, tt's."""
+    text = (ROOT / "trim" / "codes.inc").read_text() if text is None else text
+    found = re.search(r"^\.param gain_code = \{(.*)\}$", text, re.M)
     if not found:
         return {}
-    codes = {"ss": found.group(1), "ff": found.group(2), "tt": found.group(3)}
-    ids = {"tt": "0", "ss": "1", "ff": "2"}
-    return {p: f"{c} ({views.get(ids[p], 'view not named')})" for p, c in codes.items()}
+    expr = found.group(1)
+    codes = {int(pid): code for pid, code in re.findall(r"process_id == (\d+) \? (\d+) :", expr)}
+    default = re.search(r"(?:^|: )(\d+)$", expr)
+    notes = {int(pid): (view, run) for pid, view, run in
+             re.findall(r"^\* process_id (\d+): .*?, (\w+): code \d+ \(run: (.*)\)$", text, re.M)}
+    codes[0] = default.group(1) if default else "unread"
+    shown = {}
+    for pid, code in codes.items():
+        view, run = notes.get(pid, ("view not named", ""))
+        shown[pid] = f"{code} ({view}, not found by a run)" if run == "none" else f"{code} ({view})"
+    return shown
+
+
+def gain_code_of(codes, case):
+    if case.process_id in codes:
+        return codes[case.process_id]
+    return f"{codes.get(0, 'unread')}, tt's: no code of its own" if codes else "unread"
 
 
 def revision():
@@ -388,11 +415,11 @@ def render(all_benches, results, out, wall, command):
              f"one thread each, took {cpu / 60:.1f} min of CPU (user and system) and {wall / 60:.1f} min of wall time.",
              "", "The detector pair is simulated from build/merged/lockin_psd_pair.spice (its extraction, fingers "
              "merged). The other blocks are schematics with estimated wire loads.", "",
-             "| case | MOS | resistors and capacitors | VDD (V) | temperature (C) | gain code (view) | what |",
-             "|---|---|---|---|---|---|---|"]
+             "| case | MOS | resistors and capacitors | VDD (V) | temperature (C) | process_id | gain code (view) | what |",
+             "|---|---|---|---|---|---|---|---|"]
     for c in CASES:
-        lines.append(f"| {c.name} | {c.process} | {c.passives} | {c.vdd:g} | {c.temp:g} | "
-                     f"{codes.get(c.process, 'unread')} | {c.about} |")
+        lines.append(f"| {c.name} | {c.mos} | {c.passives} | {c.vdd:g} | {c.temp:g} | {c.process_id} | "
+                     f"{gain_code_of(codes, c)} | {c.about} |")
     if any("extracted" not in code for code in codes.values()) or not codes:
         lines += ["", "Note that trim/codes.inc does not hold the extracted view's gain codes alone, "
                   "so the channel runs use the codes named above."]

@@ -14,6 +14,19 @@ def test_each_process_keeps_its_own_passives():
     assert sections(ngspice.header("tt")) == {"mos_tt", "res_typ", "cap_typ"}
 
 
+def test_crossing_processes_have_their_own_passives_and_ids():
+    text = ngspice.header("ss_bcs", vdd=1.08, temp=105)
+    assert sections(text) == {"mos_ss", "res_bcs", "cap_bcs"} and ".param process_id=3" in text
+    text = ngspice.header("ff_wcs", vdd=1.08, temp=-40)
+    assert sections(text) == {"mos_ff", "res_wcs", "cap_wcs"} and ".param process_id=4" in text
+
+
+def test_locked_corners_keep_their_process_ids():
+    for corner, pid in (("tt", 0), ("ss_cold", 1), ("ff_hot", 2)):
+        process = ngspice.CORNERS[corner][0]
+        assert ngspice.PROCESS[process][3] == pid
+
+
 def test_crossing_takes_other_passives_and_keeps_the_process_id():
     text = ngspice.header("ss", vdd=1.08, temp=105, res="bcs", cap="bcs")
     assert sections(text) == {"mos_ss", "res_bcs", "cap_bcs"}

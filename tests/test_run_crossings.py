@@ -124,3 +124,33 @@ def test_missing_extraction_stops_before_any_run(tmp_path, monkeypatch, capsys):
     assert rc.main(["--out", str(tmp_path / "runs"), "--doc", str(tmp_path / "doc.md")]) == 2
     assert "make extract" in capsys.readouterr().err
     assert not (tmp_path / "doc.md").exists()
+
+
+def test_each_case_runs_with_its_own_process():
+    cases = {c.name: (c.mos, c.passives, c.process_id) for c in rc.CASES}
+    assert cases == {"tt": ("tt", "typ", 0), "1": ("ss", "wcs", 1), "2": ("ff", "bcs", 2),
+                     "3": ("ss", "bcs", 3), "4": ("ff", "wcs", 4)}
+
+
+INCLUDE = """* process_id 0: tt, extracted: code 9 (run: a)
+* process_id 1: ss, res wcs, cap wcs, extracted: code 7 (run: b)
+* process_id 2: ff, res bcs, cap bcs, extracted: code 11 (run: c)
+* process_id 3: ss, res bcs, cap bcs, extracted: code 12 (run: d, 2026-12-23: 0.99 / 1.01)
+* process_id 4: ff, res wcs, cap wcs, extracted: code 8 (run: none)
+.param gain_code = {process_id == 1 ? 7 : process_id == 2 ? 11 : process_id == 3 ? 12 : process_id == 4 ? 8 : 9}
+"""
+
+
+def test_gain_code_of_each_case_is_read_from_the_include():
+    codes = rc.gain_codes(INCLUDE)
+    shown = [rc.gain_code_of(codes, c) for c in rc.CASES]
+    assert shown == ["9 (extracted)", "7 (extracted)", "11 (extracted)", "12 (extracted)",
+                     "8 (extracted, not found by a run)"]
+
+
+def test_case_without_a_branch_is_shown_with_the_code_it_falls_to():
+    three = "\n".join(line for line in INCLUDE.splitlines() if "process_id 3" not in line and "process_id 4" not in line)
+    three = three.replace(" : process_id == 3 ? 12 : process_id == 4 ? 8", "")
+    codes = rc.gain_codes(three)
+    assert rc.gain_code_of(codes, rc.CASES[3]) == "9 (extracted), tt's: no code of its own"
+    assert rc.gain_code_of(codes, rc.CASES[1]) == "7 (extracted)"

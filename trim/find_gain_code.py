@@ -3,11 +3,15 @@
 channel bench: the magnitude gain at 200 MHz, 20 mV, input phase 0, for
 each candidate code; the code nearest 1.0 is printed with every gain, and
 with --record it is written into trim/codes.toml under its process and view
-with the run's name (then `make codes`). The extracted view simulates the
-detector pair from its merged extraction (`make extract`), the schematic
-view from cells/. Release 0.3 turns this into the production trim procedure.
+with the run's name and the gains (then `make codes`). A code at an end of
+the list tried is not recorded, unless it is 0 or 15. The extracted view
+simulates the detector pair from its merged extraction (`make extract`), the
+schematic view from cells/. Release 0.3 turns this into the production trim procedure.
 
   python3 trim/find_gain_code.py --process tt --codes 7,8,9 [--view schematic] [--record RUN]
+
+A process is a MOS corner with its resistor and capacitor corners, as
+lockin/ngspice.py names them (ss_bcs: ss transistors with bcs passives).
 """
 import argparse
 import re
@@ -20,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from lockin import ngspice, trim  # noqa: E402
 
 CELLS = ["lockin_psd_pair", "lockin_ota", "lockin_cmfb", "lockin_dac", "lockin_bias"]
-PROCESS_ID = {"tt": 0, "ss": 1, "ff": 2}
+PROCESS_ID = {name: entry[3] for name, entry in ngspice.PROCESS.items()}
 EXTRACTED_PAIR = ROOT / "build" / "merged" / "lockin_psd_pair.spice"
 
 
@@ -71,13 +75,19 @@ def record(process, code, run, view="extracted"):
     path.write_text("[[code]]".join(blocks))
 
 
+def at_open_end(best, codes):
+    """True when the nearest code is the lowest or highest one tried and the
+    range goes on beyond it, so a code past it may lie nearer."""
+    return (best == min(codes) and best > 0) or (best == max(codes) and best < 15)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--process", choices=sorted(PROCESS_ID), default="tt")
     ap.add_argument("--codes", default="7,8,9")
     ap.add_argument("--view", choices=["extracted", "schematic"], default="extracted")
     ap.add_argument("--jobs", type=int, default=2, help="channel runs at once")
-    ap.add_argument("--record", metavar="RUN", help="write the code found into trim/codes.toml with this run name")
+    ap.add_argument("--record", metavar="RUN", help="write the code found into trim/codes.toml with this run name; the gains are added")
     a = ap.parse_args()
     codes = [int(c) for c in a.codes.split(",")]
     folder = ROOT / "build" / "trim" / a.view / a.process
@@ -87,9 +97,13 @@ def main():
         print(f"gain_code {c}: mag_gain = {gains[c]:.5f}")
     best = trim.gain_code_nearest(gains)
     print(f"nearest 1.0: gain_code {best}")
+    if at_open_end(best, codes):
+        print(f"gain_code {best} is at an end of the codes tried: widen --codes; nothing recorded")
+        return 1
     if a.record:
-        record(a.process, best, a.record, a.view)
-        print(f"recorded in trim/codes.toml as run {a.record!r}; run make codes")
+        run = f"{a.record}: " + " / ".join(f"{gains[c]:.5f}" for c in codes)
+        record(a.process, best, run, a.view)
+        print(f"recorded in trim/codes.toml as run {run!r}; run make codes")
     return 0
 
 

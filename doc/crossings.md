@@ -4,28 +4,30 @@ The locked corners pair each MOS corner with its own passives (ss with wcs
 resistors and capacitors, ff with bcs) and put the low supply with the cold
 end. Before the corners count as closed we run each block's shortest bench
 once at the crossings that the specification's ranges allow, outside CI.
-Every case runs at 1.08 V. Each case is trimmed with the gain code recorded
-in trim/codes.inc for its MOS process (process_id tt 0, ss 1, ff 2). That
-code was found at 1.2 V and 27 C with the process's own passives, so cases 3
-and 4 show what a code keyed by the MOS corner cannot see (R3).
+Every case runs at 1.08 V. Each case is trimmed with the gain code that
+trim/codes.inc holds for its own process, a MOS corner with its resistor and
+capacitor corners, found at 1.2 V and 27 C as a die is trimmed (R3). Cases 1
+and 2 take the processes of the locked corners (process_id 1 and 2). Cases 3
+and 4 are processes of their own, ss with bcs passives (process_id 3) and ff
+with wcs passives (process_id 4), which no locked corner names.
 
 | case | MOS | passives | temperature | why |
 |---|---|---|---|---|
 | 1 | ss | wcs | -40 C | slow and cold, the headroom corner of the stacks (the locked corner ss_cold) |
 | 2 | ff | bcs | 105 C | fast and hot at low supply; the channel case of review finding D4 |
-| 3 | ss | bcs | 105 C | lowest trimmed gain |
-| 4 | ff | wcs | -40 C | highest trimmed gain |
+| 3 | ss | bcs | 105 C | lowest x, hot (R3) |
+| 4 | ff | wcs | -40 C | highest x, cold (R3) |
 
-Cases 3 and 4 take the temperature end where the channel gain moves furthest
-from the trimmed 1.0. The gain of the detector goes as x/(1+x) with
-x = gm R_D/2 (about 3.8), and the bcs resistors are 10 % below typical and
-the wcs ones 10 % above (234 and 286 against 260 ohm/sq). The ss code was
-set with wcs resistors, so bcs resistors lower x and the gain. Heat lowers gm
-at the fixed tail current and lowers the gain further (about 6.5 % from 27 C
-to 105 C, D4), so 105 C is the end that hurts. The ff code was set with bcs
-resistors, so wcs resistors raise the gain, and cold raises gm on top. At the
-other ends the two effects partly cancel. The headroom of the stacks is worst
-at ss and -40 C with wcs loads, which is case 1.
+Cases 3 and 4 are the crossings of R3. The gain of the detector goes as
+x/(1+x) with x = gm R_D/2 (about 3.8), and the bcs resistors are 10 % below
+typical and the wcs ones 10 % above (234 and 286 against 260 ohm/sq). A code
+found with the case's own passives takes out the R_D part of x at 27 C, and
+what is left at the case is the slope over temperature and supply. Heat
+lowers gm at the fixed tail current and with it the gain (about 6.5 % from
+27 C to 105 C, D4), and cold raises both. So ss with bcs passives runs hot
+and ff with wcs passives runs cold, which gives the lowest and the highest x
+of the cases. The headroom of the stacks is worst at ss and -40 C with wcs
+loads, which is case 1.
 
 The channel bench (benches/channel.sp) runs at every case at input phase 0.
 Its run at case 2 is the point of D4 (ff, bcs, 1.08 V, 105 C), where the
@@ -46,19 +48,17 @@ Misses found here, with their causes, are kept in doc/failures.md.
 
 ## Results
 
-Written by `python3 sizing/run_crossings.py` on 2026-12-23, from commit 278fef6 with uncommitted changes. The run folders are build/crossings/CASE/BENCH_RUN/. 40 ngspice runs, three at a time on one thread each, took 10.7 min of CPU (user and system) and 3.6 min of wall time.
+Written by `python3 sizing/run_crossings.py` on 2026-12-23, from commit 9aca2b8 with uncommitted changes. The run folders are build/crossings/CASE/BENCH_RUN/. 40 ngspice runs, three at a time on one thread each, took 11.8 min of CPU (user and system) and 4.1 min of wall time.
 
 The detector pair is simulated from build/merged/lockin_psd_pair.spice (its extraction, fingers merged). The other blocks are schematics with estimated wire loads.
 
-| case | MOS | resistors and capacitors | VDD (V) | temperature (C) | gain code (view) | what |
-|---|---|---|---|---|---|---|
-| tt | tt | typ | 1.2 | 27 | 10 (schematic) | typical, for comparison |
-| 1 | ss | wcs | 1.08 | -40 | 7 (schematic) | slow and cold |
-| 2 | ff | bcs | 1.08 | 105 | 13 (schematic) | fast and hot at low supply (the channel case of D4) |
-| 3 | ss | bcs | 1.08 | 105 | 7 (schematic) | slow transistors, low resistors, hot |
-| 4 | ff | wcs | 1.08 | -40 | 13 (schematic) | fast transistors, high resistors, cold |
-
-Note that trim/codes.inc does not hold the extracted view's gain codes alone, so the channel runs use the codes named above.
+| case | MOS | resistors and capacitors | VDD (V) | temperature (C) | process_id | gain code (view) | what |
+|---|---|---|---|---|---|---|---|
+| tt | tt | typ | 1.2 | 27 | 0 | 9 (extracted) | typical, for comparison |
+| 1 | ss | wcs | 1.08 | -40 | 1 | 7 (extracted) | slow and cold |
+| 2 | ff | bcs | 1.08 | 105 | 2 | 11 (extracted) | fast and hot at low supply (the channel case of D4) |
+| 3 | ss | bcs | 1.08 | 105 | 3 | 11 (extracted) | slow transistors, low resistors, hot |
+| 4 | ff | wcs | 1.08 | -40 | 4 | 7 (extracted) | fast transistors, high resistors, cold |
 
 ### Detector pair (lockin_psd_pair, extracted, fingers merged)
 
@@ -83,15 +83,15 @@ Note that trim/codes.inc does not hold the extracted view's gain codes alone, so
 
 | figure | meaning | reference | tt | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
-| node1_cm_err_mv | node 1 common mode - VCMREF (mV) |  | 0.2957 | 0.3366 | 0.1233 | 0.03703 | 0.4882 |
-| out_cm_err_mv | output common mode - VCMREF (mV) |  | 0.3126 | 0.3317 | 0.1853 | 0.06075 | 0.5052 |
-| idd_ua | supply current (uA) |  | 322.4 | 306.4 | 322 | 312.2 | 319.6 |
-| gain_code8 | DC gain, IBG at code 8 | 2.73 (plan) | 2.72 | 2.757 | 2.674 | 2.679 | 2.751 |
-| f3db_hz | -3 dB frequency (Hz) | 2e6 (plan) | 2.025e+06 | 2.25e+06 | 1.762e+06 | 1.689e+06 | 2.356e+06 |
-| peaking_db | peaking (dB) |  | -8.686e-07 | 0.0009293 | 0 | 0 | 0.0001824 |
-| q | Q | 0.707 (plan) | 0.7286 | 0.7502 | 0.7053 | 0.7052 | 0.7497 |
-| span_low_pct | gain at code 0 against code 8 (%) | -12 (plan) | -8.818 | -8.897 | -8.818 | -8.869 | -8.833 |
-| span_high_pct | gain at code 15 against code 8 (%) | +12 (plan) | 7.345 | 7.407 | 7.341 | 7.388 | 7.35 |
+| node1_cm_err_mv | node 1 common mode - VCMREF (mV) |  | 0.2337 | 0.2887 | 0.03828 | -0.04754 | 0.4391 |
+| out_cm_err_mv | output common mode - VCMREF (mV) |  | 0.3127 | 0.3318 | 0.1853 | 0.06084 | 0.5053 |
+| idd_ua | supply current (uA) |  | 325.5 | 309.4 | 325.1 | 315.2 | 322.7 |
+| gain_code8 | DC gain, IBG at code 8 | 2.73 (plan) | 2.763 | 2.801 | 2.717 | 2.723 | 2.795 |
+| f3db_hz | -3 dB frequency (Hz) | 2e6 (plan) | 2.022e+06 | 2.247e+06 | 1.758e+06 | 1.686e+06 | 2.353e+06 |
+| peaking_db | peaking (dB) |  | 0 | 0.0006427 | 0 | 0 | 6.949e-05 |
+| q | Q | 0.707 (plan) | 0.7277 | 0.7494 | 0.7041 | 0.7041 | 0.7488 |
+| span_low_pct | gain at code 0 against code 8 (%) | -12 (plan) | -13.07 | -13.19 | -13.07 | -13.14 | -13.09 |
+| span_high_pct | gain at code 15 against code 8 (%) | +12 (plan) | 10.63 | 10.72 | 10.63 | 10.7 | 10.64 |
 
 ### Offset DAC (lockin_dac), dac_dc.sp
 
@@ -115,13 +115,13 @@ Note that trim/codes.inc does not hold the extracted view's gain codes alone, so
 | ratio_ibpsd | IBPSD / 10 uA | 1 | 1.011 | 0.999 | 1.012 | 1.002 | 1.01 |
 | ratio_ibui | IBUI / 2 uA | 1 | 1.011 | 0.9992 | 1.013 | 1.002 | 1.011 |
 | ratio_ibfi | IBFI / 10 uA | 1 | 1.011 | 0.999 | 1.012 | 1.002 | 1.01 |
-| ratio_ibgi_c8 | IBGI at code 8 / nominal | 1 | 1.01 | 0.9984 | 1.012 | 1.001 | 1.01 |
+| ratio_ibgi_c8 | IBGI at code 8 / nominal | 1 | 1.01 | 0.9978 | 1.012 | 1.001 | 1.009 |
 | vcmref_minus_vdd | VCMREF - VDD (V) | -0.24 (load drop) | -0.2397 | -0.2602 | -0.2193 | -0.2189 | -0.2606 |
-| idd_own_ua | own supply current (uA) |  | 24.19 | 24.07 | 24.22 | 24.11 | 24.16 |
-| ibg_ratio_c0 | IBG at code 0 / 10 uA |  | 0.8896 | 0.8793 | 0.8914 | 0.8817 | 0.8891 |
-| ibg_ratio_c15 | IBG at code 15 / 10 uA |  | 1.131 | 1.118 | 1.133 | 1.121 | 1.13 |
-| ibg_step_min_pct | smallest code step (%) |  | 1.596 | 1.569 | 1.609 | 1.579 | 1.592 |
-| ibg_step_max_pct | largest code step (%) |  | 1.612 | 1.593 | 1.617 | 1.598 | 1.611 |
+| idd_own_ua | own supply current (uA) |  | 26.2 | 26.07 | 26.24 | 26.11 | 26.17 |
+| ibg_ratio_c0 | IBG at code 0 / 10 uA |  | 0.8492 | 0.8395 | 0.8509 | 0.8418 | 0.8488 |
+| ibg_ratio_c15 | IBG at code 15 / 10 uA |  | 1.211 | 1.197 | 1.214 | 1.2 | 1.21 |
+| ibg_step_min_pct | smallest code step (%) |  | 2.385 | 2.338 | 2.403 | 2.352 | 2.376 |
+| ibg_step_max_pct | largest code step (%) |  | 2.418 | 2.388 | 2.421 | 2.396 | 2.416 |
 | ibg_monotonic | monotonic over the codes (1 yes) | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ### Bias start-up (lockin_bias with both lockin_dac), bias_startup.sp
@@ -129,18 +129,18 @@ Note that trim/codes.inc does not hold the extracted view's gain codes alone, so
 | figure | meaning | reference | tt | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
 | ibpsd_2us_ua | IBPSD 1 us after the ramp (uA) | 10 | 10.11 | 9.99 | 10.12 | 10.02 | 10.1 |
-| ibgi_2us_ua | IBGI at code 8 (uA) |  | 10.18 | 10.06 | 10.2 | 10.09 | 10.18 |
+| ibgi_2us_ua | IBGI at code 8 (uA) |  | 10.42 | 10.3 | 10.44 | 10.33 | 10.41 |
 | ibui_2us_ua | IBUI (uA) | 2 | 2.024 | 2.001 | 2.027 | 2.007 | 2.023 |
-| daci_diff_2us_ua | DAC I difference at code 15 (uA) | 0 | 1e-06 | 0 | 3e-06 | 1e-06 | 1e-06 |
+| daci_diff_2us_ua | DAC I difference at code 15 (uA) | 0 | 1e-06 | 0 | 4e-06 | 1e-06 | 0 |
 | vcmref_minus_vdd_2us | VCMREF - VDD (V) |  | -0.2397 | -0.2602 | -0.2193 | -0.2189 | -0.2606 |
 | startup_dev_worst_pct | worst output at 2 us against 3 us (%) |  | 0 | 0 | 0 | 0 | 0 |
 
-### Channel (channel.sp, input phase 0, gain code of the MOS process)
+### Channel (channel.sp, input phase 0, gain code of the case's process)
 
 | figure | meaning | reference | tt | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|---|---|
-| mag_gain | magnitude gain at 200 MHz | 0.9 to 1.1 (row mag_gain) | 0.9968 | 1.041 | 0.9257 | **0.8783 outside** | **1.117 outside** |
-| idd_ma | supply current (mA) | at most 3.5 (row supply_current, at tt only) | 2.027 | 1.94 | 2.061 | 1.971 | 2.027 |
+| mag_gain | magnitude gain at 200 MHz | 0.9 to 1.1 (row mag_gain) | 1.007 | 1.053 | 0.9347 | 0.9441 | 1.059 |
+| idd_ma | supply current (mA) | at most 3.5 (row supply_current, at tt only) | 2.034 | 1.946 | 2.067 | 2.004 | 2.007 |
 
 ### Runs
 
@@ -150,11 +150,11 @@ CPU time of each run (s):
 
 | bench run | tt | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
-| psd_pair op | 0.5 | 0.3 | 0.3 | 0.2 | 0.2 |
-| psd_pair tran_0 | 11.4 | 11.8 | 10.9 | 10.8 | 11.3 |
-| psd_pair tran_180 | 13.1 | 11.9 | 12.2 | 10.9 | 11.0 |
-| biquad ac | 0.4 | 0.5 | 0.5 | 0.5 | 0.6 |
-| dac dc | 0.3 | 0.3 | 0.4 | 0.3 | 0.3 |
-| bias dc | 0.3 | 0.4 | 0.4 | 0.3 | 0.4 |
-| bias_startup tran | 0.7 | 0.8 | 0.7 | 0.7 | 0.7 |
-| channel channel | 98.0 | 107.0 | 104.6 | 105.0 | 101.6 |
+| psd_pair op | 0.5 | 0.5 | 0.2 | 0.2 | 0.2 |
+| psd_pair tran_0 | 10.6 | 11.7 | 11.6 | 11.7 | 16.8 |
+| psd_pair tran_180 | 11.0 | 10.9 | 12.8 | 13.2 | 13.5 |
+| biquad ac | 0.4 | 0.8 | 0.4 | 0.7 | 0.7 |
+| dac dc | 0.6 | 0.6 | 0.4 | 0.5 | 0.4 |
+| bias dc | 0.4 | 0.6 | 0.5 | 0.3 | 0.4 |
+| bias_startup tran | 1.1 | 0.9 | 1.1 | 1.2 | 1.2 |
+| channel channel | 95.6 | 101.3 | 110.2 | 153.1 | 107.2 |

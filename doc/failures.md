@@ -147,13 +147,14 @@ host's LO buffer does not guarantee.
 
 Figures from `make crossings` (sizing/run_crossings.py, doc/crossings.md),
 detector pair extracted, channel at input phase 0, gain codes of
-trim/codes.inc (ss 7, ff 13).
+trim/codes.inc.
 
-1. **Trimmed gain outside the mag_gain row at two crossings.** The channel
-   reads 0.8783 at ss with bcs passives, 1.08 V, 105 C (case 3) and 1.117 at
-   ff with wcs passives, 1.08 V, -40 C (case 4), against 0.9 to 1.1. Case 2
-   (ff, bcs, 1.08 V, 105 C, the point of D4) reads 0.9257 against the
-   schematic's 0.934. Cause: each code was found with its process's own
+1. **Trimmed gain outside the mag_gain row at two crossings (fixed).** On
+   commit 278fef6 (schematic codes ss 7, ff 13, IBG span 0.88-1.12) the
+   channel read 0.8783 at ss with bcs passives, 1.08 V, 105 C (case 3) and
+   1.117 at ff with wcs passives, 1.08 V, -40 C (case 4), against 0.9 to
+   1.1. Case 2 (ff, bcs, 1.08 V, 105 C, the point of D4) read 0.9257
+   against the schematic's 0.934. Cause: each code was found with its process's own
    passives, so a die whose resistors sit at the other corner keeps the R_D
    part of x = gm R_D/2, and at these ends the temperature slope of x adds to
    it in the same direction. We stepped the channel from each trim point to
@@ -175,11 +176,23 @@ trim/codes.inc (ss 7, ff 13).
    passives (ss with bcs: code 13, 0.9964; ff with wcs: code 7, 0.9973) the
    two cases read 0.9350 and 1.0476, inside the row. So the miss comes from
    the code keying, and the temperature slope alone stays within the row.
-   Fix: none yet. The choice is between gain codes keyed by MOS corner and
-   passive corner (a die-by-die production trim does this anyway, and the
-   crossing cases then need process ids of their own) and a detector whose x
-   holds over R_D (tails from a current that tracks 1/R, D4), which changes
-   the architecture and needs its own review.
+   Fix: each crossing is trimmed with its own process's code (R3, D4), as a
+   die-by-die trim at 1.2 V and 27 C would do. The ss process with bcs
+   passives is process_id 3 and ff with wcs passives process_id 4 (`--process ss_bcs`
+   and `ff_wcs` of trim/find_gain_code.py, entries in trim/codes.toml and
+   branches in codes.inc), and run_crossings.py runs cases 3 and 4 with
+   them. The locked corners keep process_id 0, 1 and 2. The extracted
+   view's codes were found on commit 9aca2b8's cells and layout:
+
+   | process | codes tried | mag_gain at 1.2 V, 27 C | code kept |
+   |---|---|---|---|
+   | ss, bcs passives (3) | 10 / 11 / 12 | 0.99120 / 1.00613 / 1.02086 | 11 |
+   | ff, wcs passives (4) | 6 / 7 / 8 | 0.99172 / 1.00823 / 1.02441 | 7 |
+
+   With them `make crossings` (2026-12-23, commit 9aca2b8 with these changes
+   uncommitted, build/crossings/) reads 0.9441 at case 3 and 1.059 at case
+   4, inside the row with 4.9 % and 3.7 % to spare. The other cases read
+   1.007 (tt), 1.053 (case 1) and 0.9347 (case 2), which is now the lowest.
 
 ## Open shortfalls of the first cut (no fix yet)
 
