@@ -207,9 +207,15 @@ trim/codes.inc.
    or larger devices. A stretch row: printed, gates nothing.
 2. **Gain trim range -8.8 / +7.3 %, not +-12 %** (`python3
    sizing/check_biquad.py tt`, codes 0 and 15). Cause: Gm1 at gm/ID 20
-   grows as about the 0.75 power of its current, and IBG spans 0.88-1.12.
-   The codes found at 1.2 V, 27 C (tt 10, ss 7, ff 13) lie inside the range;
-   a wider IBG span (about 0.84-1.17) would restore the planned range.
+   grows as about the 0.75 power of its current, and IBG spanned 0.88-1.12.
+   The codes found at 1.2 V, 27 C were tt 10, ss 7, ff 13, two codes from
+   the top. Fix (release 0.2, review finding D5): IBG = 10 uA x (0.84 +
+   0.024 k), so the untrimmed tt channel lands at code 8 on the schematic
+   and 9 on the extracted pair. The biquad now spans -13.1 / +10.6 % from
+   code 8 at tt (`make crossings`, doc/crossings.md), and the extracted
+   view's codes are tt 9, ss 7, ff 11 and 11 and 7 for the two crossing
+   processes (trim/codes.toml), four codes or more from either end. The
+   +12 % end stays 1.4 points short; no code found needs it.
 
 ## Offset trim (bench offset)
 
