@@ -3,9 +3,9 @@
 * NMOS sinks -> PMOS diodes A and B -> PMOS mirror outputs that source into the
 * consumers' NMOS diodes:
 *   mirror A (untrimmed, 0.4 uA a finger): IBPSD 10 uA, IBUI/IBUQ 2 uA (the DAC units
-*     come from the same mirror as the detector tails), IBFI/IBFQ 10 uA, IBG base 8.8 uA
-*   mirror B (0.16 uA a finger = 1.6 % of 10 uA): gain-trim bits of 1, 2, 4, 8 fingers,
-*     switched onto IBGI and IBGQ by PMOS switches: IBG = 10 uA x (0.88 + 0.016 k),
+*     come from the same mirror as the detector tails), IBFI/IBFQ 10 uA, IBG base 8.4 uA
+*   mirror B (0.24 uA a finger = 2.4 % of 10 uA): gain-trim bits of 1, 2, 4, 8 fingers,
+*     switched onto IBGI and IBGQ by PMOS switches: IBG = 10 uA x (0.84 + 0.024 k),
 *     k = 8 G3 + 4 G2 + 2 G1 + G0 (static CMOS levels)
 *   VCMREF = VDD - 10 uA x 24 kohm rppd: replica of the detector's load drop
 *     (R_L 0.8 kohm x 300 uA; R_rep = 30 R_L at 1/30 of the current), gate-only load.
@@ -24,9 +24,9 @@ XN0B N0 IBIAS VSS VSS sg13_lv_nmos w=5.5u l=4u ng=5
 * sink to PMOS diode A: 5 fingers = 10 uA
 XNAT PA IBIAS NA VSS sg13_lv_nmos w=44u l=1u ng=5
 XNAB NA IBIAS VSS VSS sg13_lv_nmos w=5.5u l=4u ng=5
-* sink to PMOS diode B: 2 fingers = 4 uA
-XNBT PB IBIAS NB VSS sg13_lv_nmos w=17.6u l=1u ng=2
-XNBB NB IBIAS VSS VSS sg13_lv_nmos w=2.2u l=4u ng=2
+* sink to PMOS diode B: 3 fingers = 6 uA
+XNBT PB IBIAS NB VSS sg13_lv_nmos w=26.4u l=1u ng=3
+XNBB NB IBIAS VSS VSS sg13_lv_nmos w=3.3u l=4u ng=3
 * replica sink: 5 fingers = 10 uA through R_rep (drain at VDD-0.24 V)
 XNRT VCMREF IBIAS NR VSS sg13_lv_nmos w=44u l=1u ng=5
 XNRB NR IBIAS VSS VSS sg13_lv_nmos w=5.5u l=4u ng=5
@@ -40,28 +40,30 @@ XPUI IBUI PA VDD VDD sg13_lv_pmos w=3.5u l=4u ng=5
 XPUQ IBUQ PA VDD VDD sg13_lv_pmos w=3.5u l=4u ng=5
 XPFI IBFI PA VDD VDD sg13_lv_pmos w=17.5u l=4u ng=25
 XPFQ IBFQ PA VDD VDD sg13_lv_pmos w=17.5u l=4u ng=25
-* IBG base, 22 fingers = 8.8 uA (0.88 x 10 uA)
-XPGI IBGI PA VDD VDD sg13_lv_pmos w=15.4u l=4u ng=22
-XPGQ IBGQ PA VDD VDD sg13_lv_pmos w=15.4u l=4u ng=22
+* IBG base, 21 fingers = 8.4 uA. Gm1 goes as about I^0.7, so the current spans
+* 0.84-1.20 for a gain of -13/+11 % around code 8; code 8 (1.032) is where tt
+* landed untrimmed (code 10 of the 0.88 + 0.016 k trim)
+XPGI IBGI PA VDD VDD sg13_lv_pmos w=14.7u l=4u ng=21
+XPGQ IBGQ PA VDD VDD sg13_lv_pmos w=14.7u l=4u ng=21
 
-* ---- PMOS mirror B: Wf 0.28 um, L 4 um, 0.16 uA a finger (same density as A) --------
-* diode: 25 fingers fed 4 uA
-XPB PB PB VDD VDD sg13_lv_pmos w=7u l=4u ng=25
+* ---- PMOS mirror B: Wf 0.42 um, L 4 um, 0.24 uA a finger (same density as A) --------
+* diode: 25 fingers fed 6 uA
+XPB PB PB VDD VDD sg13_lv_pmos w=10.5u l=4u ng=25
 * trim bits of channel I: 1, 2, 4, 8 fingers, each through a PMOS switch (on when Gk high)
-XPI0 DI0 PB VDD VDD sg13_lv_pmos w=0.28u l=4u ng=1
-XPI1 DI1 PB VDD VDD sg13_lv_pmos w=0.56u l=4u ng=2
-XPI2 DI2 PB VDD VDD sg13_lv_pmos w=1.12u l=4u ng=4
-XPI3 DI3 PB VDD VDD sg13_lv_pmos w=2.24u l=4u ng=8
-* switches: 0.5/0.3, triode drop of mV at <= 1.28 uA; L 0.3 keeps the off leakage far below the LSB
+XPI0 DI0 PB VDD VDD sg13_lv_pmos w=0.42u l=4u ng=1
+XPI1 DI1 PB VDD VDD sg13_lv_pmos w=0.84u l=4u ng=2
+XPI2 DI2 PB VDD VDD sg13_lv_pmos w=1.68u l=4u ng=4
+XPI3 DI3 PB VDD VDD sg13_lv_pmos w=3.36u l=4u ng=8
+* switches: 0.5/0.3, triode drop of mV at <= 1.92 uA; L 0.3 keeps the off leakage far below the LSB
 XSI0 IBGI G0B DI0 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XSI1 IBGI G1B DI1 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XSI2 IBGI G2B DI2 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XSI3 IBGI G3B DI3 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 * trim bits of channel Q, the same
-XPQ0 DQ0 PB VDD VDD sg13_lv_pmos w=0.28u l=4u ng=1
-XPQ1 DQ1 PB VDD VDD sg13_lv_pmos w=0.56u l=4u ng=2
-XPQ2 DQ2 PB VDD VDD sg13_lv_pmos w=1.12u l=4u ng=4
-XPQ3 DQ3 PB VDD VDD sg13_lv_pmos w=2.24u l=4u ng=8
+XPQ0 DQ0 PB VDD VDD sg13_lv_pmos w=0.42u l=4u ng=1
+XPQ1 DQ1 PB VDD VDD sg13_lv_pmos w=0.84u l=4u ng=2
+XPQ2 DQ2 PB VDD VDD sg13_lv_pmos w=1.68u l=4u ng=4
+XPQ3 DQ3 PB VDD VDD sg13_lv_pmos w=3.36u l=4u ng=8
 XSQ0 IBGQ G0B DQ0 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XSQ1 IBGQ G1B DQ1 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
 XSQ2 IBGQ G2B DQ2 VDD sg13_lv_pmos w=0.5u l=0.3u ng=1

@@ -2,7 +2,7 @@
 * Ports: VDD VSS INP INN OUTP OUTN IBF IBG VCMREF
 *   INP/INN   detector output (CM VDD - 0.24 V)   OUTP/OUTN  filter output
 *   IBF       10 uA sourced in (fixed bias: Gm2, Gm3, GmQ, CMFB tails)
-*   IBG       10 uA x (0.88 + 0.016 k) sourced in (Gm1 tail: the gain trim)
+*   IBG       10 uA x (0.84 + 0.024 k) sourced in (Gm1 tail: the gain trim)
 *   VCMREF    common-mode reference of both nodes (gates only)
 * Node equations, V1 = n1p - n1n, V2 = OUTP - OUTN, C the differential
 * capacitance of a node, Gm = gm/2 of one pair device:
@@ -12,7 +12,8 @@
 * set against the OTAs' output conductance (sizing/size_biquad.py, then the
 * block bench at tt): GmQ = 11 (1.41 Gm2 less the damping of the nodes'
 * output conductance: Q 0.729), Gm1 = 26 (2.73 Gm2 IBF/IBG plus ~5 % lost to
-* the output node's conductance: gain 2.72 at code 8).
+* the output node's conductance). Code 8 gives IBG = 1.032 IBF and a gain of
+* 2.76, with which the detector's 0.36 makes the channel's 1.0 at tt.
 *
 * The file holds the biquad's circuit once, as lockin_biquad_core, whose
 * extra ports split the two VCMFB lines and the Gm2 feedback input so that
@@ -27,7 +28,7 @@ xcore VDD VSS INP INN OUTP OUTN IBF IBG VCMREF vcf1 vcf1 vcf2 vcf2 OUTP OUTN loc
 * bias diodes: two tail fingers each (5 uA per finger, L 4 um), as the tails
 xdf IBF IBF VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
 xdg IBG IBG VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
-* Gm1: input, 26 units from IBG (131 uA at code 8), gm 1.3 mS per device,
+* Gm1: input, 26 units from IBG (134 uA at code 8), gm 1.3 mS per device,
 * pair 2 x 179 um x 2 um for the 1/f corner
 xg1 VDD VSS INP INN n1p n1n IBG CG1 lockin_ota nu=26
 * Gm2: feedback from the output into node 1, inverted

@@ -45,8 +45,8 @@ says so and the item stands in ``signoff/pending``.
        and view), set at 1.2 V, 27 C, recorded with the run that found them.
      - ``trim/codes.toml`` keyed by process_id and view, read by every deck
        through ``trim/codes.inc``; each code found at 1.2 V, 27 C with
-       ``trim/find_gain_code.py`` and recorded with its run (tt 10, ss 7,
-       ff 13). The crossing runs (ss with bcs at 105 C, ff with wcs at
+       ``trim/find_gain_code.py`` and recorded with its run (schematic:
+       tt 8, ss 6, ff 10). The crossing runs (ss with bcs at 105 C, ff with wcs at
        -40 C) are pending.
    * - R4
      - Several OTAs each with its own CMFB on one node: breaking one loop with

@@ -9,7 +9,7 @@ or 0.1 um; the printed gm/ID is the one the rounded width gives back.
 Current plan (architecture.md, section 3):
   DAC   unit 0.4 uA = IBU / 5; 5 binary bits steered P/N plus one fixed unit on P.
   bias  IBIAS 10 uA -> NMOS reference -> NMOS sinks -> PMOS mirrors A (untrimmed,
-        0.4 uA a finger: IBPSD, IBU, IBF, IBG base) and B (0.16 uA a finger: the
+        0.4 uA a finger: IBPSD, IBU, IBF, IBG base) and B (0.24 uA a finger: the
         gain-trim bits), and an NMOS sink through the rppd replica (VCMREF).
 """
 import sys
@@ -73,7 +73,7 @@ def main():
     print("== lockin_bias ==")
     # NMOS reference: 2 uA a finger.
     wbn = finger("NMOS ref bottom", "nmos", 4.0, 9.0, 2e-6, 0.3,
-                 "IBIAS diode ng=5 (10 uA); sinks: ng=5 to mirror A, ng=2 to mirror B, ng=5 replica",
+                 "IBIAS diode ng=5 (10 uA); sinks: ng=5 to mirror A, ng=3 to mirror B, ng=5 replica",
                  w_fixed=1.1)
     wtn = finger("NMOS ref top", "nmos", 1.0, 15.0, 2e-6, 0.6,
                  "self-cascode, W/L 32x the bottom's: the sinks' drains sit at VDD-|VGS|p "
@@ -81,16 +81,22 @@ def main():
                  "L 1 against DIBL (outputs +3 % with 16x at L 0.5)", w_fixed=8.8)
     print(f"  top/bottom W/L ratio {(wtn/1.0)/(wbn/4.0):.0f}")
     wa = finger("PMOS mirror A", "pmos", 4.0, 8.0, 0.4e-6, 0.6,
-                "untrimmed: diode ng=25 (10 uA), IBPSD 25, IBU 5, IBF 25, IBG base 22 (8.8 uA)")
-    wb = finger("PMOS mirror B", "pmos", 4.0, 8.0, 0.16e-6, 0.6,
-                "gain-trim bits 1,2,4,8 fingers (0.16 uA = 1.6 % of 10 uA); diode ng=25 fed 4 uA")
-    print(f"  mirror A/B finger widths {wa:g}/{wb:g} um keep one current density (0.4/0.16 = {wa/wb:.2f})")
+                "untrimmed: diode ng=25 (10 uA), IBPSD 25, IBU 5, IBF 25, IBG base 21 (8.4 uA)")
+    wb = finger("PMOS mirror B", "pmos", 4.0, 8.0, 0.24e-6, 0.6,
+                "gain-trim bits 1,2,4,8 fingers (0.24 uA = 2.4 % of 10 uA); diode ng=25 fed 6 uA; "
+                "Wf 0.42 for mirror A's density", w_fixed=0.42)
+    print(f"  mirror A/B finger widths {wa:g}/{wb:g} um keep one current density (0.4/0.24 = {wa/wb:.2f})")
+    # Gm1 at gm/ID ~20 grows as about I^0.7, so IBG spans 0.84..1.20 for a gain of
+    # about -13/+11 % around code 8 (1.032)
+    span = [(0.84 + 0.024 * k) / 1.032 for k in (0, 15)]
+    print(f"  IBG = 10 uA x (0.84 + 0.024 k): codes 0/15 at {span[0]:.3f}/{span[1]:.3f} of code 8, "
+          f"gain ~{(span[0]**0.7 - 1)*100:+.1f}/{(span[1]**0.7 - 1)*100:+.1f} %")
     pa = lookup("pmos", 4.0, 8.0, 0.6)
     print(f"  compliance: |VGS|p ~{pa['vgs']:.2f} V (tt); outputs need |VDS| > ~0.15 V; "
           f"gm/gds {pa['gm_gds']:.0f}: 0.2 V of output swing moves the current "
           f"{0.2*8.0/pa['gm_gds']*100:.1f} %")
     print("PMOS trim switches: 0.5/0.3 ng=1, in series with each bit's drain, gate = inverted bit; "
-          "triode drop of mV at <= 1.28 uA; L=0.3 keeps the off leakage well under 1 % of the LSB")
+          "triode drop of mV at <= 1.92 uA; L=0.3 keeps the off leakage well under 1 % of the LSB")
     rsh = 260.0
     i_rep, drop = 10e-6, 0.24
     r_rep = drop / i_rep

@@ -63,7 +63,19 @@ def test_search_rising_channel():
 def test_search_run_count():
     y = linear_channel(10e-3)
     r = trim.search(bench(y, y))
-    assert len(r["log"]) == 7          # 5 search runs, c and c+1
+    assert len(r["log"]) == 5          # c and c+1 were trials already
+
+
+@pytest.mark.parametrize("crossing", [k + 0.5 for k in range(31)])
+def test_compare_reads_c_and_c_plus_1_from_the_trials(crossing):
+    y = linear_channel(crossing * STEP)
+    other = linear_channel(20.5 * STEP)
+    r = trim.search(bench(y, other))
+    c = int(crossing)
+    assert r["lower"][0] == c and r["upper"][0] == c + 1
+    assert r["y_lower"][0] == pytest.approx(y(c))
+    assert r["y_upper"][0] == pytest.approx(y(c + 1))
+    assert len(r["log"]) == (6 if c == 0 else 5)
 
 
 def test_out_of_range_offsets_end_at_the_rails():
@@ -71,6 +83,26 @@ def test_out_of_range_offsets_end_at_the_rails():
     lo = linear_channel(-20e-3)
     r = trim.search(bench(hi, lo))
     assert r["code_i"] == 31 and r["code_q"] == 0
+
+
+def test_bisect_alone_stops_below_the_crossing():
+    y = linear_channel(15.9 * STEP)
+    r = trim.bisect(bench(y, y))
+    assert r["codes"] == [15, 15]
+    assert len(r["log"]) == 5
+
+
+def test_keep_takes_the_smaller_worst_and_the_first_on_a_tie():
+    assert trim.keep(11, 12, 0.7e-3, 1.0e-3) == 11
+    assert trim.keep(11, 12, 1.9e-3, 1.0e-3) == 12
+    assert trim.keep(11, 12, 1.0e-3, 1.0e-3) == 11
+
+
+def test_worst_is_the_largest_magnitude():
+    assert trim.worst([0.5e-3, -1.2e-3, 0.9e-3]) == pytest.approx(1.2e-3)
+    for bad in ([], [float("nan")], [1e-3, float("inf")]):
+        with pytest.raises(ValueError):
+            trim.worst(bad)
 
 
 def test_gain_code_nearest():

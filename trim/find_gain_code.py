@@ -76,11 +76,12 @@ def main():
     ap.add_argument("--process", choices=sorted(PROCESS_ID), default="tt")
     ap.add_argument("--codes", default="7,8,9")
     ap.add_argument("--view", choices=["extracted", "schematic"], default="extracted")
+    ap.add_argument("--jobs", type=int, default=2, help="channel runs at once")
     ap.add_argument("--record", metavar="RUN", help="write the code found into trim/codes.toml with this run name")
     a = ap.parse_args()
     codes = [int(c) for c in a.codes.split(",")]
     folder = ROOT / "build" / "trim" / a.view / a.process
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         gains = dict(zip(codes, ex.map(lambda c: gain_at(a.process, c, folder, a.view), codes)))
     for c in codes:
         print(f"gain_code {c}: mag_gain = {gains[c]:.5f}")

@@ -40,10 +40,10 @@ let a = i(vmfq)
 let r5 = a[6]/10u
 let d5 = (a[6]/a[2] - 1)*100
 let a = i(vmgi)
-let r6 = a[6]/10.08u
+let r6 = a[6]/10.32u
 let d6 = (a[6]/a[2] - 1)*100
 let a = i(vmgq)
-let r7 = a[6]/10.08u
+let r7 = a[6]/10.32u
 let d7 = (a[6]/a[2] - 1)*100
 echo "ratio06_ibpsd = $&r1"
 echo "ratio06_ibui = $&r2"

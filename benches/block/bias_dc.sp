@@ -46,8 +46,8 @@ let r_ui = iui/2
 let r_uq = iuq/2
 let r_fi = ifi/10
 let r_fq = ifq/10
-let r_gi = igi/10/(0.88+0.016*8)
-let r_gq = igq/10/(0.88+0.016*8)
+let r_gi = igi/10/(0.84+0.024*8)
+let r_gq = igq/10/(0.84+0.024*8)
 let dcm = v(vcmref) - v(vdd)
 let iout = ipsd + iui + iuq + ifi + ifq + igi + igq
 let idd = -i(vdd)*1e6

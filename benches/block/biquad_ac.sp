@@ -15,9 +15,9 @@ en inn_s cm dd 0 -0.5
 rsp inp_s inp 800
 rsn inn_s inn 800
 csrc inp inn 2.5p
-* bias: IBF 10 uA, IBG at code 8 (10 uA x (0.88 + 0.016 x 8))
+* bias: IBF 10 uA, IBG at code 8 (10 uA x (0.84 + 0.024 x 8))
 ibf 0 ibf 10u
-ibg 0 ibg 10.08u
+ibg 0 ibg 10.32u
 xbq vdd 0 inp inn outp outn ibf ibg vcmref lockin_biquad
 clp outp 0 0.5p
 cln outn 0 0.5p
@@ -58,13 +58,13 @@ meas ac f0_hz when ph=-90
 meas ac q_est find hn at=f0_hz
 echo "f0_hz = $&f0_hz"
 echo "q = $&q_est"
-alter ibg dc=8.8u
+alter ibg dc=8.4u
 op
 ac dec 10 1k 10k
 let h = mag(v(outp)-v(outn))
 meas ac gain_c0 find h at=1k
 echo "gain_code0 = $&gain_c0"
-alter ibg dc=11.2u
+alter ibg dc=12u
 op
 ac dec 10 1k 10k
 let h = mag(v(outp)-v(outn))

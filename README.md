@@ -56,7 +56,9 @@ Run: `.ci/run` (its `signoff run signoff/lockin.toml`) on a clean clone of commi
 After that run, the missed row offset_i (2.026 mV at tt sample 6, against
 2 mV; doc/failures.md) was added to `signoff/pending` with its best figure;
 the whole of CI was not run again after that change, which touches only the
-pending list and the documents. The planted faults `cmfb_miller_small` and
+pending list and the documents. Attempt 2 of the offset bench meets the row at
+1.198 mV (offset_q 1.323 mV), both at tt with the 8 mismatch samples, and the
+row is off the pending list (doc/failures.md, offset trim). The planted faults `cmfb_miller_small` and
 `q_vcmref_grounded` were both caught (faults: 2 of 2 passed).
 
 CPU time of that CI run (R9): about 48 minutes wall on 8 cores, against the
@@ -79,14 +81,15 @@ biquad, DAC and bias cells have not changed since their runs):
 | detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 (x = 3.81) | same |
 | detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
 | detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
-| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.720 / 2.03 MHz / 0.729 | `python3 sizing/check_biquad.py tt` |
-| biquad | gain at codes 0 and 15 | -8.8 % / +7.3 % | same |
+| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.763 / 2.02 MHz / 0.728 | benches/block/biquad_ac.sp at tt (the ac bench of `python3 sizing/check_biquad.py tt`), IBG 0.84 + 0.024 k |
+| biquad | gain at codes 0 and 15 | -13.1 % / +10.6 % | same |
 | biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | same |
 | offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
-| bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 24.2 uA | same |
-| channel | gain code of tt, 1.2 V, 27 C: codes 8 / 9 / 10 | 0.98296 / 0.99360 / 1.00418 (code 10 kept) | `python3 trim/find_gain_code.py --process tt --codes 8,9,10` |
-| channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98107 / 0.99231 / 1.00351 (code 7 kept) | `python3 trim/find_gain_code.py --process ss --codes 5,6,7` |
-| channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 12 / 13 / 14 | 0.99321 / 1.00322 / 1.01317 (code 13 kept) | `python3 trim/find_gain_code.py --process ff --codes 12,13,14` |
+| bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 26.2 uA | `python3 sizing/check_dac_bias.py bias_dc --corner tt` |
+| bias | IBG at codes 0 / 8 / 15, of 10 uA; step | 0.849 / 1.042 / 1.211; 2.38-2.42 % | same |
+| channel | gain code of tt, 1.2 V, 27 C: codes 7 / 8 / 9 | 0.98294 / 0.99867 / 1.01448 (code 8 kept) | `python3 trim/find_gain_code.py --view schematic --process tt --codes 7,8,9 --jobs 3` |
+| channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98093 / 0.99777 / 1.01448 (code 6 kept) | `python3 trim/find_gain_code.py --view schematic --process ss --codes 5,6,7 --jobs 3` |
+| channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 9 / 10 / 11 | 0.98299 / 0.99806 / 1.01302 (code 10 kept) | `python3 trim/find_gain_code.py --view schematic --process ff --codes 9,10,11 --jobs 3` |
 | channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py`, before the replica change of f0e673f |
 
 ### What was run and what was not
@@ -95,7 +98,7 @@ biquad, DAC and bias cells have not changed since their runs):
   mismatch samples, by `signoff run` in CI; the block sizing checks at
   typical (and once at ss_cold and ff_hot, figures in doc/failures.md);
   the R5 crossing run; the gain-code search at 1.2 V, 27 C for each of the
-  three processes (tt 10, ss 7, ff 13, in `trim/codes.toml` with their runs).
+  three processes (schematic: tt 8, ss 6, ff 10, in `trim/codes.toml` with their runs).
 - Not run: the crossing runs of the corners (ss with bcs passives at 105 C, ff with wcs at -40 C); any
   layout, DRC, LVS or extraction (the detector pair is drawn in release
   0.2, and until then every figure is the schematic's: review case C3); the

@@ -20,6 +20,22 @@ the run (command and corner) that showed them.
    redirect ("ambiguous output redirect"), so a flag was never printed.
    Fix: the comparison operators `gt` and `and`.
 
+4. **Gain trim range -8.8 / +7.3 %, not +-12 %** (`python3
+   sizing/check_biquad.py tt`, codes 0 and 15). Cause: Gm1 at gm/ID 20
+   grows as about the 0.7 power of its current, and IBG spanned only
+   0.88-1.12. The codes found at 1.2 V, 27 C were tt 10, ss 7 and ff 13, so
+   ff had two codes left before the extracted view's loss is trimmed
+   (review D5). Fix: IBG = 10 uA x (0.84 + 0.024 k), with a base of 21
+   fingers of mirror A and trim fingers of 0.24 uA in mirror B (diode fed
+   6 uA). The bias bench gives IBG at codes 0 / 8 / 15 of 0.849 / 1.042 /
+   1.211 of 10 uA, steps 2.38-2.42 %, monotonic (`python3
+   sizing/check_dac_bias.py bias_dc --corner tt`, 2026-12-23). The biquad
+   alone reads a gain of 2.402 / 2.763 / 3.057 at codes 0 / 8 / 15, that is
+   -13.1 / +10.6 % (benches/block/biquad_ac.sp at tt, 2026-12-23). The
+   schematic's codes are now tt 8, ss 6 and ff 10 (`python3
+   trim/find_gain_code.py --view schematic`, in trim/codes.toml with their
+   runs), which leaves 7 / 9 / 5 codes above and 8 / 6 / 10 below.
+
 ## Biquad, OTA and CMFB (lockin_biquad, lockin_ota, lockin_cmfb)
 
 Figures from `python3 sizing/check_biquad.py tt` unless said.
@@ -113,11 +129,6 @@ host's LO buffer does not guarantee.
    1 (biquad loads from L = 0.5 to 2 um) took the biquad from 24 to
    12.8 nV/rtHz at its input; the plan's 8.5 nV/rtHz needs more Gm1 current
    or larger devices. A stretch row: printed, gates nothing.
-2. **Gain trim range -8.8 / +7.3 %, not +-12 %** (`python3
-   sizing/check_biquad.py tt`, codes 0 and 15). Cause: Gm1 at gm/ID 20
-   grows as about the 0.75 power of its current, and IBG spans 0.88-1.12.
-   The codes found at 1.2 V, 27 C (tt 10, ss 7, ff 13) lie inside the range;
-   a wider IBG span (about 0.84-1.17) would restore the planned range.
 
 ## Offset trim (bench offset)
 
@@ -134,4 +145,38 @@ host's LO buffer does not guarantee.
    case C2), which adds up to 0.8 mV here. Attempt 1 of 3. Next: search and
    compare runs long enough to settle (about 1 us), and the compare step
    judging the kept code on the worst of the three frequencies. Listed in
-   signoff/pending with its best figure.
+   signoff/pending with its best figure until attempt 2 met the row.
+2. **Attempt 2 met both rows, at 110 core-minutes** (`signoff sim
+   signoff/lockin.toml offset --corner tt --samples 8 -j 4 --out
+   /work/runs/trim/offset_a2`, 2026-12-23, schematic). The search runs end
+   at 0.3 us and are corrected by the pre-trim run's lag, its output at
+   0.8 us less its output at 0.3 us. The check runs last 0.8 us at 200 MHz,
+   50 MHz and 1 GHz, and the compare's other code is checked too wherever
+   the 200 MHz step between c and c+1 predicts a smaller worst of the three
+   (samples 1 and 7 of 8). Worst offset_i 1.186 mV at sample 1 (code 16,
+   read at 50 MHz), worst offset_q 1.321 mV at sample 7 (code 20, at
+   50 MHz). Sample 6, attempt 1's worst, now reads 0.647 mV. Over the 16
+   channels the 1 GHz check sits -0.96 to +0.94 mV from the 200 MHz one and
+   the 50 MHz check -0.18 to +0.18 mV, against a DAC step of 1.9 mV as read.
+   The runs used gain code 10 from trim/codes.inc, which still carries the
+   old span's tt code: the channel gain is about 1.03, and the figures,
+   referred by 1.0, read about 3 % high.
+3. **Attempt 2 took 43 % more CPU than attempt 1** (110 against 77
+   core-minutes, run of item 2). Cause: the 1 GHz check is about 40 % of a
+   sample (263 of 640 s on sample 8), the two compare runs repeated codes
+   that the search had already run, and a second set of checks adds three
+   settled runs. Measured on sample 1 (decks in /work/runs/trim/settle_exp):
+   at 200 MHz the window ending at 0.7 us reads 0.017 mV and the one at
+   0.8 us 0.029 mV from the one at 1.2 us (0.6 us: 0.135 mV); the lag at
+   0.3 us moves 9 uV between codes 15 and 17/14, but 0.29 mV at 0.2 us, so
+   the search runs stay at 0.3 us; at 1 GHz a 50 ps step reads within
+   0.3 uV of the 25 ps step in 244 s against 281 s. Fix: the compare reads
+   c and c+1 from the search's own runs (both are among its trials whenever
+   c >= 1), the 1 GHz runs take a 50 ps step, and the settled runs end at
+   0.7 us. With the first two, the same figures took 101 core-minutes
+   (`--out /work/runs/trim/offset_a2b`; a busier machine than item 2's run).
+   With all three, the bench as it stands: worst offset_i 1.198 mV at
+   sample 1, worst offset_q 1.323 mV at sample 7, every sample on the same
+   codes as in item 2, 94 core-minutes (`--out
+   /work/runs/trim/offset_a2c`). The ten 1 GHz checks are about half of
+   that, so the bench still runs above attempt 1's 77 core-minutes.
