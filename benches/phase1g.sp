@@ -1,12 +1,12 @@
 * phase1g: magnitude variation over eight input phases at 1 GHz, 25 mV
 * Detector pair with its real next stage (benches/include/pair.inc). One
 * transient of nine windows: window 0 with no input, windows 1..8 at phases
-* 0, 45, .. 315 deg. Each window is 30 ns of settling and 100 LO periods that
+* 0, 45, .. 315 deg. Each window is 30 ns of settling and 200 LO periods that
 * lockin.post averages; the node win carries the window number, and the
 * zero-input outputs are subtracted.
 .param f_lo = 1e9
 .param f_rf = 1e9
-.param tw = 130n
+.param tw = 230n
 .include $ROOT/benches/include/pair.inc
 
 * WINDOWS AND CARRIER
@@ -26,7 +26,7 @@ rrfn rfn_s rfn 50
 .control
 set num_threads=1
 save v(win) v(iop) v(ion) v(qop) v(qon)
-tran 25p 1.17u 0 50p
+tran 25p 2.07u 0 50p
 wrdata phase1g.txt v(win) v(iop,ion) v(qop,qon)
 .endc
 .end

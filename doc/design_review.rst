@@ -139,8 +139,7 @@ stands in ``signoff/pending``.
      - phase1g and flatness run on the detector pair with its real next
        stage (``benches/include/pair.inc``): both offset DACs, both biquads'
        input stage (``lockin_biquad_input``) and lockin_bias. phase1g's
-       windows are 30 ns of settling and 100 LO periods (the figure at tt
-       moved 0.014 points between 100 and 200 periods, against a 3 % limit).
+       windows are 30 ns of settling and the row's 200 LO periods.
      - CI's wall and core-minutes per bench in the README, from the
        clean-clone run.
    * - D2

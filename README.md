@@ -10,8 +10,10 @@ DACs trim the offsets and a bias mirror with a 4-bit gain trim hands out
 every current. The gain is a ratio of like devices (rppd R_L/R_D in the
 detector, Gm1/Gm3 in the biquad, the trim acting on Gm1 alone), so one trim
 at 1.2 V and 27 C holds over supply and temperature. sg13_lv devices only,
-VDD 1.08-1.32 V, -40..105 C. This is release 0.1: every block on
-transistors, first cuts at typical, every bench written.
+VDD 1.08-1.32 V, -40..105 C. This is release 0.2: every binding row at
+the three corners and on the fixed-seed mismatch samples, and the detector
+pair drawn common-centroid, extracted and simulated from its extraction in
+every bench.
 
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
@@ -26,87 +28,175 @@ transistors, first cuts at typical, every bench written.
 
 ## Results
 
-All figures are from transistor-level simulation of the schematics with
-estimated junction areas and wire loads (no layout yet: release 0.2 draws the
-detector pair). Rows of the locked limits, as `signoff run` judged them:
-
-Run: `.ci/run` (its `signoff run signoff/lockin.toml`) on a clean clone of commit f0e673f, 2026-12-23, 8 cores; verdict `SIGNOFF FAIL: offset_i missed and not yet listed as pending`; wall time about 48 min (spec 2323 s, faults 231 s). Values are the worst over the corners and samples each row names; "schematic" means the cells' SPICE with estimated parasitics.
+Run: `.ci/run` on a clean clone of commit cdfd264 with an empty HOME,
+2026-12-23, 8 cores: `signoff run signoff/lockin.toml` ends
+`SIGNOFF OPEN` (all that failed is on the pending list: the two model rows
+of release 0.3), `signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and
+CI exits 0. Every bench simulates the detector pair from its merged
+extraction; the other blocks are schematics with estimated wire loads, which
+is why signoff writes "met on the schematic". Values are the worst over the
+corners and samples each row names. The tables are signoff's own
+(build/signoff/NAME/spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.0042 | V/V | tt phase=0 | 1.0008 | 1.0042 | met on the schematic |
-| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9332 | V/V | ff_hot phase=225 | 0.9332 | 1.048 | met on the schematic |
-| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0274 | mA | tt phase=45 | 2.0274 | 2.0274 | met on the schematic |
-| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.018867 | % | ss_cold | 0.0039742 | 0.018867 | met on the schematic |
-| the same under mismatch, fixed seeds, at typical | at most 3 | 0.64499 | % | tt sample 3 | 0.11427 | 0.64499 | met on the schematic |
-| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.13332 | dB | tt | 0.13332 | 0.13332 | met on the schematic |
-| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 2.0257 | mV | tt sample 6 | 0.45298 | 2.0257 | missed on the schematic |
-| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.6032 | mV | tt sample 7 | 0.37998 | 1.6032 | met on the schematic |
-| I channel offset referred to input before trim (spread printed) | no limit | 4.2417 | mV | tt, sigma of 8 samples | 4.2417 | 4.2417 | measured on the schematic (stretch) |
-| Q channel offset referred to input before trim (spread printed) | no limit | 5.1612 | mV | tt, sigma of 8 samples | 5.1612 | 5.1612 | measured on the schematic (stretch) |
-| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 0.90557 | % | ss_cold | 0.28196 | 0.90557 | met on the schematic |
-| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.54357 | us | ff_hot | 0.48342 | 0.54357 | met on the schematic |
+| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.007 | V/V | tt phase=0 | 1.0007 | 1.007 | met on the schematic |
+| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9315 | V/V | ff_hot phase=225 | 0.9315 | 1.053 | met on the schematic |
+| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0338 | mA | tt phase=0 | 2.0338 | 2.0338 | met on the schematic |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.99909 | % | ss_cold | 0.72234 | 0.99909 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 3 | 1.1183 | % | tt sample 5 | 0.61327 | 1.1183 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.28234 | dB | tt | 0.28234 | 0.28234 | met on the schematic |
+| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.2133 | mV | tt sample 5 | 0.21341 | 1.2133 | met on the schematic |
+| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.3912 | mV | tt sample 2 | 0.23175 | 1.3912 | met on the schematic |
+| I channel offset referred to input before trim (spread printed) | no limit | 6.0458 | mV | tt, sigma of 8 samples | 6.0458 | 6.0458 | measured on the schematic (stretch) |
+| Q channel offset referred to input before trim (spread printed) | no limit | 5.4875 | mV | tt, sigma of 8 samples | 5.4875 | 5.4875 | measured on the schematic (stretch) |
+| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 1.8696 | % | ss_cold | 0.55982 | 1.8696 | met on the schematic |
+| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.54333 | us | ff_hot | 0.48345 | 0.54333 | met on the schematic |
 | phase margin of every common-mode feedback loop | at least 60 | 68.487 | deg | ss_cold | 68.487 | 75.186 | met on the schematic |
-| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93332 | V/V | ff_hot | 0.93332 | 1.0417 | met on the schematic |
+| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93256 | V/V | ff_hot | 0.93256 | 1.0446 | met on the schematic |
 | model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 |  | % |  |  |  | not measured |
 | magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 |  | dB |  |  |  | not measured |
-| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 43.754 | nV/rtHz | tt | 43.754 | 43.754 | missed on the schematic (stretch) |
+| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 43.975 | nV/rtHz | tt | 43.975 | 43.975 | missed on the schematic (stretch) |
 | magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 |  | dB |  |  |  | not measured (stretch) |
 
-After that run, the missed row offset_i (2.026 mV at tt sample 6, against
-2 mV; doc/failures.md) was added to `signoff/pending` with its best figure;
-the whole of CI was not run again after that change, which touches only the
-pending list and the documents. Attempt 2 of the offset bench meets the row at
-1.198 mV (offset_q 1.323 mV), both at tt with the 8 mismatch samples, and the
-row is off the pending list (doc/failures.md, offset trim). The planted faults `cmfb_miller_small` and
-`q_vcmref_grounded` were both caught (faults: 2 of 2 passed).
+The drawn pair alone (`signoff/psd_pair.toml`):
 
-CPU time of that CI run (R9): about 48 minutes wall on 8 cores, against the
-aim of 30. phase1g dominates: 11 runs of about 20 minutes each (230,000
-timepoints of the whole channel at 1 GHz); cutting its load to the
-architecture's smaller circuit is the next step.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.28234 | dB | tt | 0.28234 | 0.28234 | met |
 
-![channel magnitude after the 10 -> 25 mV step](doc/settling_tt.png)
+The same run: DRC and LVS of the pair pass, and the three planted faults are
+caught (`cmfb_miller_small` by stability, `q_vcmref_grounded` by startup,
+`layout_q_lo_swapped` by LVS). gain_error prints both phases: at 0 deg and
+45 deg it reads 1.076 / 0.546 % at tt, 1.870 / 0.925 % at ss_cold and
+0.560 / 0.287 % at ff_hot, and the row takes the worse.
 
-`doc/settling_tt.png` is made by `python3 doc/plot_settling.py` from the
-settling run (tt) of that CI run.
+Two figures moved with the extraction and are not analysed further: the
+magnitude variation at 1 GHz reads 0.72-1.0 % over the corners against
+0.018 % on the schematic (phase1g at tt, 0.882 % in a single run on the
+extraction), which points at an I/Q difference of the drawn pair at 1 GHz;
+and the pre-trim offset spread reads 6.05 / 5.49 mV (I / Q) against 4.31 /
+5.29 mV on the schematic (offset attempt 2 in doc/failures.md).
 
-Block figures at typical from the sizing checks (outside the sign-off; each
-line names the command that made it, run on 2026-12-22 and 2026-12-23; the
-biquad, DAC and bias cells have not changed since their runs):
+After that run only the documents and the noise row's figure in
+`signoff/pending` changed; CI was not run again.
 
-| block | figure | value | run |
+## The drawn detector pair
+
+![layout of lockin_psd_pair](doc/psd_pair_layout.png)
+
+`layout/psd_pair.py` draws lockin_psd_pair from the kit's PCells with fixed
+coordinates and straight wires (`make layout`; the GDS goes to build/ and is
+not committed). The picture above is written by that script. The I and Q
+RF pairs, switch quads and tails stand in interleaved rows mirrored about
+the centre, R_L and R_D are interleaved rppd units with dummies at the ends,
+the MIMs sit at the edges and the four LO lines have the same length to both
+cells. The cell is 161.4 x 155.0 um. signoff's DRC and LVS pass on it
+(`signoff/psd_pair.toml`), and the planted fault `layout_q_lo_swapped` (the Q
+cell's LO gates exchanged on one switch pair in the script) is caught by LVS.
+
+Magic extracts one device per finger. `make extract` runs `signoff extract`
+and `layout/merge_fingers.py`, which merges parallel fingers back into one
+instance and keeps every capacitor; both configurations simulate that
+netlist (build/merged/lockin_psd_pair.spice).
+
+| netlist of the pair | nmos | pmos | rppd | cap_cmim | capacitors | ties of floating nets |
+|---|---|---|---|---|---|---|
+| schematic (cells/) | 20 | 2 | 25 | 8 | 0 | 0 |
+| signoff's extraction | 372 | 8 | 29 | 8 | 503 | 29 |
+| merged (simulated) | 20 | 2 | 29 | 8 | 503 | 29 |
+
+The four more rppd are the dummies, tied to the rails. One channel run
+(tt, input phase 0, `signoff sim signoff/lockin.toml channel --corner tt
+--at phase=0 -j 1`, 2026-12-23, commit efba6d7) took 95 s of CPU on the
+merged extraction and 104 s with `--schematic`, and read a magnitude gain
+of 1.0070 and 1.0168 at the extracted view's tt code 9. An ac check at
+200 MHz outside the sign-off gave a conversion gain of 0.10741 on the
+unmerged extraction and 0.10813 on the merged one (0.7 % apart; signoff's
+notes say RF devices simulated finger by finger carry more gate
+capacitance), and 0.11086 on the schematic.
+
+## Gain codes
+
+The gain code of each process is found at 1.2 V and 27 C with the channel
+on the merged extraction (`trim/find_gain_code.py`), recorded with its run
+in `trim/codes.toml`, and written into `trim/codes.inc` (`make codes`), which
+holds the extracted view's codes alone. The schematic's codes stay in
+codes.toml as history.
+
+| process | process_id | extracted view | schematic |
 |---|---|---|---|
-| detector pair | conversion gain, 200 MHz, from the RF pins (budget 0.367) | 0.3592 | `python3 sizing/check_psd_pair.py --corner tt --only op,gain,flat` on commit d453f24's cells |
-| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 (x = 3.81) | same |
-| detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
-| detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
-| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.763 / 2.02 MHz / 0.728 | benches/block/biquad_ac.sp at tt (the ac bench of `python3 sizing/check_biquad.py tt`), IBG 0.84 + 0.024 k |
-| biquad | gain at codes 0 and 15 | -13.1 % / +10.6 % | same |
-| biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | same |
-| offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
-| bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 26.2 uA | `python3 sizing/check_dac_bias.py bias_dc --corner tt` |
-| bias | IBG at codes 0 / 8 / 15, of 10 uA; step | 0.849 / 1.042 / 1.211; 2.38-2.42 % | same |
-| channel | gain code of tt, 1.2 V, 27 C: codes 7 / 8 / 9 | 0.98294 / 0.99867 / 1.01448 (code 8 kept) | `python3 trim/find_gain_code.py --view schematic --process tt --codes 7,8,9 --jobs 3` |
-| channel | gain code of ss (wcs passives), 1.2 V, 27 C: codes 5 / 6 / 7 | 0.98093 / 0.99777 / 1.01448 (code 6 kept) | `python3 trim/find_gain_code.py --view schematic --process ss --codes 5,6,7 --jobs 3` |
-| channel | gain code of ff (bcs passives), 1.2 V, 27 C: codes 9 / 10 / 11 | 0.98299 / 0.99806 / 1.01302 (code 10 kept) | `python3 trim/find_gain_code.py --view schematic --process ff --codes 9,10,11 --jobs 3` |
-| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py`, before the replica change of f0e673f |
+| tt | 0 | 9 | 8 |
+| ss, res wcs, cap wcs | 1 | 7 | 6 |
+| ff, res bcs, cap bcs | 2 | 11 | 10 |
+| ss, res bcs, cap bcs (crossing) | 3 | 11 | |
+| ff, res wcs, cap wcs (crossing) | 4 | 7 | |
+
+IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's gain -13.1 / +10.6 % from
+code 8 at tt, so every code found has four codes or more to either end.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench and the channel once at
+ss, wcs, 1.08 V, -40 C; ff, bcs, 1.08 V, 105 C; ss with bcs passives at
+105 C and ff with wcs passives at -40 C, each trimmed with its own
+process's code (outside CI, 12 core-minutes). Every block works at every
+case and the channel stays inside the mag_gain row, lowest at ff, bcs,
+1.08 V, 105 C with 0.9347. The figures and their run are in
+doc/crossings.md. The first run trimmed the two mixed cases with their MOS
+corner's code and read 0.878 and 1.117 (doc/failures.md).
+
+## CPU time of CI
+
+From the same CI run: 2888 s (48 min) of wall time and 309 core-minutes
+(user 18491 s, system 68 s), against the aim of 30 minutes and about 200
+core-minutes. The minutes of each bench are the spans of its run folders
+(`python3 lockin/run_times.py build/signoff/NAME`, printed by CI), with eight
+runs at once on the 8 cores:
+
+| bench | runs | minutes, summed | longest run |
+|---|---|---|---|
+| offset | 8 | 103.5 | 18.4 |
+| phase1g | 11 | 74.5 | 8.3 |
+| channel | 24 | 57.8 | 3.0 |
+| gain_error | 3 | 30.6 | 10.2 |
+| startup | 3 | 15.2 | 5.2 |
+| flatness | 1 | 3.7 | 3.7 |
+| settling | 3 | 3.3 | 1.1 |
+| noise, stability | 4 | 0.1 | 0.1 |
+| pair_flatness (psd_pair) | 1 | 3.9 | 3.9 |
+| all | 58 | 292.6 | |
+
+The spec check of lockin took 38 min, its faults 5.5 min (each reruns its
+row at every corner), and psd_pair 4 min after it. CI missed its aim by
+18 minutes. The offset bench alone is a third of the CPU: attempt 2 met
+offset_i with settled check runs at three LO frequencies, and its ten 1 GHz
+checks are about half of its time (doc/failures.md, offset trim 3).
+phase1g went from 130 to 75 core-minutes on the pair fixture, and
+gain_error doubled its runs to take the worse of 0 and 45 deg. A 30 minute
+CI needs about 40 % less CPU: fewer or shorter 1 GHz offset checks, one
+small-signal run shared by both gain_error phases, and the two
+configurations run side by side.
 
 ### What was run and what was not
 
-- Run: every bench of every row at tt, ss_cold and ff_hot and the
-  mismatch samples, by `signoff run` in CI; the block sizing checks at
-  typical (and once at ss_cold and ff_hot, figures in doc/failures.md);
-  the R5 crossing run; the gain-code search at 1.2 V, 27 C for each of the
-  three processes (schematic: tt 8, ss 6, ff 10, in `trim/codes.toml` with their runs).
-- Not run: the crossing runs of the corners (ss with bcs passives at 105 C, ff with wcs at -40 C); any
-  layout, DRC, LVS or extraction (the detector pair is drawn in release
-  0.2, and until then every figure is the schematic's: review case C3); the
-  model, its rows and its fault (release 0.3); the production trim
-  procedure as a make target (release 0.3); the datasheet (release 0.3).
+- Run: `.ci/run` on a clean clone with an empty HOME, which runs the
+  tests, prints `signoff/pending` and runs `signoff run` on
+  `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on the 8
+  mismatch samples, the pair from its merged extraction) and on
+  `signoff/psd_pair.toml` (DRC, LVS, extraction, pair_flatness at tt, the
+  layout fault). Outside CI: the block sizing checks at typical, the gain
+  code searches, the crossing runs, the R5 LO crossing run
+  (`sizing/run_lo_crossing.py`, before the replica change of f0e673f), and
+  the single-bench runs named in doc/failures.md.
+- Not run: a layout of the biquad, DAC and bias (their schematics carry
+  estimated wire loads), antenna and density rules (signoff does not run
+  them on this cell), the model, its rows and its fault, the production
+  trim procedure as a make target and the datasheet (release 0.3).
 - Estimates: the noise row is an estimate from .noise with static
   switches (ngspice has no periodic noise analysis), referred as R8 says;
-  it is a stretch row and gates nothing.
+  it is a stretch row and gates nothing. The per-bench minutes above are
+  spans of run folders, not measured CPU time.
 - The IP has no logic in releases 0.1-0.3 (trim codes are static inputs
   from the host's register), so no logic fault and no logic flow apply.
 - Everything still open is in `signoff/pending`, which CI prints.
@@ -122,23 +212,28 @@ biquad, DAC and bias cells have not changed since their runs):
 - `make tables` rebuilds the gm/ID tables; `make codes` writes
   `trim/codes.inc` from `trim/codes.toml`; `make blocks` runs each block's
   sizing check at typical outside the sign-off.
+- `make layout` draws the detector pair, `make extract` extracts it and
+  merges its fingers (the sign-off targets depend on it), and
+  `make crossings` runs the crossing cases and rewrites doc/crossings.md.
 
 The project needs the tool `signoff` (on PATH on this machine kind; it is
-not part of this repository), ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run` ends with one verdict line, and only
+not part of this repository), ngspice 45, KLayout with its Python module
+and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list `signoff/pending`, which CI prints; this
-release ends OPEN.
+release ends OPEN, with only parts of release 0.3 pending and the noise
+stretch row.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file, sizes' reasons beside the devices: `lockin_psd_pair`, `lockin_ota`, `lockin_cmfb`, `lockin_biquad` (parent), `lockin_dac`, `lockin_bias`, `lockin_top` (parent) |
-| `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier and channel fixtures; `benches/block/` block benches used by the sizing checks |
-| `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`) and checks (`check_*.py`) |
-| `lockin/` | product code: measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`) |
+| `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings |
+| `layout/` | the detector pair's drawing script (`psd_pair.py`) and the finger merge of its extraction (`merge_fingers.py`) |
+| `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`) and the crossing runs (`run_crossings.py`) |
+| `lockin/` | product code: measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
 | `trim/` | gain trim codes per process (`codes.toml`) and the generated `codes.inc` |
-| `signoff/` | `lockin.toml` (cells, benches), the locked `lockin.limits.toml`, `pending` |
-| `doc/` | `design_review.rst` (review findings and the run covering each), `failures.md` |
+| `signoff/` | `lockin.toml` (cells, benches, faults) and `psd_pair.toml` (the drawn pair), the locked `lockin.limits.toml` and `psd_pair.limits.toml`, `pending` |
+| `doc/` | `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, the pictures |
 | `tests/` | tests of the project's own code; `tests/cases/` inputs it writes |

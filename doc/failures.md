@@ -224,6 +224,22 @@ trim/codes.inc.
    12.8 nV/rtHz at its input; the plan's 8.5 nV/rtHz needs more Gm1 current
    or larger devices. A stretch row: printed, gates nothing.
 
+## CI time (review finding D1)
+
+1. **phase1g averaged 100 LO periods where its row names 200** (`.ci/run`
+   on a clean clone of cdfd264, 2026-12-23: phase_var 0.999 % at ss_cold,
+   phase_var_mc 1.118 % at tt sample 5, 74.5 core-minutes). Cause: the
+   windows were cut to 30 ns of settling and 100 periods to save CPU, on a
+   comparison at tt of the last 100 against all 200 periods of one run, but
+   the locked row reads "averaged over 200 LO cycles". Fix: the windows are
+   30 ns and 200 periods again (2.07 us), at about 130 core-minutes.
+2. **CI over its 30 minute aim: 48 min, 309 core-minutes** (the same run).
+   Cause: offset 103.5 core-minutes (settled checks at three LO
+   frequencies, offset trim 3 below), phase1g 74.5, channel 57.8 (24 runs
+   of the whole channel), gain_error 30.6 (five runs a corner), and the
+   faults and psd_pair run after the spec check (10 min). The final run's
+   figures are in the README.
+
 ## Offset trim (bench offset)
 
 1. **offset_i missed by 1 %: 2.026 mV against 2 mV, tt mismatch sample 6**
