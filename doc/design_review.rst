@@ -97,8 +97,9 @@ stands in ``signoff/pending``.
      - minor
      - Every bench counted; tmax and windows cut rather than time-outs.
      - CI's wall and CPU time printed by ``.ci/run`` and recorded in the
-       README: about 48 min on 8 cores for release 0.1, over the 30 min aim
-       (phase1g dominates; listed in the README).
+       README: about 48 min on 8 cores for release 0.1 and 56 min (346
+       core-minutes) for release 0.2, over the 30 min aim (phase1g and
+       offset dominate; listed in the README and doc/failures.md).
    * - C1
      - Offsets printed signed pass a lone maximum: a sample left at -6 mV
        after the search (DAC out of range) prints -6 < 2. The model's error
@@ -141,7 +142,8 @@ stands in ``signoff/pending``.
        input stage (``lockin_biquad_input``) and lockin_bias. phase1g's
        windows are 30 ns of settling and the row's 200 LO periods.
      - CI's wall and core-minutes per bench in the README, from the
-       clean-clone run.
+       clean-clone run: 56 min and 346 core-minutes, so the aim is still
+       missed (doc/failures.md, CI time).
    * - D2
      - offset_i read 2.026 mV at tt sample 6: the search runs ended short
        of settled, and the 1 GHz check sits 0.8 mV from the 200 MHz trim.

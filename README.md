@@ -28,7 +28,7 @@ every bench.
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit cdfd264 with an empty HOME,
+Run: `.ci/run` on a clean clone of commit 008ec0d with an empty HOME,
 2026-12-23, 8 cores: `signoff run signoff/lockin.toml` ends
 `SIGNOFF OPEN` (all that failed is on the pending list: the two model rows
 of release 0.3), `signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and
@@ -43,8 +43,8 @@ corners and samples each row names. The tables are signoff's own
 | whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.007 | V/V | tt phase=0 | 1.0007 | 1.007 | met on the schematic |
 | magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9315 | V/V | ff_hot phase=225 | 0.9315 | 1.053 | met on the schematic |
 | VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0338 | mA | tt phase=0 | 2.0338 | 2.0338 | met on the schematic |
-| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.99909 | % | ss_cold | 0.72234 | 0.99909 | met on the schematic |
-| the same under mismatch, fixed seeds, at typical | at most 3 | 1.1183 | % | tt sample 5 | 0.61327 | 1.1183 | met on the schematic |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.99788 | % | ss_cold | 0.72248 | 0.99788 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 3 | 1.0982 | % | tt sample 5 | 0.60007 | 1.0982 | met on the schematic |
 | magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.28234 | dB | tt | 0.28234 | 0.28234 | met on the schematic |
 | I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.2133 | mV | tt sample 5 | 0.21341 | 1.2133 | met on the schematic |
 | Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.3912 | mV | tt sample 2 | 0.23175 | 1.3912 | met on the schematic |
@@ -65,21 +65,20 @@ The drawn pair alone (`signoff/psd_pair.toml`):
 |---|---|---|---|---|---|---|---|
 | conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.28234 | dB | tt | 0.28234 | 0.28234 | met |
 
-The same run: DRC and LVS of the pair pass, and the three planted faults are
-caught (`cmfb_miller_small` by stability, `q_vcmref_grounded` by startup,
-`layout_q_lo_swapped` by LVS). gain_error prints both phases: at 0 deg and
-45 deg it reads 1.076 / 0.546 % at tt, 1.870 / 0.925 % at ss_cold and
-0.560 / 0.287 % at ff_hot, and the row takes the worse.
+In the same run DRC and LVS of the pair pass, and the three planted faults
+are caught (`cmfb_miller_small` by stability, `q_vcmref_grounded` by
+startup, `layout_q_lo_swapped` by LVS). gain_error prints both phases: at
+0 deg and 45 deg it reads 1.076 / 0.546 % at tt, 1.870 / 0.925 % at ss_cold
+and 0.560 / 0.287 % at ff_hot, and the row takes the worse.
 
 Two figures moved with the extraction and are not analysed further: the
 magnitude variation at 1 GHz reads 0.72-1.0 % over the corners against
-0.018 % on the schematic (phase1g at tt, 0.882 % in a single run on the
-extraction), which points at an I/Q difference of the drawn pair at 1 GHz;
-and the pre-trim offset spread reads 6.05 / 5.49 mV (I / Q) against 4.31 /
-5.29 mV on the schematic (offset attempt 2 in doc/failures.md).
-
-After that run only the documents and the noise row's figure in
-`signoff/pending` changed; CI was not run again.
+0.018 % on the schematic, which points at an I/Q difference of the drawn
+pair at 1 GHz; and the pre-trim offset spread reads 6.05 / 5.49 mV (I / Q)
+against 4.31 / 5.29 mV on the schematic (offset attempt 2 in
+doc/failures.md). An earlier clean-clone run of commit cdfd264 averaged
+phase1g over 100 LO periods instead of the row's 200 (doc/failures.md, CI
+time); its other figures were the same as these.
 
 ## The drawn detector pair
 
@@ -135,6 +134,26 @@ codes.toml as history.
 IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's gain -13.1 / +10.6 % from
 code 8 at tt, so every code found has four codes or more to either end.
 
+## Block figures
+
+Block figures at typical from the sizing checks and block benches, outside
+the sign-off (schematics; each line names the command that made it, run on
+2026-12-22 and 2026-12-23):
+
+| block | figure | value | run |
+|---|---|---|---|
+| detector pair | conversion gain, 200 MHz, from the RF pins (budget 0.367) | 0.3592 | `python3 sizing/check_psd_pair.py --corner tt --only op,gain,flat` on commit d453f24's cells (the rppd unit has since grown 0.04 % for the layout grid) |
+| detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 (x = 3.81) | same |
+| detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
+| detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
+| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.763 / 2.02 MHz / 0.728 | benches/block/biquad_ac.sp at tt (the ac bench of `python3 sizing/check_biquad.py tt`) |
+| biquad | gain at codes 0 and 15 | -13.1 % / +10.6 % | same |
+| biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | `python3 sizing/check_biquad.py tt` at code 8 of the former span (IBG 10.08 uA), not run again since |
+| offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
+| bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 26.2 uA | `python3 sizing/check_dac_bias.py bias_dc --corner tt` |
+| bias | IBG at codes 0 / 8 / 15, of 10 uA; step | 0.849 / 1.042 / 1.211; 2.38-2.42 % | same |
+| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py`, before the replica change of f0e673f |
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench and the channel once at
@@ -148,35 +167,38 @@ corner's code and read 0.878 and 1.117 (doc/failures.md).
 
 ## CPU time of CI
 
-From the same CI run: 2888 s (48 min) of wall time and 309 core-minutes
-(user 18491 s, system 68 s), against the aim of 30 minutes and about 200
+From the same run: 3345 s (56 min) of wall time and 346 core-minutes (user
+20711 s, system 77 s), against the aim of 30 minutes and about 200
 core-minutes. The minutes of each bench are the spans of its run folders
 (`python3 lockin/run_times.py build/signoff/NAME`, printed by CI), with eight
 runs at once on the 8 cores:
 
 | bench | runs | minutes, summed | longest run |
 |---|---|---|---|
-| offset | 8 | 103.5 | 18.4 |
-| phase1g | 11 | 74.5 | 8.3 |
-| channel | 24 | 57.8 | 3.0 |
-| gain_error | 3 | 30.6 | 10.2 |
-| startup | 3 | 15.2 | 5.2 |
-| flatness | 1 | 3.7 | 3.7 |
-| settling | 3 | 3.3 | 1.1 |
+| phase1g | 11 | 119.6 | 13.1 |
+| offset | 8 | 98.5 | 17.9 |
+| channel | 24 | 47.3 | 2.2 |
+| gain_error | 3 | 32.0 | 10.8 |
+| startup | 3 | 16.2 | 5.5 |
+| settling | 3 | 4.5 | 1.6 |
+| flatness | 1 | 3.2 | 3.2 |
 | noise, stability | 4 | 0.1 | 0.1 |
-| pair_flatness (psd_pair) | 1 | 3.9 | 3.9 |
-| all | 58 | 292.6 | |
+| pair_flatness (psd_pair) | 1 | 4.8 | 4.8 |
+| all | 58 | 326.2 | |
 
-The spec check of lockin took 38 min, its faults 5.5 min (each reruns its
-row at every corner), and psd_pair 4 min after it. CI missed its aim by
-18 minutes. The offset bench alone is a third of the CPU: attempt 2 met
-offset_i with settled check runs at three LO frequencies, and its ten 1 GHz
-checks are about half of its time (doc/failures.md, offset trim 3).
-phase1g went from 130 to 75 core-minutes on the pair fixture, and
-gain_error doubled its runs to take the worse of 0 and 45 deg. A 30 minute
-CI needs about 40 % less CPU: fewer or shorter 1 GHz offset checks, one
-small-signal run shared by both gain_error phases, and the two
-configurations run side by side.
+The spec check of lockin took 43 min, its two faults 7 min (each reruns its
+row at every corner) and psd_pair 5 min after them. CI misses its aim by 26
+minutes. phase1g on the pair fixture takes 120 core-minutes against 130 on
+the whole channel in release 0.1: the fixture keeps the DACs, the biquads'
+input stage and lockin_bias (D9), so it saved less than planned, and the
+row's 200 LO periods a window keep each run at 2.07 us of 1 GHz. The offset
+bench is 99 core-minutes: attempt 2 met offset_i with settled check runs at
+three LO frequencies, and its ten 1 GHz checks are about half of it
+(doc/failures.md, offset trim 3). gain_error doubled its runs to take the
+worse of 0 and 45 deg. A 30 minute CI needs about 45 % less CPU; the
+candidates are fewer LO breakpoints a period in the 1 GHz benches, shorter
+or fewer 1 GHz offset checks, one small-signal run shared by both gain_error
+phases, and the two configurations run side by side.
 
 ### What was run and what was not
 

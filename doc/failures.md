@@ -233,12 +233,16 @@ trim/codes.inc.
    comparison at tt of the last 100 against all 200 periods of one run, but
    the locked row reads "averaged over 200 LO cycles". Fix: the windows are
    30 ns and 200 periods again (2.07 us), at about 130 core-minutes.
-2. **CI over its 30 minute aim: 48 min, 309 core-minutes** (the same run).
-   Cause: offset 103.5 core-minutes (settled checks at three LO
-   frequencies, offset trim 3 below), phase1g 74.5, channel 57.8 (24 runs
-   of the whole channel), gain_error 30.6 (five runs a corner), and the
-   faults and psd_pair run after the spec check (10 min). The final run's
-   figures are in the README.
+2. **CI over its 30 minute aim: 56 min, 346 core-minutes** (`.ci/run` on a
+   clean clone of 008ec0d, 2026-12-23, after the fix of item 1; 48 min and
+   309 core-minutes in the run of item 1). Cause: phase1g 119.6
+   core-minutes (the pair fixture with its DACs, biquad input stage and
+   bias saved little against the whole channel, and 200 periods a window
+   keep 2.07 us of 1 GHz a run), offset 98.5 (settled checks at three LO
+   frequencies, offset trim 3 below), channel 47.3 (24 runs of the whole
+   channel), gain_error 32.0 (five runs a corner), and the faults and
+   psd_pair after the spec check (12 min). Not fixed in this release; the
+   README lists the candidates.
 
 ## Offset trim (bench offset)
 
