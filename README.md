@@ -78,7 +78,9 @@ pair at 1 GHz; and the pre-trim offset spread reads 6.05 / 5.49 mV (I / Q)
 against 4.31 / 5.29 mV on the schematic (offset attempt 2 in
 doc/failures.md). An earlier clean-clone run of commit cdfd264 averaged
 phase1g over 100 LO periods instead of the row's 200 (doc/failures.md, CI
-time); its other figures were the same as these.
+time); its other figures were the same as these. After the run of 008ec0d
+only the documents and the run named in the noise row of `signoff/pending`
+changed, and CI was not run again.
 
 ## The drawn detector pair
 
