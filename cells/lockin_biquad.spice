@@ -13,7 +13,8 @@
 * block bench at tt): GmQ = 11 (1.41 Gm2 less the damping of the nodes'
 * output conductance: Q 0.729), Gm1 = 26 (2.73 Gm2 IBF/IBG plus ~5 % lost to
 * the output node's conductance). Code 8 gives IBG = 1.032 IBF and a gain of
-* 2.76, with which the detector's 0.36 makes the channel's 1.0 at tt.
+* 2.76, with which the schematic detector's 0.36 makes the channel's 1.0 at
+* tt; the extracted pair reads ~1 % lower and takes code 9 (trim/codes.toml).
 *
 * The file holds the biquad's circuit once: node 1 with its input stage as
 * lockin_biquad_input, the rest in lockin_biquad_core, whose extra ports split

@@ -160,8 +160,9 @@ stands in ``signoff/pending``.
    * - D4
      - The trimmed gain falls to 0.934 at ff, 1.08 V, 105 C (schematic).
      - moderate (margin)
-     - None for the row. The crossing runs record the point (0.926 on the
-       extracted pair) and found more: ss transistors with bcs passives at
+     - None for the row. The crossing runs record the point (0.935 on the
+       extracted pair at code 11, ``make crossings`` on 9aca2b8) and found
+       more: ss transistors with bcs passives at
        105 C and ff with wcs at -40 C left the row when trimmed with the
        code of their MOS corner, because the passives move x by about 6 %.
        Each such process is trimmed with its own code, as a die is.
@@ -176,7 +177,8 @@ stands in ``signoff/pending``.
        -13/+11 % from code 8.
      - ``trim/codes.toml`` with each code's run (extracted: tt 9, ss 7,
        ff 11); ``benches/block/bias_dc.sp`` (IBG at codes 0 and 15:
-       0.849 and 1.211 of 10 uA); mag_gain at every corner.
+       0.849 and 1.211 of 10 uA, ``python3 sizing/check_dac_bias.py bias_dc
+       --corner tt``); mag_gain at every corner.
    * - D6
      - Magic extracts one device per finger: 380 fingers against 22
        instances would make every channel bench about 2.7 times slower.

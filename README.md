@@ -73,14 +73,14 @@ and 0.560 / 0.287 % at ff_hot, and the row takes the worse.
 
 Two figures moved with the extraction and are not analysed further: the
 magnitude variation at 1 GHz reads 0.72-1.0 % over the corners against
-0.018 % on the schematic, which points at an I/Q difference of the drawn
+at most 0.019 % on the schematic (`.ci/run` on f0e673f, release 0.1), which points at an I/Q difference of the drawn
 pair at 1 GHz; and the pre-trim offset spread reads 6.05 / 5.49 mV (I / Q)
 against 4.31 / 5.29 mV on the schematic (offset attempt 2 in
 doc/failures.md). An earlier clean-clone run of commit cdfd264 averaged
 phase1g over 100 LO periods instead of the row's 200 (doc/failures.md, CI
 time); its other figures were the same as these. After the run of 008ec0d
-only the documents and the run named in the noise row of `signoff/pending`
-changed, and CI was not run again.
+only the documents, the run named in the noise row of `signoff/pending` and
+one comment in cells/lockin_biquad.spice changed, and CI was not run again.
 
 ## The drawn detector pair
 
@@ -92,7 +92,8 @@ not committed). The picture above is written by that script. The I and Q
 RF pairs, switch quads and tails stand in interleaved rows mirrored about
 the centre, R_L and R_D are interleaved rppd units with dummies at the ends,
 the MIMs sit at the edges and the four LO lines have the same length to both
-cells. The cell is 161.4 x 155.0 um. signoff's DRC and LVS pass on it
+cells. The cell is 161.4 x 155.0 um (`make layout`, which prints it; the
+same run). signoff's DRC and LVS pass on it
 (`signoff/psd_pair.toml`), and the planted fault `layout_q_lo_swapped` (the Q
 cell's LO gates exchanged on one switch pair in the script) is caught by LVS.
 
@@ -112,10 +113,12 @@ The four more rppd are the dummies, tied to the rails. One channel run
 --at phase=0 -j 1`, 2026-12-23, commit efba6d7) took 95 s of CPU on the
 merged extraction and 104 s with `--schematic`, and read a magnitude gain
 of 1.0070 and 1.0168 at the extracted view's tt code 9. An ac check at
-200 MHz outside the sign-off gave a conversion gain of 0.10741 on the
-unmerged extraction and 0.10813 on the merged one (0.7 % apart; signoff's
-notes say RF devices simulated finger by finger carry more gate
-capacitance), and 0.11086 on the schematic.
+200 MHz outside the sign-off (one ngspice .ac run with the stimulus of
+benches/block/psd_pair_op.sp on each netlist at tt, 2026-12-23, commit
+18df522 with the layout uncommitted) gave a conversion gain of 0.11086 on
+the schematic, 0.10741 on the unmerged extraction and 0.10813 on the merged
+one. The two extractions are 0.7 % apart; signoff's notes say that RF
+devices simulated finger by finger carry more gate capacitance.
 
 ## Gain codes
 
@@ -134,7 +137,7 @@ codes.toml as history.
 | ff, res wcs, cap wcs (crossing) | 4 | 7 | |
 
 IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's gain -13.1 / +10.6 % from
-code 8 at tt, so every code found has four codes or more to either end.
+code 8 at tt (benches/block/biquad_ac.sp, `make crossings` on 9aca2b8), so every code found has four codes or more to either end.
 
 ## Block figures
 

@@ -224,6 +224,19 @@ trim/codes.inc.
    12.8 nV/rtHz at its input; the plan's 8.5 nV/rtHz needs more Gm1 current
    or larger devices. A stretch row: printed, gates nothing.
 
+## Noise estimate on the extracted pair (review finding D8)
+
+1. **The net classes named R_D's inner taps, which the extraction renames**
+   (`signoff sim signoff/lockin.toml noise --corner tt`, 2026-12-23, on the
+   merged extraction: "class R_D taps: no device on xdut.xpsd.rdi1, ...").
+   Cause: the classes listed rdi1..rdi4 and rdq1..rdq4 by name, and Magic
+   names some inner nets itself (net_73_5_83_525). The run failed, as a
+   class with no device must. Fix: the taps are the nets that resistor
+   bodies join to the common sources, found in the run's listing, and
+   ground stops the walk (the extraction ties floating nets to it by
+   1e15 ohm). The same run then read 43.8 nV/rtHz, with 14 sources among
+   the common sources and 14 on the taps.
+
 ## CI time (review finding D1)
 
 1. **phase1g averaged 100 LO periods where its row names 200** (`.ci/run`
