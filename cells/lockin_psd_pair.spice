@@ -62,7 +62,8 @@ XTI2 si2 IBPSD VSS VSS sg13_lv_nmos w=48.9u l=0.5u ng=30
 * RF pair, L 0.2, gm/ID 12, 30 x 0.87 um: gm ~3.5 mS at 300 uA, x = gm R_D/2 ~3.8
 XMI1 ai gp si1 VSS sg13_lv_nmos w=26.1u l=0.2u ng=30
 XMI2 bi gn si2 VSS sg13_lv_nmos w=26.1u l=0.2u ng=30
-* R_D = 5 units in series + 2 units in parallel = 5.5 x 400 = 2.2 k (gain target 0.367)
+* R_D = 5 units in series + 2 units in parallel = 5.5 x 400 = 2.2 k (gain target 0.367);
+* unit 2 x 2.825 um, its length on the 5 nm grid that the PCell's heads follow (DRC)
 XRDI1 si1  rdi1 VSS rppd w=2u l=2.825u
 XRDI2 rdi1 rdi2 VSS rppd w=2u l=2.825u
 XRDI3 rdi2 rdi3 VSS rppd w=2u l=2.825u

@@ -80,7 +80,7 @@ doc/failures.md). An earlier clean-clone run of commit cdfd264 averaged
 phase1g over 100 LO periods instead of the row's 200 (doc/failures.md, CI
 time); its other figures were the same as these. After the run of 008ec0d
 only the documents, the run named in the noise row of `signoff/pending` and
-one comment in cells/lockin_biquad.spice changed, and CI was not run again.
+one comment each in cells/lockin_biquad.spice and cells/lockin_psd_pair.spice changed, and CI was not run again.
 
 ## The drawn detector pair
 
