@@ -233,15 +233,17 @@ XC = 75.0          # centre line of the interleaved rows
 YC = 60.0          # bottom of the transistor core (the VSS rail)
 
 # ---------------------------------------------------------------- INPUT CAPACITORS (bottom edge)
-# C_c 51.5 um squares; top plate (gate side) taken north on TopMetal1 to a TopVia1
+# C_c 51.5 um squares; top plate (gate side) taken north on TopMetal1 to a TopVia1.
+# The strips start 9 um above the caps' corner and the pin labels sit near it, so
+# the wiring holds for any C_c from 15 um up.
 place("cmim", {"w": "51.5u", "l": "51.5u"}, 1.0, 1.0)
 place("cmim", {"w": "51.5u", "l": "51.5u"}, 55.0, 1.0)
-label("M5", "RFP", 26.0, 1.0)
-label("M5", "RFN", 80.0, 1.0)
+label("M5", "RFP", 6.0, 1.0)
+label("M5", "RFN", 60.0, 1.0)
 X_GP, X_GN = 4.0, 7.3
-rect("TM1", X_GP - 0.82, 40.0, X_GP + 0.82, 55.0)
+rect("TM1", X_GP - 0.82, 10.0, X_GP + 0.82, 55.0)
 topvia(X_GP, 54.2)
-rect("TM1", 70.0, 40.0, 71.64, 58.64)
+rect("TM1", 70.0, 10.0, 71.64, 58.64)
 rect("TM1", X_GN - 0.82, 57.0, 71.64, 58.64)
 topvia(X_GN, 57.82)
 
