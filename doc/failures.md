@@ -307,3 +307,38 @@ trim/codes.inc.
    codes as in item 2, 94 core-minutes (`--out
    /work/runs/trim/offset_a2c`). The ten 1 GHz checks are about half of
    that, so the bench still runs above attempt 1's 77 core-minutes.
+
+## Channel model (lockin/model.py, bench model)
+
+1. **The input coupling fit lost its high-pass term** (first run of
+   `signoff sim signoff/lockin.toml model --corner tt -j 1 --out
+   /work/runs/model/tt`: "input coupling fit gave ... c = -2.077e-31", exit
+   1). Cause: the least-squares columns of the coupling fit, w R_S C_g and
+   1/(w C_c R_b), span about 16 decades between 1 MHz and 2 GHz, and the
+   solver's cut-off dropped the small one. Fix: each column is scaled to
+   unit norm before the solve. The same records then give C_c = 3.99 pF,
+   C_g = 0.129 pF and a misfit of 0.18 % over the points.
+2. **R_b and C_c could not both come from the coupling's .ac.** On the
+   records of the run of item 1 the fitted in-band loss is 1.034, below the 1 + R_S/R_b + C_g/C_c
+   = 1.040 that a purely capacitive gate load gives, so the quadratic for
+   R_b had no real root. Cause: the gate load is not a pure capacitor (the
+   degenerated pair and VCMRF add a real part). Fix: R_b is simulated on its
+   own (one rppd of the pair's R_b geometry at the corner) and the loss is
+   kept as a fitted parameter.
+3. **A single RF pole could not describe the detector's droop.** The pair
+   transients at tt (same run) give a gate-referred conversion gain of 0.3696 at
+   100 MHz and 0.3767 at 1 GHz, a rise of 1.9 %. Cause: the source nodes'
+   capacitance bypasses R_D. The .ac of the pair shows the RF sources'
+   share of the gate difference falling with a corner of about 4 GHz at
+   every corner. Fix: the detector carries a degeneration term with that
+   corner (fitted from the .ac), and the RF pole is fitted from the ratio
+   of the two transients after it. At ss_cold that ratio needs no pole
+   (tau_rf_ps = 0; `--corner ss_cold --out /work/runs/model/ss_cold`).
+
+The formula G_det = (4/pi)(R_L/R_D) x/(1+x) differs from the pair
+transient at 100 MHz by -0.6 % (tt), -2.7 % (ss_cold) and +1.6 % (ff_hot),
+which is most of model_err_pct at each corner (runs
+/work/runs/model/tt, ss_cold and ff_hot). A version with the RF device's
+gmb and the tails' gds from the operating point read 6-7 % high at every
+corner (the pair_ac deck with those probes added, run once on each of
+those runs' header and netlist), so the formula is kept as it stands.
