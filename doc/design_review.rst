@@ -4,7 +4,7 @@ Design review of gorse-lockin
 The plan was reviewed before any design work by reviewers who had no part
 in it; their findings R1-R9 hold and the plan carries each fix. A second
 review of the plan gave cases C1-C3, and the review of release 0.1 gave
-findings D1-D10. Each row names the test or run of this project that covers
+findings D1-D10; release 0.3 added D11. Each row names the test or run of this project that covers
 the finding; where that run is not built yet, the row says so and the item
 stands in ``signoff/pending``.
 
@@ -106,9 +106,10 @@ stands in ``signoff/pending``.
        has the same hole.
      - serious
      - offset_i_mv and offset_q_mv are magnitudes; only the pre-trim figures
-       are signed. model_err_pct is to be a magnitude (model not built).
+       are signed. model_err_pct is a magnitude too.
      - ``tests/test_offset_bench.py``: a channel left at -6 mV reads 6 mV.
-       The model's case is pending with the model.
+       ``tests/test_model.py`` (test_model_error_is_a_magnitude): a model
+       6 % low and one 6 % high both read 6.
    * - C2
      - Offset trimmed and checked only at 200 MHz grows with the LO
        frequency (switch-pair charge 2 f Cp Vos): a channel trimmed at
@@ -218,6 +219,23 @@ stands in ``signoff/pending``.
      - A model fault planted in the drawn pair's schematic alone moves
        nothing.
      - moderate (0.3)
-     - For release 0.3: the fault goes in an undrawn block on the carrier
-       path, or patches both the schematic and the drawing script.
-     - Not built yet (model fault, release 0.3; ``signoff/pending``).
+     - The fault patches both the pair's schematic and its drawing script
+       (C_c typed for 0.4 pF) and is rebuilt by ``make extract``; it aims at
+       flatness_model, since the model reads C_c through an .ac run of the
+       extraction.
+     - Fault ``cc_typed_small`` in ``signoff/lockin.toml``, run by every
+       ``signoff run``.
+   * - D11
+     - The drawing script wired C_c for 51.5 um squares alone: its
+       TopMetal1 strips began 40 um above the caps' corner and the pin
+       labels sat at their centres, so C_c drawn at 16.3 um (the model
+       fault) would leave gp, gn, RFP and RFN open, and the fault would
+       crash instead of moving a figure. Found from the cmim PCell's layers
+       at both sizes.
+     - minor
+     - The strips start 9 um above the corner and the labels sit near it, so
+       the wiring holds for any C_c from 15 um up. The extraction of the
+       pair is unchanged (merged netlist equal, byte for byte).
+     - signoff's DRC and LVS of ``signoff/psd_pair.toml``; LVS of the
+       patched copy matched (``signoff run signoff/psd_pair.toml --only lvs``
+       in a copy with ``cc_typed_small`` applied); fault ``cc_typed_small``.
