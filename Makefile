@@ -2,6 +2,8 @@
 #   make          the channel at typical (8 input phases), its figures printed
 #   make test     the project's tests, then signoff run on each configuration
 #   make tables   rebuild the gm/ID tables from ngspice sweeps
+#   make trim     production trim of every process on the extracted pair: offset and gain codes
+#                 searched, verified, recorded in trim/codes.toml and trim/codes.inc (TRIM_JOBS at once)
 #   make codes    trim/codes.inc from trim/codes.toml
 #   make blocks   each block's sizing check at typical (outside the sign-off)
 #   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
@@ -9,9 +11,10 @@
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+TRIM_JOBS ?= 5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: channel test unit signoff tables codes blocks pending layout extract crossings
+.PHONY: channel test unit signoff tables trim codes blocks pending layout extract crossings
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -31,8 +34,11 @@ signoff: extract
 tables:
 	$(PYTHON) sizing/gmid_tables.py
 
+trim: extract
+	$(PYTHON) -m lockin.production_trim --jobs $(TRIM_JOBS)
+
 codes:
-	$(PYTHON) trim/write_codes.py
+	$(PYTHON) -m lockin.trim_codes
 
 blocks:
 	@set -e; for s in sizing/check_*.py; do echo "== $$s"; $(PYTHON) $$s; done

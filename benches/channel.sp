@@ -1,13 +1,13 @@
 * channel: magnitude gain and supply current of the whole channel at 200 MHz
 * 20 mV differential peak through 50 ohm per side at input phase {phase};
-* gain code of the corner's process, offset codes at zero (15). The outputs
+* gain and offset codes of the corner's process (trim/codes.inc). The outputs
 * are averaged over the 20 LO periods centred on 1 us after the carrier starts.
 .param f_lo = 200e6
 .param f_rf = 200e6
 .param vin = 20m
 .param ph = {phase}
-.param osi_code = 15
-.param osq_code = 15
+.param osi_code = {osi_trim}
+.param osq_code = {osq_trim}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
 .option reltol=1e-3

@@ -7,8 +7,8 @@
 .param f_rf = 200e6
 .param vin = 0
 .param ph = 0
-.param osi_code = 15
-.param osq_code = 15
+.param osi_code = {osi_trim}
+.param osq_code = {osq_trim}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
 .option reltol=1e-3

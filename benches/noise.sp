@@ -9,8 +9,6 @@
 * a source as input-side by the nets of its device in the flattened listing
 * that this deck writes (noise_netlist.txt), not by its name.
 * LO static: LOIP and LOQP high, LOIN and LOQN low, each through 50 ohm.
-.param osi_code = 15
-.param osq_code = 15
 .include $ROOT/cells/lockin_biquad.spice
 .include $ROOT/cells/lockin_top.spice
 .include $ROOT/trim/codes.inc
@@ -20,7 +18,16 @@ vgt0 gt0 0 {gt0_v}
 vgt1 gt1 0 {gt1_v}
 vgt2 gt2 0 {gt2_v}
 vgt3 gt3 0 {gt3_v}
-vos1 os1 0 {vdd}
+vosi0 osi0 0 {vdd*(floor(osi_trim/1) - 2*floor(osi_trim/2))}
+vosi1 osi1 0 {vdd*(floor(osi_trim/2) - 2*floor(osi_trim/4))}
+vosi2 osi2 0 {vdd*(floor(osi_trim/4) - 2*floor(osi_trim/8))}
+vosi3 osi3 0 {vdd*(floor(osi_trim/8) - 2*floor(osi_trim/16))}
+vosi4 osi4 0 {vdd*(floor(osi_trim/16) - 2*floor(osi_trim/32))}
+vosq0 osq0 0 {vdd*(floor(osq_trim/1) - 2*floor(osq_trim/2))}
+vosq1 osq1 0 {vdd*(floor(osq_trim/2) - 2*floor(osq_trim/4))}
+vosq2 osq2 0 {vdd*(floor(osq_trim/4) - 2*floor(osq_trim/8))}
+vosq3 osq3 0 {vdd*(floor(osq_trim/8) - 2*floor(osq_trim/16))}
+vosq4 osq4 0 {vdd*(floor(osq_trim/16) - 2*floor(osq_trim/32))}
 vloip loip_s 0 {vdd}
 vloin loin_s 0 0
 vloqp loqp_s 0 {vdd}
@@ -36,7 +43,7 @@ erfn rfn_s 0 rfp_s 0 -1
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 xdut vdd 0 rfp rfn loip loin loqp loqn ibias oip oin oqp oqn
-+ os1 os1 os1 os1 0 os1 os1 os1 os1 0 gt0 gt1 gt2 gt3 lockin_top
++ osi0 osi1 osi2 osi3 osi4 osq0 osq1 osq2 osq3 osq4 gt0 gt1 gt2 gt3 lockin_top
 cloip oip 0 0.5p
 cloin oin 0 0.5p
 cloqp oqp 0 0.5p

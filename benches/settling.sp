@@ -5,8 +5,8 @@
 .param f_lo = 50e6
 .param f_rf = 50e6
 .param t_step = 1u
-.param osi_code = 15
-.param osq_code = 15
+.param osi_code = {osi_trim}
+.param osq_code = {osq_trim}
 .include $ROOT/benches/include/top.inc
 * carrier with a stepped amplitude (bench source): 10 mV, then 25 mV at t_step
 vamp amp 0 pwl(0 10m {t_step} 10m {t_step+1n} 25m)

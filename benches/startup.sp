@@ -27,14 +27,23 @@ rloip loip_s loip 50
 rloin loin_s loin 50
 rloqp loqp_s loqp 50
 rloqn loqn_s loqn 50
-* trim codes as CMOS levels of the ramping supply: gain code of the process, offsets at 15
+* trim codes of the process as CMOS levels of the ramping supply
 bgt0 gt0 0 v = {gt0_v/vdd}*v(vdd)
 bgt1 gt1 0 v = {gt1_v/vdd}*v(vdd)
 bgt2 gt2 0 v = {gt2_v/vdd}*v(vdd)
 bgt3 gt3 0 v = {gt3_v/vdd}*v(vdd)
-bos1 os1 0 v = v(vdd)
+bosi0 osi0 0 v = (floor(osi_trim/1) - 2*floor(osi_trim/2))*v(vdd)
+bosi1 osi1 0 v = (floor(osi_trim/2) - 2*floor(osi_trim/4))*v(vdd)
+bosi2 osi2 0 v = (floor(osi_trim/4) - 2*floor(osi_trim/8))*v(vdd)
+bosi3 osi3 0 v = (floor(osi_trim/8) - 2*floor(osi_trim/16))*v(vdd)
+bosi4 osi4 0 v = (floor(osi_trim/16) - 2*floor(osi_trim/32))*v(vdd)
+bosq0 osq0 0 v = (floor(osq_trim/1) - 2*floor(osq_trim/2))*v(vdd)
+bosq1 osq1 0 v = (floor(osq_trim/2) - 2*floor(osq_trim/4))*v(vdd)
+bosq2 osq2 0 v = (floor(osq_trim/4) - 2*floor(osq_trim/8))*v(vdd)
+bosq3 osq3 0 v = (floor(osq_trim/8) - 2*floor(osq_trim/16))*v(vdd)
+bosq4 osq4 0 v = (floor(osq_trim/16) - 2*floor(osq_trim/32))*v(vdd)
 xdut vdd 0 rfp rfn loip loin loqp loqn ibias oip oin oqp oqn
-+ os1 os1 os1 os1 0 os1 os1 os1 os1 0 gt0 gt1 gt2 gt3 lockin_top
++ osi0 osi1 osi2 osi3 osi4 osq0 osq1 osq2 osq3 osq4 gt0 gt1 gt2 gt3 lockin_top
 cloip oip 0 0.5p
 cloin oin 0 0.5p
 cloqp oqp 0 0.5p

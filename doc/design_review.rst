@@ -36,7 +36,9 @@ stands in ``signoff/pending``.
        magnitude kept.
      - ``lockin/trim.py`` search, tested in ``tests/test_trim.py`` on channels
        whose best code is known, with unequal channels in both orders and a
-       wide carry; bench ``offset`` (rows offset_i, offset_q, 8 samples).
+       wide carry; bench ``offset`` (rows offset_i, offset_q, 8 samples);
+       ``make trim`` runs the same search, tested in
+       ``tests/test_production_trim.py`` on a planted bench in both orders.
    * - R3
      - Gain codes keyed by MOS corner alone: the ss code set with wcs
        passives and reused with bcs at 105 C gives 0.899; R_D's absolute
@@ -45,9 +47,9 @@ stands in ``signoff/pending``.
      - Codes per process (MOS corner with its resistor and capacitor corners,
        and view), set at 1.2 V, 27 C, recorded with the run that found them.
      - ``trim/codes.toml`` keyed by process and view, read by every deck
-       through ``trim/codes.inc``; each code found at 1.2 V, 27 C with
-       ``trim/find_gain_code.py`` and recorded with its run (extracted view
-       tt 9, ss 7, ff 11). The crossing runs (``make crossings``,
+       through ``trim/codes.inc``; each code found at 1.2 V, 27 C by
+       ``make trim`` (``lockin/production_trim.py``) and recorded with its
+       run (extracted view tt 9, ss 7, ff 11). The crossing runs (``make crossings``,
        doc/crossings.md) showed the passives moving the gain by about 6 %,
        not 2.5 %; see D4.
    * - R4
@@ -194,8 +196,8 @@ stands in ``signoff/pending``.
        the finder simulated cells/.
      - serious
      - codes.toml keyed by process and view; codes.inc holds the extracted
-       view alone; the finder simulates the merged extraction by default.
-     - ``tests/test_find_gain_code.py``; ``trim/codes.inc`` and its header.
+       view alone; ``make trim`` simulates the merged extraction by default.
+     - ``tests/test_production_trim.py``; ``trim/codes.inc`` and its header.
    * - D8
      - The noise split by instance name would count the renumbered
        extraction's input-side devices at baseband without an error.

@@ -134,7 +134,10 @@ def refer_mv(y):
     return 1000.0 * y / GAIN
 
 
-def offset_figures(runner):
+def pretrim_and_search(runner):
+    """The settled pre-trim outputs at the zero code, and trim.search's result
+    at 200 MHz on short runs corrected by the pre-trim lag. The production
+    trim procedure runs this too."""
     pre_early, pre = runner(trim.ZERO_CODE, trim.ZERO_CODE, label="pretrim", ends=(T_SEARCH, T_SETTLED))
     lag = (pre[0] - pre_early[0], pre[1] - pre_early[1])
 
@@ -142,8 +145,12 @@ def offset_figures(runner):
         y = runner(ci, cq, label=label, ends=(T_SEARCH,))[0]
         return y[0] + lag[0], y[1] + lag[1]
 
+    return pre, trim.search(settled, slope=-1)
+
+
+def offset_figures(runner):
     # SEARCH AND COMPARE AT 200 MHZ
-    found = trim.search(settled, slope=-1)
+    pre, found = pretrim_and_search(runner)
     c, up, lo, hi = found["lower"], found["upper"], found["y_lower"], found["y_upper"]
     first = [found["code_i"], found["code_q"]]
 

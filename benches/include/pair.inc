@@ -1,9 +1,10 @@
 * Detector-pair fixture of the 1 GHz benches: lockin_psd_pair with its real
-* next stage as lockin_top connects it. Both offset DACs sit at the zero code
-* (15), both biquads are present up to node 1 (lockin_biquad_input: Gm1, the
-* damping GmQ, node 1's CMFB and capacitors), and lockin_bias hands out every
-* current and VCMREF from 10 uA sourced into IBIAS. The bench gives only the
-* supply, IBIAS, the trim-code levels, the LO (lo.inc) and the carrier.
+* next stage as lockin_top connects it. Both offset DACs take the process's
+* codes from trim/codes.inc, both biquads are present up to node 1
+* (lockin_biquad_input: Gm1, the damping GmQ, node 1's CMFB and capacitors),
+* and lockin_bias hands out every current and VCMREF from 10 uA sourced into
+* IBIAS. The bench gives only the supply, IBIAS, the trim-code levels, the
+* LO (lo.inc) and the carrier.
 * Detector outputs on nets iop, ion, qop, qon.
 * Needs in the deck: .param f_lo; a carrier source on nodes rfp and rfn.
 *
@@ -24,12 +25,21 @@ vgt0 gt0 0 {gt0_v}
 vgt1 gt1 0 {gt1_v}
 vgt2 gt2 0 {gt2_v}
 vgt3 gt3 0 {gt3_v}
-vos1 os1 0 {vdd}
+vosi0 osi0 0 {vdd*(floor(osi_trim/1) - 2*floor(osi_trim/2))}
+vosi1 osi1 0 {vdd*(floor(osi_trim/2) - 2*floor(osi_trim/4))}
+vosi2 osi2 0 {vdd*(floor(osi_trim/4) - 2*floor(osi_trim/8))}
+vosi3 osi3 0 {vdd*(floor(osi_trim/8) - 2*floor(osi_trim/16))}
+vosi4 osi4 0 {vdd*(floor(osi_trim/16) - 2*floor(osi_trim/32))}
+vosq0 osq0 0 {vdd*(floor(osq_trim/1) - 2*floor(osq_trim/2))}
+vosq1 osq1 0 {vdd*(floor(osq_trim/2) - 2*floor(osq_trim/4))}
+vosq2 osq2 0 {vdd*(floor(osq_trim/4) - 2*floor(osq_trim/8))}
+vosq3 osq3 0 {vdd*(floor(osq_trim/8) - 2*floor(osq_trim/16))}
+vosq4 osq4 0 {vdd*(floor(osq_trim/16) - 2*floor(osq_trim/32))}
 
 * BLOCKS
 xpsd vdd 0 rfp rfn loip loin loqp loqn iop ion qop qon ibpsd lockin_psd_pair
-xdaci vdd 0 iop ion os1 os1 os1 os1 0 ibui lockin_dac
-xdacq vdd 0 qop qon os1 os1 os1 os1 0 ibuq lockin_dac
+xdaci vdd 0 iop ion osi0 osi1 osi2 osi3 osi4 ibui lockin_dac
+xdacq vdd 0 qop qon osq0 osq1 osq2 osq3 osq4 ibuq lockin_dac
 xbqi vdd 0 iop ion n1ip n1in ibfi ibgi vcmref cgi cgi lockin_biquad_input
 xbqq vdd 0 qop qon n1qp n1qn ibfq ibgq vcmref cgq cgq lockin_biquad_input
 xbias vdd 0 ibias gt0 gt1 gt2 gt3 ibpsd ibui ibuq ibfi ibfq ibgi ibgq vcmref lockin_bias

@@ -2,6 +2,8 @@
 * into IBIAS, the LO of lo.inc, the gain code of the corner's process from
 * trim/codes.inc, offset codes osi_code and osq_code (15 = zero) as CMOS
 * levels, and each output loaded with 0.5 pF (the off-IP load estimate).
+* trim/codes.inc also gives the process's offset codes as osi_trim and
+* osq_trim, which a deck sets osi_code and osq_code to unless it searches.
 * Needs in the deck: .param f_lo, osi_code, osq_code; a carrier source on
 * nodes rfp and rfn (rf.inc or the deck's own).
 .include $ROOT/cells/lockin_biquad.spice

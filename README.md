@@ -120,24 +120,75 @@ the schematic, 0.10741 on the unmerged extraction and 0.10813 on the merged
 one. The two extractions are 0.7 % apart; signoff's notes say that RF
 devices simulated finger by finger carry more gate capacitance.
 
-## Gain codes
+## Production trim
 
-The gain code of each process is found at 1.2 V and 27 C with the channel
-on the merged extraction (`trim/find_gain_code.py`), recorded with its run
-in `trim/codes.toml`, and written into `trim/codes.inc` (`make codes`), which
-holds the extracted view's codes alone. The schematic's codes stay in
-codes.toml as history.
+`make trim` trims each process as a tester trims a die. It runs
+`lockin/production_trim.py` on the channel with the pair from its merged
+extraction, at 1.2 V and 27 C, and drives ngspice one run at a time for each
+process (the MOS corner with its resistor and capacitor corners, all five of
+lockin/ngspice.py by default, `--process` for fewer):
 
-| process | process_id | extracted view | schematic |
-|---|---|---|---|
-| tt | 0 | 9 | 8 |
-| ss, res wcs, cap wcs | 1 | 7 | 6 |
-| ff, res bcs, cap bcs | 2 | 11 | 10 |
-| ss, res bcs, cap bcs (crossing) | 3 | 11 | |
-| ff, res wcs, cap wcs (crossing) | 4 | 7 | |
+1. Offset, with the inputs grounded through 50 ohm, the LO at 200 MHz and
+   gain code 8. A settled pre-trim run at code 15 is followed by the offset
+   bench's own search (`lockin.offset_bench.pretrim_and_search`, which calls
+   `lockin.trim.search`): five short runs corrected by the pre-trim lag,
+   then codes c and c+1 compared and the smaller magnitude kept (R2).
+2. Gain, with those offset codes applied, on the channel bench at 20 mV
+   differential peak, 200 MHz and phase 0. A binary search on the sign of
+   gain - 1.0 sets the 4 bits MSB first, then the code found and the next
+   one are compared and the one nearer 1.0 is kept.
+3. Verification with every code applied: one settled offset run (0.7 us)
+   and one gain run. The offset of each channel referred to the input must
+   lie within 2 mV and the magnitude gain within 0.9..1.1.
 
-IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's gain -13.1 / +10.6 % from
-code 8 at tt (benches/block/biquad_ac.sp, `make crossings` on 9aca2b8), so every code found has four codes or more to either end.
+Each run writes its figures into `measure.txt` in its own folder
+(`build/trim/extracted/PROCESS/NN_LABEL/`), and the procedure reads that
+file strictly: every expected name exactly once as a finite number, every
+line ended. A failed run, a garbled or truncated file or a missed limit
+anywhere stops the whole run, and nothing is recorded. Otherwise
+`trim/codes.toml` gets the codes, the verification figures and the run of
+each process, and `trim/codes.inc` is rewritten from it. Both files are
+written at the end by a temporary file and a rename.
+
+`trim/codes.inc` holds the extracted view's codes alone, chained on
+process_id: `gain_code` with its four GT levels, and `osi_trim` and
+`osq_trim` for the offset DACs. Every bench takes its codes from there
+(channel, gain_error, settling, startup, noise and the pair fixture of
+phase1g and flatness). The offset bench keeps searching its own codes on
+each mismatch sample. `make codes` rewrites the include from the TOML file.
+The schematic's gain codes stay in codes.toml as history.
+
+From `make trim TRIM_JOBS=3` on commit 37ebed0 with this change uncommitted
+(2026-12-23), the run that codes.toml names; the pre-trim offsets are at
+code 15 and gain code 8:
+
+| process | process_id | gain code | offset codes I / Q | pre-trim offset I / Q, mV | verified offset I / Q, mV | verified mag_gain | schematic gain code |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 9 | 15 / 15 | 0.014 / -0.002 | 0.014 / -0.002 | 1.00698 | 8 |
+| ss, res wcs, cap wcs | 1 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 1.00803 | 6 |
+| ff, res bcs, cap bcs | 2 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 1.00443 | 10 |
+| ss, res bcs, cap bcs (crossing) | 3 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 1.00613 |  |
+| ff, res wcs, cap wcs (crossing) | 4 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 1.00823 |  |
+
+That run took 4117 s of CPU (user 4102.8 s, system 14.3 s) and 27.4
+minutes of wall time with three processes at once, `make layout` and
+`make extract` included. Each process is 12 ngspice runs of about
+800 s of CPU: the pre-trim run, five search runs, four gain runs and
+the two verification runs.
+
+The nominal channel has almost no offset of its own (about 15 uV against a
+DAC step of about 1.8 mV), so every process keeps the zero code 15. The
+offset codes of a die come from its mismatch, which the offset bench
+covers. The gain codes are those that the former finder gave, with the same
+gains to five digits. IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's
+gain -13.1 / +10.6 % from code 8 at tt (benches/block/biquad_ac.sp, `make
+crossings` on 9aca2b8), so every code found has four codes or more to
+either end.
+
+Note that at phase 0 the whole 20 mV sits in the I channel, so its residual
+offset adds to the gain that the search reads, as it does to the mag_gain
+row. Half a DAC step (0.9 mV) would move it by 4.5 %, about three gain
+codes; on the nominal channel the 0.015 mV left moves it by 0.07 %.
 
 ## Block figures
 
@@ -212,14 +263,13 @@ phases, and the two configurations run side by side.
   `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on the 8
   mismatch samples, the pair from its merged extraction) and on
   `signoff/psd_pair.toml` (DRC, LVS, extraction, pair_flatness at tt, the
-  layout fault). Outside CI: the block sizing checks at typical, the gain
-  code searches, the crossing runs, the R5 LO crossing run
+  layout fault). Outside CI: the block sizing checks at typical, `make
+  trim`, the crossing runs, the R5 LO crossing run
   (`sizing/run_lo_crossing.py`, before the replica change of f0e673f), and
   the single-bench runs named in doc/failures.md.
 - Not run: a layout of the biquad, DAC and bias (their schematics carry
   estimated wire loads), antenna and density rules (signoff does not run
-  them on this cell), the model, its rows and its fault, the production
-  trim procedure as a make target and the datasheet (release 0.3).
+  them on this cell), the model, its rows and its fault and the datasheet (release 0.3).
 - Estimates: the noise row is an estimate from .noise with static
   switches (ngspice has no periodic noise analysis), referred as R8 says;
   it is a stretch row and gates nothing. The per-bench minutes above are
@@ -236,8 +286,10 @@ phases, and the two configurations run side by side.
   needs and calls it): the project's own tests (pytest), the list of open
   items `signoff/pending`, then `signoff run` on each configuration in
   `signoff/`.
-- `make tables` rebuilds the gm/ID tables; `make codes` writes
-  `trim/codes.inc` from `trim/codes.toml`; `make blocks` runs each block's
+- `make trim` trims every process on the extracted pair and records the
+  codes (`TRIM_JOBS` processes at once, 5 by default); `make codes` writes
+  `trim/codes.inc` from `trim/codes.toml`.
+- `make tables` rebuilds the gm/ID tables; `make blocks` runs each block's
   sizing check at typical outside the sign-off.
 - `make layout` draws the detector pair, `make extract` extracts it and
   merges its fingers (the sign-off targets depend on it), and
@@ -259,8 +311,8 @@ stretch row.
 | `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings |
 | `layout/` | the detector pair's drawing script (`psd_pair.py`) and the finger merge of its extraction (`merge_fingers.py`) |
 | `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`) and the crossing runs (`run_crossings.py`) |
-| `lockin/` | product code: measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
-| `trim/` | gain trim codes per process (`codes.toml`) and the generated `codes.inc` |
+| `lockin/` | product code: measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
+| `trim/` | gain and offset trim codes per process (`codes.toml`) and the generated `codes.inc` |
 | `signoff/` | `lockin.toml` (cells, benches, faults) and `psd_pair.toml` (the drawn pair), the locked `lockin.limits.toml` and `psd_pair.limits.toml`, `pending` |
 | `doc/` | `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, the pictures |
 | `tests/` | tests of the project's own code; `tests/cases/` inputs it writes |

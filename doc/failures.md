@@ -307,3 +307,21 @@ trim/codes.inc.
    codes as in item 2, 94 core-minutes (`--out
    /work/runs/trim/offset_a2c`). The ten 1 GHz checks are about half of
    that, so the bench still runs above attempt 1's 77 core-minutes.
+
+## Production trim (make trim)
+
+1. **startup read 1.310 at tt after its offset bits came from codes.inc**
+   (`signoff sim signoff/lockin.toml startup --corner tt -j 1 --out
+   /work/runs/trim/sim_startup`, 2026-12-23, vi 26.1 mV and vq -2.3 mV at
+   45 deg). The bench drives each offset bit as a B-source that follows the
+   ramping supply, written `v = {floor(osi_trim/1) - 2*floor(osi_trim/2)}*v(vdd)`.
+   Cause: in a B-source expression ngspice drops the braces without
+   grouping what they held, so the line read 15 - 14 v(vdd) = -1.8 V for
+   bit 0, and bit 3 read 1 V, so both DACs sat far from code 15. The
+   static sources of the other decks evaluate braces as one value and were
+   right. Fix: parentheses instead of braces in the B-sources; startup at
+   tt reads 1.0017 (`--out /work/runs/trim/sim_startup_fixed`), as the
+   deck before the change did (`--out /work/runs/trim/sim_startup_head`). A
+   test now evaluates every deck's ten offset-bit sources in ngspice at
+   codes 22 and 9 (tests/test_production_trim.py), which fails on the
+   braced form.
