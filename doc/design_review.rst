@@ -241,3 +241,16 @@ stands in ``signoff/pending``.
      - signoff's DRC and LVS of ``signoff/psd_pair.toml``; LVS of the
        patched copy matched (``signoff run signoff/psd_pair.toml --only lvs``
        in a copy with ``cc_typed_small`` applied); fault ``cc_typed_small``.
+   * - D12
+     - The gain code search at input phase 0 reads I's residual offset with
+       the carrier: on a die trimmed to half a DAC step (0.9 mV at the
+       output against 20 mV of carrier) the reading moves about 4.5 %, some
+       three gain codes. On the nominal channel the offset is 15 uV, so the
+       codes found there hide it.
+     - serious (production trim)
+     - Each gain trial is paired with a zero-input run at the same codes,
+       and the gain is the magnitude of the difference. The verification
+       run keeps the bench's own figure, offset included.
+     - ``tests/test_production_trim.py`` (test_planted_codes_in_both_orders):
+       residual offsets planted in both orders give the carrier's own code,
+       which the raw reading would miss; ``make trim``.

@@ -19,6 +19,8 @@ PROCESSES = list(ngspice.PROCESS)          # tt, ss, ff, ss_bcs, ff_wcs
 VDD = 1.2
 TEMP = 27
 F_LO = 200e6
+VIN = 20e-3                     # carrier of the gain search, differential peak
+VIN_TEXT = "20m"                # as benches/channel.sp sets it
 GAIN_BITS = 4
 MID_GAIN_CODE = 8               # gain code while the offsets are searched
 OFFSET_LIMIT_MV = 2.0
@@ -172,13 +174,24 @@ class ChannelBench:
         got = self.tester.run(label, deck, names)
         return [(got[f"yi{k}"], got[f"yq{k}"]) for k in range(len(ends))]
 
-    def gain(self, gain_code, ci, cq, label):
+    def channel_deck(self, gain_code, ci, cq, vin=VIN):
         lines = (ROOT / "benches" / "channel.sp").read_text().replace("{phase}", "0").splitlines(True)
         head = next(k for k, line in enumerate(lines) if not line.startswith("*"))
         lines.insert(head, f".include {self.header}\n.include {self.netlist}\n")
-        deck = with_codes("".join(lines), gain_code, ci, cq)
-        deck = before_end(deck, measure_lines({"mag_gain": "mag", "idd_ma": "idd"}))
+        deck = "".join(lines)
+        carrier = f".param vin = {VIN_TEXT}\n"
+        if deck.count(carrier) != 1:
+            raise TrimError(f"benches/channel.sp does not set {carrier.strip()!r} once")
+        return with_codes(deck.replace(carrier, f".param vin = {vin:g}\n"), gain_code, ci, cq)
+
+    def gain(self, gain_code, ci, cq, label):
+        deck = before_end(self.channel_deck(gain_code, ci, cq), measure_lines({"mag_gain": "mag", "idd_ma": "idd"}))
         return self.tester.run(label, deck, ["mag_gain", "idd_ma"])["mag_gain"]
+
+    def outputs(self, gain_code, ci, cq, vin, label):
+        deck = before_end(self.channel_deck(gain_code, ci, cq, vin), measure_lines({"vi": "vi", "vq": "vq"}))
+        got = self.tester.run(label, deck, ["vi", "vq"])
+        return got["vi"], got["vq"]
 
 
 # SEARCHES
@@ -204,6 +217,14 @@ def gain_search(measure, bits=GAIN_BITS, target=1.0):
     return kept, gains
 
 
+def carrier_gain(bench, gain_code, ci, cq):
+    """Magnitude gain of the carrier alone: the outputs at 20 mV less those at
+    zero input with the same codes."""
+    on = bench.outputs(gain_code, ci, cq, VIN, label=f"gain_{gain_code:02d}")
+    off = bench.outputs(gain_code, ci, cq, 0.0, label=f"zero_{gain_code:02d}")
+    return math.hypot(on[0] - off[0], on[1] - off[1]) / VIN
+
+
 def trim_process(bench):
     """Offset codes, gain code and verification of one channel."""
     # OFFSET CODES
@@ -211,7 +232,10 @@ def trim_process(bench):
     ci, cq = found["code_i"], found["code_q"]
 
     # GAIN CODE
-    gain_code, gains = gain_search(lambda code: bench.gain(code, ci, cq, label=f"gain_{code:02d}"))
+    # The residual offset after the search is up to half a DAC step at each
+    # output, about 4 % of the 20 mV carrier's output, so the gain is read
+    # from the difference to a zero-input run.
+    gain_code, gains = gain_search(lambda code: carrier_gain(bench, code, ci, cq))
 
     # VERIFICATION
     bench.gain_code = gain_code

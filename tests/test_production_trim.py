@@ -53,11 +53,18 @@ class PlantedBench:
         got = self.tester.run(label, self._spoiled(label, deck), names)
         return [(got[f"yi{k}"], got[f"yq{k}"]) for k in range(len(ends))]
 
+    def _gain_deck(self, gain_code, ci, cq, vin=20e-3):
+        return fill((CASES / "gain.sp").read_text(), gain_code=gain_code, ci=ci, cq=cq,
+                    vos_i=self.vos[0], vos_q=self.vos[1], g0=self.g0, vin=vin)
+
     def gain(self, gain_code, ci, cq, label):
-        deck = fill((CASES / "gain.sp").read_text(), gain_code=gain_code, ci=ci, cq=cq,
-                    vos_i=self.vos[0], vos_q=self.vos[1], g0=self.g0)
-        deck = pt.before_end(deck, pt.measure_lines({"mag_gain": "mag", "idd_ma": "idd"}))
+        deck = pt.before_end(self._gain_deck(gain_code, ci, cq), pt.measure_lines({"mag_gain": "mag", "idd_ma": "idd"}))
         return self.tester.run(label, self._spoiled(label, deck), ["mag_gain", "idd_ma"])["mag_gain"]
+
+    def outputs(self, gain_code, ci, cq, vin, label):
+        deck = pt.before_end(self._gain_deck(gain_code, ci, cq, vin), pt.measure_lines({"vi": "vi", "vq": "vq"}))
+        got = self.tester.run(label, self._spoiled(label, deck), ["vi", "vq"])
+        return got["vi"], got["vq"]
 
 
 def planted_gain(code, steps_i, steps_q, ci, cq, g0=0.88):
@@ -94,7 +101,7 @@ def run_trim(tmp_path, codes, planted, **bench_options):
 # I crosses zero at 4.7 steps above code 15 and Q at 2.6 below: the sign
 # search stops on code 19 for I, where the compare with 20 matters
 PLANTED = {"tt": (4.7, -2.6), "ss": (-2.6, 4.7)}
-EXPECTED = {"tt": (20, 12, 10), "ss": (12, 20, 6)}     # offset I, offset Q, gain code
+EXPECTED = {"tt": (20, 12, 9), "ss": (12, 20, 9)}      # offset I, offset Q, gain code
 
 
 @pytest.mark.skipif(not NGSPICE, reason="ngspice is needed")
@@ -108,8 +115,11 @@ def test_planted_codes_in_both_orders(tmp_path, codes):
         assert r["offset_i_mv"] == pytest.approx((steps_i - (code_i - 15)) * STEP * 1e3, abs=1e-3)
         assert r["offset_q_mv"] == pytest.approx((steps_q - (code_q - 15)) * STEP * 1e3, abs=1e-3)
         assert r["offset_i_pre_mv"] == pytest.approx(steps_i * STEP * 1e3, abs=1e-3)
+        # the code is the carrier's own; read with the residual offsets it would move
+        carrier = {k: 0.88 * (1 + 0.016 * k) for k in range(16)}
+        assert min(carrier, key=lambda k: abs(carrier[k] - 1)) == gain_code
         gains = {k: planted_gain(k, steps_i, steps_q, code_i, code_q) for k in range(16)}
-        assert min(gains, key=lambda k: abs(gains[k] - 1)) == gain_code
+        assert min(gains, key=lambda k: abs(gains[k] - 1)) != gain_code
         assert r["mag_gain"] == pytest.approx(gains[gain_code], abs=1e-5)
         assert r["run"] == "a test run" and r["view"] == "extracted"
     assert all(line.endswith("pass") for line in lines)
@@ -124,7 +134,7 @@ def test_planted_codes_in_both_orders(tmp_path, codes):
     text = inc.read_text()
     assert ".param osi_trim = {process_id == 1 ? 12 : process_id == 2 ? 15 : process_id == 3 ? 15 : process_id == 4 ? 15 : 20}" in text
     assert ".param osq_trim = {process_id == 1 ? 20 : process_id == 2 ? 15 : process_id == 3 ? 15 : process_id == 4 ? 15 : 12}" in text
-    assert ".param gain_code = {process_id == 1 ? 6 : " in text and text.count(" : 10}") == 1
+    assert ".param gain_code = {process_id == 1 ? 9 : " in text and text.count(" : 9}") == 1
 
 
 @pytest.mark.skipif(not NGSPICE, reason="ngspice is needed")
@@ -133,9 +143,11 @@ def test_searches_run_as_planned(tmp_path):
     figures, problems = pt.trim_process(bench)
     assert problems == []
     labels = sorted(p.name.split("_", 1)[1] for p in tmp_path.iterdir())
-    # pre-trim, five searches, four gain trials (the neighbour was one), two checks
+    # pre-trim, five searches, four gain trials (the neighbour was one) each
+    # with its zero-input run, two checks
     assert labels.count("search") == 5 and labels.count("pretrim") == 1
     assert sum(label.startswith("gain_") for label in labels) == 4
+    assert sum(label.startswith("zero_") for label in labels) == 4
     assert "verify_offset" in labels and "verify_gain" in labels
     assert figures["gain_search"].count(":") == 4
 

@@ -1,4 +1,4 @@
-* planted gain: 20 mV in through a gain of g0 (1 + 0.016 code), the residual offsets added
+* planted gain: vin in through a gain of g0 (1 + 0.016 code), the residual offsets added
 .param code = {gain_code}
 .param osi_code = {ci}
 .param osq_code = {cq}
@@ -6,7 +6,8 @@
 .param vos_q = {vos_q}
 .param dac_step = 1.74m
 .param g0 = {g0}
-vi oi 0 {20m*g0*(1 + 0.016*code) + vos_i - (osi_code - 15)*dac_step}
+.param vin = {vin}
+vi oi 0 {vin*g0*(1 + 0.016*code) + vos_i - (osi_code - 15)*dac_step}
 vq oq 0 {vos_q - (osq_code - 15)*dac_step}
 ri oi 0 1k
 rq oq 0 1k
@@ -14,6 +15,8 @@ rq oq 0 1k
 set num_threads=1
 op
 let mag = sqrt(v(oi)^2 + v(oq)^2)/20m
+let vi = v(oi)
+let vq = v(oq)
 let idd = 2.0
 .endc
 .end
