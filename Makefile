@@ -1,6 +1,6 @@
 # gorse-lockin
 #   make          the channel at typical (8 input phases), its figures printed
-#   make test     the project's tests, then signoff run on each configuration
+#   make test     the project's tests, then signoff run on each configuration, then the datasheet's curves
 #   make tables   rebuild the gm/ID tables from ngspice sweeps
 #   make trim     production trim of every process on the extracted pair: offset and gain codes
 #                 searched, verified, recorded in trim/codes.toml and trim/codes.inc (TRIM_JOBS at once)
@@ -9,16 +9,18 @@
 #   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
 #   make extract  the pair's extraction, its fingers merged (build/merged/lockin_psd_pair.spice)
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
+#   make datasheet  doc/datasheet.md's tables and curves from the last signoff run (build/signoff)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 TRIM_JOBS ?= 5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: channel test unit signoff tables trim codes blocks pending layout extract crossings
+.PHONY: channel test unit signoff tables trim codes blocks pending layout extract crossings datasheet
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
-test: unit pending signoff
+test: unit pending signoff datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -52,3 +54,6 @@ extract: layout
 
 crossings: extract
 	$(PYTHON) sizing/run_crossings.py
+
+datasheet:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/lockin "$(RUN_LABEL)"

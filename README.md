@@ -10,10 +10,12 @@ DACs trim the offsets and a bias mirror with a 4-bit gain trim hands out
 every current. The gain is a ratio of like devices (rppd R_L/R_D in the
 detector, Gm1/Gm3 in the biquad, the trim acting on Gm1 alone), so one trim
 at 1.2 V and 27 C holds over supply and temperature. sg13_lv devices only,
-VDD 1.08-1.32 V, -40..105 C. This is release 0.2: every binding row at
-the three corners and on the fixed-seed mismatch samples, and the detector
-pair drawn common-centroid, extracted and simulated from its extraction in
-every bench.
+VDD 1.08-1.32 V, -40..105 C. This is release 0.3: every binding row at
+the three corners and on the fixed-seed mismatch samples, the detector pair
+drawn common-centroid and simulated from its extraction in every bench, a
+Python model of the channel checked against the transistors at every
+corner, the production trim procedure (`make trim`) and a datasheet
+([doc/datasheet.md](doc/datasheet.md)).
 
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
@@ -134,7 +136,10 @@ lockin/ngspice.py by default, `--process` for fewer):
    `lockin.trim.search`): five short runs corrected by the pre-trim lag,
    then codes c and c+1 compared and the smaller magnitude kept (R2).
 2. Gain, with those offset codes applied, on the channel bench at 20 mV
-   differential peak, 200 MHz and phase 0. A binary search on the sign of
+   differential peak, 200 MHz and phase 0. Each trial code is run twice,
+   with the carrier and with the input at zero, and the gain is the
+   magnitude of the difference of the outputs over 20 mV, so a residual
+   offset does not move the code (D12). A binary search on the sign of
    gain - 1.0 sets the 4 bits MSB first, then the code found and the next
    one are compared and the one nearer 1.0 is kept.
 3. Verification with every code applied: one settled offset run (0.7 us)
@@ -185,10 +190,11 @@ gain -13.1 / +10.6 % from code 8 at tt (benches/block/biquad_ac.sp, `make
 crossings` on 9aca2b8), so every code found has four codes or more to
 either end.
 
-Note that at phase 0 the whole 20 mV sits in the I channel, so its residual
-offset adds to the gain that the search reads, as it does to the mag_gain
-row. Half a DAC step (0.9 mV) would move it by 4.5 %, about three gain
-codes; on the nominal channel the 0.015 mV left moves it by 0.07 %.
+At phase 0 the whole 20 mV sits in the I channel, so a die's residual
+offset would add to a raw gain reading: half a DAC step (0.9 mV) moves it
+by 4.5 %, about three gain codes. The zero-input run of each trial removes
+it; the planted-code tests show the difference (D12). The verification run
+keeps the bench's own figure, as the mag_gain row reads it.
 
 ## Block figures
 
@@ -284,8 +290,10 @@ phases, and the two configurations run side by side.
   sign-off's simulator and prints its figures.
 - `make test` is the test command, also CI's (`.ci/run` installs what it
   needs and calls it): the project's own tests (pytest), the list of open
-  items `signoff/pending`, then `signoff run` on each configuration in
-  `signoff/`.
+  items `signoff/pending`, `signoff run` on each configuration in
+  `signoff/`, then `make datasheet`.
+- `make datasheet` writes the datasheet's tables and curves
+  (`doc/plot_datasheet.py`) from the last `signoff run` in build/signoff.
 - `make trim` trims every process on the extracted pair and records the
   codes (`TRIM_JOBS` processes at once, 5 by default); `make codes` writes
   `trim/codes.inc` from `trim/codes.toml`.
@@ -308,11 +316,11 @@ stretch row.
 | folder | what |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file, sizes' reasons beside the devices: `lockin_psd_pair`, `lockin_ota`, `lockin_cmfb`, `lockin_biquad` (parent), `lockin_dac`, `lockin_bias`, `lockin_top` (parent) |
-| `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings |
+| `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings; `benches/model/` the model's block decks |
 | `layout/` | the detector pair's drawing script (`psd_pair.py`) and the finger merge of its extraction (`merge_fingers.py`) |
 | `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`) and the crossing runs (`run_crossings.py`) |
-| `lockin/` | product code: measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
+| `lockin/` | product code: the channel model and its bench (`model.py`), measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
 | `trim/` | gain and offset trim codes per process (`codes.toml`) and the generated `codes.inc` |
 | `signoff/` | `lockin.toml` (cells, benches, faults) and `psd_pair.toml` (the drawn pair), the locked `lockin.limits.toml` and `psd_pair.limits.toml`, `pending` |
-| `doc/` | `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, the pictures |
+| `doc/` | `datasheet.md` with its generator `plot_datasheet.py` and its PNGs, `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, the layout picture |
 | `tests/` | tests of the project's own code; `tests/cases/` inputs it writes |
