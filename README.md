@@ -163,23 +163,23 @@ phase1g and flatness). The offset bench keeps searching its own codes on
 each mismatch sample. `make codes` rewrites the include from the TOML file.
 The schematic's gain codes stay in codes.toml as history.
 
-From `make trim TRIM_JOBS=3` on commit 37ebed0 with this change uncommitted
-(2026-12-23), the run that codes.toml names; the pre-trim offsets are at
-code 15 and gain code 8:
+From `make trim` on a clean clone of commit 742d934 (2026-12-23, five
+processes at once), the run that codes.toml names; the pre-trim offsets are
+at code 15 and gain code 8, the search gains are the carrier's own (the
+zero-input run subtracted) and the verified gain is the bench's figure:
 
-| process | process_id | gain code | offset codes I / Q | pre-trim offset I / Q, mV | verified offset I / Q, mV | verified mag_gain | schematic gain code |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 9 | 15 / 15 | 0.014 / -0.002 | 0.014 / -0.002 | 1.00698 | 8 |
-| ss, res wcs, cap wcs | 1 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 1.00803 | 6 |
-| ff, res bcs, cap bcs | 2 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 1.00443 | 10 |
-| ss, res bcs, cap bcs (crossing) | 3 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 1.00613 |  |
-| ff, res wcs, cap wcs (crossing) | 4 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 1.00823 |  |
+| process | process_id | gain code | offset codes I / Q | pre-trim offset I / Q, mV | verified offset I / Q, mV | search gains at codes c-1, c, c+1 | verified mag_gain | schematic gain code |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 9 | 15 / 15 | 0.014 / -0.002 | 0.014 / -0.002 | 0.99062 / 1.00629 / 1.02182 | 1.00698 | 8 |
+| ss, res wcs, cap wcs | 1 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 0.99073 / 1.00732 / 1.02351 | 1.00803 | 6 |
+| ff, res bcs, cap bcs | 2 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 0.98895 / 1.00377 / 1.01840 | 1.00443 | 10 |
+| ss, res bcs, cap bcs (crossing) | 3 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 0.99056 / 1.00547 / 1.02019 | 1.00613 |  |
+| ff, res wcs, cap wcs (crossing) | 4 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 0.99100 / 1.00751 / 1.02367 | 1.00823 |  |
 
-That run took 4117 s of CPU (user 4102.8 s, system 14.3 s) and 27.4
-minutes of wall time with three processes at once, `make layout` and
-`make extract` included. Each process is 12 ngspice runs of about
-800 s of CPU: the pre-trim run, five search runs, four gain runs and
-the two verification runs.
+That run took 5776 s of CPU (user 5758 s, system 17 s) and 20.5 minutes
+of wall time, `make layout` and `make extract` included. Each process is 16
+ngspice runs: the pre-trim run, five search runs, four gain trials each
+with its zero-input run, and the two verification runs.
 
 The nominal channel has almost no offset of its own (about 15 uV against a
 DAC step of about 1.8 mV), so every process keeps the zero code 15. The
