@@ -4,7 +4,7 @@ Design review of gorse-lockin
 The plan was reviewed before any design work by reviewers who had no part
 in it; their findings R1-R9 hold and the plan carries each fix. A second
 review of the plan gave cases C1-C3, and the review of release 0.1 gave
-findings D1-D10; release 0.3 added D11. Each row names the test or run of this project that covers
+findings D1-D10; the work on release 0.3 added D11 and D12. Each row names the test or run of this project that covers
 the finding; where that run is not built yet, the row says so and the item
 stands in ``signoff/pending``.
 
@@ -86,6 +86,9 @@ stands in ``signoff/pending``.
      - serious (stretch row)
      - 300 uA tails, Gm1 ~0.6 mS with large devices, ~18 pF integrators.
      - Bench ``noise`` (stretch, estimate) at typical; row supply_current.
+       The row stays unmet at 43.97 nV/rtHz: the biquad's four OTAs and
+       R_L dominate, and three recorded attempts (doc/failures.md) show 30
+       out of reach within the 3.5 mA supply row.
    * - R8
      - Referring .noise to an input high-passed at 8 MHz reads 49 times high,
        and counts Rb's 100 kHz noise that the running mixer moves to f_LO.
@@ -99,9 +102,10 @@ stands in ``signoff/pending``.
      - minor
      - Every bench counted; tmax and windows cut rather than time-outs.
      - CI's wall and CPU time printed by ``.ci/run`` and recorded in the
-       README: about 48 min on 8 cores for release 0.1 and 56 min (346
-       core-minutes) for release 0.2, over the 30 min aim (phase1g and
-       offset dominate; listed in the README and doc/failures.md).
+       README: about 48 min on 8 cores for release 0.1, 56 min (346
+       core-minutes) for release 0.2 and 47 min (283 core-minutes) for
+       release 0.3, over the 30 min aim (phase1g and offset dominate;
+       listed in the README and doc/failures.md).
    * - C1
      - Offsets printed signed pass a lone maximum: a sample left at -6 mV
        after the search (DAC out of range) prints -6 < 2. The model's error

@@ -30,24 +30,25 @@ corner, the production trim procedure (`make trim`) and a datasheet
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 008ec0d with an empty HOME,
-2026-12-23, 8 cores: `signoff run signoff/lockin.toml` ends
-`SIGNOFF OPEN` (all that failed is on the pending list: the two model rows
-of release 0.3), `signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and
-CI exits 0. Every bench simulates the detector pair from its merged
-extraction; the other blocks are schematics with estimated wire loads, which
-is why signoff writes "met on the schematic". Values are the worst over the
-corners and samples each row names. The tables are signoff's own
-(build/signoff/NAME/spec/table.md of that run).
+Run: `.ci/run` on a clean clone of commit 4f8c678 with an empty HOME,
+2026-12-23, 8 cores. `signoff run signoff/lockin.toml` ends `SIGNOFF PASS`,
+`signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and CI exits 0.
+Every bench simulates the detector pair from its merged extraction, and the
+other blocks are schematics with estimated wire loads, which is why signoff
+writes "met on the schematic". The model rows come from the model (bench
+`model`), whose parameters come from block runs at the same corner, and the
+noise row is an estimate from .noise with static switches. Values are the
+worst over the corners and samples each row names. The tables are signoff's
+own (build/signoff/NAME/spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.007 | V/V | tt phase=0 | 1.0007 | 1.007 | met on the schematic |
 | magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9315 | V/V | ff_hot phase=225 | 0.9315 | 1.053 | met on the schematic |
 | VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0338 | mA | tt phase=0 | 2.0338 | 2.0338 | met on the schematic |
-| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.99788 | % | ss_cold | 0.72248 | 0.99788 | met on the schematic |
-| the same under mismatch, fixed seeds, at typical | at most 3 | 1.0982 | % | tt sample 5 | 0.60007 | 1.0982 | met on the schematic |
-| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.28234 | dB | tt | 0.28234 | 0.28234 | met on the schematic |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 1.0027 | % | ss_cold | 0.72815 | 1.0027 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 3 | 1.0991 | % | tt sample 5 | 0.60063 | 1.0991 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.28233 | dB | tt | 0.28233 | 0.28233 | met on the schematic |
 | I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.2133 | mV | tt sample 5 | 0.21341 | 1.2133 | met on the schematic |
 | Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.3912 | mV | tt sample 2 | 0.23175 | 1.3912 | met on the schematic |
 | I channel offset referred to input before trim (spread printed) | no limit | 6.0458 | mV | tt, sigma of 8 samples | 6.0458 | 6.0458 | measured on the schematic (stretch) |
@@ -56,33 +57,39 @@ corners and samples each row names. The tables are signoff's own
 | settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.54333 | us | ff_hot | 0.48345 | 0.54333 | met on the schematic |
 | phase margin of every common-mode feedback loop | at least 60 | 68.487 | deg | ss_cold | 68.487 | 75.186 | met on the schematic |
 | magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93256 | V/V | ff_hot | 0.93256 | 1.0446 | met on the schematic |
-| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 |  | % |  |  |  | not measured |
-| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 |  | dB |  |  |  | not measured |
+| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 | 3.7798 | % | ss_cold | 1.1608 | 3.7798 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 | 0.31047 | dB | ss_cold | 0.1769 | 0.31047 | met on the schematic |
 | input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 43.975 | nV/rtHz | tt | 43.975 | 43.975 | missed on the schematic (stretch) |
-| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 |  | dB |  |  |  | not measured (stretch) |
+| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 | 0.98344 | dB | ss_cold | 0.23781 | 0.98344 | met on the schematic (stretch) |
 
 The drawn pair alone (`signoff/psd_pair.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.28234 | dB | tt | 0.28234 | 0.28234 | met |
+| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.28233 | dB | tt | 0.28233 | 0.28233 | met |
 
-In the same run DRC and LVS of the pair pass, and the three planted faults
-are caught (`cmfb_miller_small` by stability, `q_vcmref_grounded` by
-startup, `layout_q_lo_swapped` by LVS). gain_error prints both phases: at
-0 deg and 45 deg it reads 1.076 / 0.546 % at tt, 1.870 / 0.925 % at ss_cold
-and 0.560 / 0.287 % at ff_hot, and the row takes the worse.
+In the same run DRC, LVS and extraction of the pair pass, and the four
+planted faults are caught: `cmfb_miller_small` by stability (36.5 deg at
+ss_cold), `q_vcmref_grounded` by startup (0.605 at ff_hot),
+`cc_typed_small` by flatness_model (5.24 dB at ff_hot, 3.64 dB at ss_cold)
+and `layout_q_lo_swapped` by LVS. gain_error prints both phases: at 0 deg
+and 45 deg it reads 1.076 / 0.546 % at tt, 1.870 / 0.925 % at ss_cold and
+0.560 / 0.287 % at ff_hot, and the row takes the worse. The model's
+agreement is least at ss_cold (3.78 %), where the detector formula reads
+2.7 % under the pair's own transient at 100 MHz (doc/failures.md, channel
+model). The noise stretch row stays unmet at 43.97 nV/rtHz; three recorded
+attempts and the analysis in doc/failures.md (open shortfalls 1) show 30
+out of reach within the 3.5 mA supply row, so it stays in
+`signoff/pending`, printed, and gates nothing.
 
-Two figures moved with the extraction and are not analysed further: the
-magnitude variation at 1 GHz reads 0.72-1.0 % over the corners against
-at most 0.019 % on the schematic (`.ci/run` on f0e673f, release 0.1), which points at an I/Q difference of the drawn
-pair at 1 GHz; and the pre-trim offset spread reads 6.05 / 5.49 mV (I / Q)
-against 4.31 / 5.29 mV on the schematic (offset attempt 2 in
-doc/failures.md). An earlier clean-clone run of commit cdfd264 averaged
-phase1g over 100 LO periods instead of the row's 200 (doc/failures.md, CI
-time); its other figures were the same as these. After the run of 008ec0d
-only the documents, the run named in the noise row of `signoff/pending` and
-one comment each in cells/lockin_biquad.spice and cells/lockin_psd_pair.spice changed, and CI was not run again.
+The magnitude variation at 1 GHz reads 0.73-1.0 % over the corners on the
+extracted pair against at most 0.019 % on the schematic (`.ci/run` on
+f0e673f, release 0.1); the model's I/Q errors from the pair at 1 GHz give
+the same spread (0.73-1.00 %, a gain error of 0.6-0.9 % and a quadrature
+error of 0.8-1.0 deg). The datasheet ([doc/datasheet.md](doc/datasheet.md))
+holds the same figures with min, typ and max, the model's parameters at
+each corner and the curves, all written by `make datasheet` in this run.
+After this run only the documents and the pending row's reason changed.
 
 ## The drawn detector pair
 
@@ -229,60 +236,65 @@ corner's code and read 0.878 and 1.117 (doc/failures.md).
 
 ## CPU time of CI
 
-From the same run: 3345 s (56 min) of wall time and 346 core-minutes (user
-20711 s, system 77 s), against the aim of 30 minutes and about 200
+From the same run: 2801 s (47 min) of wall time and 283 core-minutes (user
+16948 s, system 61 s), against the aim of 30 minutes and about 200
 core-minutes. The minutes of each bench are the spans of its run folders
 (`python3 lockin/run_times.py build/signoff/NAME`, printed by CI), with eight
 runs at once on the 8 cores:
 
 | bench | runs | minutes, summed | longest run |
 |---|---|---|---|
-| phase1g | 11 | 119.6 | 13.1 |
-| offset | 8 | 98.5 | 17.9 |
-| channel | 24 | 47.3 | 2.2 |
-| gain_error | 3 | 32.0 | 10.8 |
-| startup | 3 | 16.2 | 5.5 |
-| settling | 3 | 4.5 | 1.6 |
-| flatness | 1 | 3.2 | 3.2 |
+| phase1g | 11 | 99.6 | 11.0 |
+| offset | 8 | 73.9 | 13.1 |
+| channel | 24 | 44.5 | 2.3 |
+| gain_error | 3 | 22.0 | 7.5 |
+| startup | 3 | 12.7 | 4.3 |
+| model | 3 | 7.7 | 2.6 |
+| settling | 3 | 3.1 | 1.1 |
+| flatness | 1 | 2.8 | 2.8 |
 | noise, stability | 4 | 0.1 | 0.1 |
-| pair_flatness (psd_pair) | 1 | 4.8 | 4.8 |
-| all | 58 | 326.2 | |
+| pair_flatness (psd_pair) | 1 | 2.6 | 2.6 |
+| all | 61 | 269.0 | |
 
-The spec check of lockin took 43 min, its two faults 7 min (each reruns its
-row at every corner) and psd_pair 5 min after them. CI misses its aim by 26
-minutes. phase1g on the pair fixture takes 120 core-minutes against 130 on
-the whole channel in release 0.1: the fixture keeps the DACs, the biquads'
-input stage and lockin_bias (D9), so it saved less than planned, and the
-row's 200 LO periods a window keep each run at 2.07 us of 1 GHz. The offset
-bench is 99 core-minutes: attempt 2 met offset_i with settled check runs at
-three LO frequencies, and its ten 1 GHz checks are about half of it
-(doc/failures.md, offset trim 3). gain_error doubled its runs to take the
-worse of 0 and 45 deg. A 30 minute CI needs about 45 % less CPU; the
-candidates are fewer LO breakpoints a period in the 1 GHz benches, shorter
-or fewer 1 GHz offset checks, one small-signal run shared by both gain_error
-phases, and the two configurations run side by side.
+The spec check of lockin took 35 min, its three faults 8 min (each reruns
+its row at that row's corners; `cc_typed_small` also redraws and extracts
+the pair) and psd_pair 3 min after them. The same benches took 22 % less
+than in the run of 008ec0d (release 0.2), whose decks had the same lengths
+and steps; the cause of that difference was not examined. CI misses its aim by 17 minutes. phase1g (200 LO
+periods a window at 1 GHz, as its row says) and the offset bench (settled
+checks at three LO frequencies, D2) are 64 % of the CPU. A 30 minute CI
+needs about a third less; the candidates are fewer LO breakpoints a period
+in the 1 GHz benches, shorter or fewer 1 GHz offset checks, one
+small-signal run shared by both gain_error phases, and the two
+configurations run side by side.
 
 ### What was run and what was not
 
 - Run: `.ci/run` on a clean clone with an empty HOME, which runs the
-  tests, prints `signoff/pending` and runs `signoff run` on
+  tests, prints `signoff/pending`, runs `signoff run` on
   `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on the 8
-  mismatch samples, the pair from its merged extraction) and on
-  `signoff/psd_pair.toml` (DRC, LVS, extraction, pair_flatness at tt, the
-  layout fault). Outside CI: the block sizing checks at typical, `make
-  trim`, the crossing runs, the R5 LO crossing run
-  (`sizing/run_lo_crossing.py`, before the replica change of f0e673f), and
-  the single-bench runs named in doc/failures.md.
+  mismatch samples, the pair from its merged extraction, the model at each
+  corner, three faults) and on `signoff/psd_pair.toml` (DRC, LVS,
+  extraction, pair_flatness at tt, the layout fault), then `make
+  datasheet`. Outside CI: `make trim` on a clean clone of 742d934 (the
+  codes that every bench reads), the block sizing checks at typical, the
+  crossing runs, the R5 LO crossing run (`sizing/run_lo_crossing.py`,
+  before the replica change of f0e673f), the two noise attempts of
+  doc/failures.md, and the single-bench runs named there.
 - Not run: a layout of the biquad, DAC and bias (their schematics carry
   estimated wire loads), antenna and density rules (signoff does not run
-  them on this cell), the model, its rows and its fault and the datasheet (release 0.3).
-- Estimates: the noise row is an estimate from .noise with static
-  switches (ngspice has no periodic noise analysis), referred as R8 says;
-  it is a stretch row and gates nothing. The per-bench minutes above are
-  spans of run folders, not measured CPU time.
-- The IP has no logic in releases 0.1-0.3 (trim codes are static inputs
-  from the host's register), so no logic fault and no logic flow apply.
-- Everything still open is in `signoff/pending`, which CI prints.
+  them on this cell), `make trim` on the commit of the CI run (the trim
+  code has not changed since 742d934).
+- Estimates: the noise row and the model's noise figure are estimates from
+  .noise with static switches (ngspice has no periodic noise analysis),
+  referred as R8 says; the noise row is a stretch row and gates nothing.
+  The per-bench minutes above are spans of run folders, not measured CPU
+  time.
+- The IP has no logic in releases 0.1-0.3: the trim codes are static
+  inputs from the host's trim register, so no logic fault and no logic flow
+  apply.
+- Everything still open is in `signoff/pending`, which CI prints: the
+  noise stretch row alone.
 
 ## Commands
 
@@ -307,9 +319,9 @@ The project needs the tool `signoff` (on PATH on this machine kind; it is
 not part of this repository), ngspice 45, KLayout with its Python module
 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list `signoff/pending`, which CI prints; this
-release ends OPEN, with only parts of release 0.3 pending and the noise
-stretch row.
+failed is on the pending list `signoff/pending`, which CI prints. In this
+release both configurations end SIGNOFF PASS; the pending list holds the
+noise stretch row, which signoff prints and does not gate.
 
 ## Layout of the repository
 

@@ -224,6 +224,31 @@ trim/codes.inc.
    12.8 nV/rtHz at its input; the plan's 8.5 nV/rtHz needs more Gm1 current
    or larger devices. A stretch row: printed, gates nothing.
 
+   On the extracted pair (`signoff sim signoff/lockin.toml noise --corner
+   tt`, 2026-12-23, commit 4f8c678) the estimate reads 43.97 nV/rtHz: 39.2
+   from baseband sources and 19.8 from the input side. Of the baseband
+   power, the four OTAs of the biquad give about 75 % (Gm1 24 %, Gm3 20 %,
+   GmQ 16 %, Gm2 14 %; every OTA's noise current reaches the input through
+   Gm1), R_L 19 % and the DAC 5 %. The two attempts below scale the whole
+   biquad admittance by k (every OTA's units and the integrating MIM area
+   times k, the bottom-plate estimates with them), which keeps its gain,
+   f0 and Q and the channel's gain (1.0070 at tt, phase 0, in both).
+   Neither was adopted.
+
+   - Attempt 2, k = 2 (`signoff sim ... noise` and `... channel --at
+     phase=0` at tt on a copy of 4f8c678 with cells/lockin_biquad.spice so
+     changed, /work/runs/lead/noise_k2): 36.37 nV/rtHz, supply current
+     2.635 mA, about 70 pF more MIM.
+   - Attempt 3, k = 4 (same runs, /work/runs/lead/noise_k4): 31.89 nV/rtHz
+     with 3.839 mA, which misses the supply_current row (3.5 mA).
+
+   Analysis: the input side (19.8 nV/rtHz) and R_L stay whatever the
+   biquad does, so even an ideal biquad leaves 27.9 nV/rtHz, and 30 needs
+   k of about 6 (some 5 mA). Within the 3.5 mA row, k is at most about 3.4,
+   which gives about 33 nV/rtHz. The stretch row is out of reach with this
+   architecture and supply budget; its best figure is the 43.97 nV/rtHz of
+   the design as it stands.
+
 ## Noise estimate on the extracted pair (review finding D8)
 
 1. **The net classes named R_D's inner taps, which the extraction renames**
