@@ -240,7 +240,8 @@ stands in ``signoff/pending``.
        at both sizes.
      - minor
      - The strips start 9 um above the corner and the labels sit near it, so
-       the wiring holds for any C_c from 15 um up. The extraction of the
+       the wiring holds for any C_c side from 16 um up (the gn strip at
+       x = 70 um must meet the cap's TopMetal1). The extraction of the
        pair is unchanged (merged netlist equal, byte for byte).
      - signoff's DRC and LVS of ``signoff/psd_pair.toml``; LVS of the
        patched copy matched (``signoff run signoff/psd_pair.toml --only lvs``

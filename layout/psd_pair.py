@@ -235,7 +235,7 @@ YC = 60.0          # bottom of the transistor core (the VSS rail)
 # ---------------------------------------------------------------- INPUT CAPACITORS (bottom edge)
 # C_c 51.5 um squares; top plate (gate side) taken north on TopMetal1 to a TopVia1.
 # The strips start 9 um above the caps' corner and the pin labels sit near it, so
-# the wiring holds for any C_c from 15 um up.
+# the wiring holds for any C_c side from 16 um up (the gn cap's plate must reach x = 70).
 place("cmim", {"w": "51.5u", "l": "51.5u"}, 1.0, 1.0)
 place("cmim", {"w": "51.5u", "l": "51.5u"}, 55.0, 1.0)
 label("M5", "RFP", 6.0, 1.0)

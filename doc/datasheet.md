@@ -5,8 +5,9 @@ sensor chips on IHP SG13G2, built from sg13_lv devices alone. It takes a
 carrier of about 25 mV between 50 MHz and 1 GHz through a 50 ohm source and
 gives an in-phase and a quadrature baseband voltage, each a differential pair,
 whose magnitude sqrt(I^2 + Q^2) does not depend on the carrier's phase. The
-gain is 1.0 V/V after trim, and a step in the carrier settles within about
-0.55 us.
+gain trim sets the magnitude gain to 1.0 V/V at 1.2 V and 27 C, and a step
+in the carrier settles well within a microsecond (the characteristics below
+give both over the corners, with their run).
 
 ## Block diagram
 
