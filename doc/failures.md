@@ -385,3 +385,25 @@ those runs' header and netlist), so the formula is kept as it stands.
    test now evaluates every deck's ten offset-bit sources in ngspice at
    codes 22 and 9 (tests/test_production_trim.py), which fails on the
    braced form.
+2. **The gain search read the residual offset with the carrier** (first
+   cut of `make trim`, found by reading it against a die rather than by a
+   failing run: on the nominal channel the offset is 15 uV). Cause: at
+   phase 0 the whole 20 mV sits in I, and a die trimmed to half a DAC step
+   keeps up to 0.9 mV at I's output, about 4.5 % of the reading and some
+   three gain codes. Fix: each trial code is also run at zero input and the
+   gain is read from the difference (D12). `make trim` on a clean clone of
+   742d934 then found the same codes, with search gains 0.07 % below the
+   raw ones at tt; tests/test_production_trim.py plants residual offsets in
+   both orders and gets the carrier's own code.
+
+## Model fault and the pair's drawing script
+
+1. **C_c drawn at 16.3 um would have opened the input** (planning the
+   model fault, from the cmim PCell's layers at 51.5 and 16.3 um read with
+   KLayout). Cause: the drawing script's TopMetal1 strips to gp and gn began
+   40 um above the caps' corner and the RFP and RFN labels sat at the caps'
+   centres, so a smaller C_c met neither, and the fault would have crashed
+   the model's runs instead of moving a figure. Fix: strips from 10 um and
+   labels near the corner (D11); the extraction of the pair is unchanged
+   and the patched copy still matches its schematic in LVS.
+
