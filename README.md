@@ -89,7 +89,7 @@ the same spread (0.73-1.00 %, a gain error of 0.6-0.9 % and a quadrature
 error of 0.8-1.0 deg). The datasheet ([doc/datasheet.md](doc/datasheet.md))
 holds the same figures with min, typ and max, the model's parameters at
 each corner and the curves, all written by `make datasheet` in this run.
-After this run only the documents and the pending row's reason changed.
+After this run only the documents, the pending row's reason, one comment in layout/psd_pair.py and the matching context line of the fault patch changed; pytest was run after them, CI was not.
 
 ## The drawn detector pair
 
