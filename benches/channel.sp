@@ -10,7 +10,7 @@
 .param osq_code = {osq_trim}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn) i(vsup)

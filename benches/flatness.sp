@@ -11,7 +11,7 @@
 .param ph = 0
 .include $ROOT/benches/include/pair.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(iop) v(ion) v(qop) v(qon)
@@ -19,8 +19,8 @@ foreach f 50e6 100e6 200e6 500e6 1e9
   alterparam f_lo = $f
   reset
   let tm = 1/(40*$f)
-  if tm > 50p
-    let tm = 50p
+  if tm > 25p
+    let tm = 25p
   end
   tran 10p 260n 0 $&tm
   set fname = flat_{$f}.txt

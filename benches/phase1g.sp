@@ -19,14 +19,13 @@ brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + (v(win)-1)*pi/4)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* reltol 2e-3 and a 50 ps step limit: the LO corners set the step (16
-* breakpoints a period), and the figure moved by less than 0.001 % against
-* reltol 1e-3 and 25 ps
-.option reltol=2e-3
+* KLU and a 25 ps step limit: the smooth LO sets no breakpoints, and the
+* detector outputs at 25 ps read within 0.02 % of 12.5 ps
+.option reltol=2e-3 klu
 .control
 set num_threads=1
 save v(win) v(iop) v(ion) v(qop) v(qon)
-tran 25p 2.07u 0 50p
+tran 25p 2.07u 0 25p
 wrdata phase1g.txt v(win) v(iop,ion) v(qop,qon)
 .endc
 .end

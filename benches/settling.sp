@@ -14,7 +14,7 @@ brfp rfp_s 0 v = v(amp)/2*sin(2*pi*f_rf*time + pi/6)
 brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + pi/6)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)

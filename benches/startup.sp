@@ -1,32 +1,18 @@
 * startup: VDD and IBIAS ramp from 0 in 1 us, the LO's swing follows the
-* supply (its driver shares the rail), 20 mV at 200 MHz at 45 deg, so a dead
+* supply (lo.inc scales it by node vdd), 20 mV at 200 MHz at 45 deg, so a dead
 * I or Q channel reads 0.71 (R6). The magnitude gain is averaged over the
 * 20 LO periods centred on 3 us, 2 us after the ramp.
 .param f_lo = 200e6
 .param f_rf = 200e6
 .param vin = 20m
 .param ph = 45
-.param tr_lo = 50p
-.param t_lo = {1/f_lo}
 .include $ROOT/cells/lockin_biquad.spice
 .include $ROOT/cells/lockin_top.spice
 .include $ROOT/trim/codes.inc
 .include $ROOT/benches/include/rf.inc
 vsup vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias pwl(0 0 1u 10u)
-* LO phases as in lo.inc, normalised to 1 and scaled by the ramping supply
-vnip nip 0 pulse(1 0 {t_lo/2+0.6*tr_lo} {tr_lo} {tr_lo} {t_lo/2-1.6*tr_lo} {t_lo})
-vnin nin 0 pulse(1 0 {0.6*tr_lo} {tr_lo} {tr_lo} {t_lo/2-1.6*tr_lo} {t_lo})
-vnqp nqp 0 pulse(0 1 {t_lo/4} {tr_lo} {tr_lo} {t_lo/2-0.4*tr_lo} {t_lo})
-vnqn nqn 0 pulse(1 0 {t_lo/4+0.6*tr_lo} {tr_lo} {tr_lo} {t_lo/2-1.6*tr_lo} {t_lo})
-bloip loip_s 0 v = v(nip)*v(vdd)
-bloin loin_s 0 v = v(nin)*v(vdd)
-bloqp loqp_s 0 v = v(nqp)*v(vdd)
-bloqn loqn_s 0 v = v(nqn)*v(vdd)
-rloip loip_s loip 50
-rloin loin_s loin 50
-rloqp loqp_s loqp 50
-rloqn loqn_s loqn 50
+.include $ROOT/benches/include/lo.inc
 * trim codes of the process as CMOS levels of the ramping supply
 bgt0 gt0 0 v = {gt0_v/vdd}*v(vdd)
 bgt1 gt1 0 v = {gt1_v/vdd}*v(vdd)
@@ -48,7 +34,7 @@ cloip oip 0 0.5p
 cloin oin 0 0.5p
 cloqp oqp 0 0.5p
 cloqn oqn 0 0.5p
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)

@@ -480,7 +480,7 @@ def transient_fields(f, vin, phase, v_steer):
     period = 1 / f
     t0 = math.ceil(SETTLE * f) * period + period / 4
     t1 = t0 + round(WINDOW[f] * f) * period
-    tmax = min(50e-12, period / 40)
+    tmax = min(25e-12, period / 40)
     return {"F": f"{f:.6g}", "VIN": f"{vin:.6g}", "PHASE": f"{phase:g}", "T0": f"{t0:.6g}", "T1": f"{t1:.6g}",
             "TSTOP": f"{t1:.6g}", "TMAX": f"{tmax:.4g}", "TSTEP": f"{tmax:.4g}", "VSTEER": f"{v_steer:.5g}"}
 

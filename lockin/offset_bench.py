@@ -55,7 +55,7 @@ DECK = """* offset run {name}: f_lo = {f_lo:g} Hz, codes I {ci} Q {cq}
 .param osq_code = {cq}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
@@ -77,6 +77,11 @@ class BenchError(RuntimeError):
     pass
 
 
+def time_step(f_lo):
+    # 25 ps at 1 GHz: with the smooth LO, 50 ps read 21 uV off at tt for no less CPU
+    return min(100e-12, 1 / (40 * f_lo))
+
+
 class Runner:
     def __init__(self, header, netlist, folder):
         self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
@@ -90,8 +95,7 @@ class Runner:
         name = f"{self.count:02d}_{label}"
         run_dir = self.folder / name
         run_dir.mkdir(parents=True, exist_ok=True)
-        # 50 ps at 1 GHz reads within 0.3 uV of 25 ps for about 13 % less CPU
-        tstep = min(100e-12, 1 / (20 * f_lo))
+        tstep = time_step(f_lo)
         span = max(int(T_AVG * f_lo), 1) / f_lo
         windows = "".join(WINDOW.format(k=k, t0=f"{t - span:.6g}", t1=f"{t:.6g}") for k, t in enumerate(ends))
         deck = DECK.format(name=name, f_lo=f_lo, ci=ci, cq=cq, header=self.header, netlist=self.netlist,

@@ -160,7 +160,7 @@ class ChannelBench:
 
     def __call__(self, ci, cq, f_lo=F_LO, label="search", ends=(offset_bench.T_SETTLED,)):
         # the offset bench's deck, times and windows (lockin/offset_bench.py)
-        tstep = min(100e-12, 1 / (20 * f_lo))
+        tstep = offset_bench.time_step(f_lo)
         span = max(int(offset_bench.T_AVG * f_lo), 1) / f_lo
         windows, names = "", []
         for k, t in enumerate(ends):

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from lockin import ngspice  # noqa: E402
 
 CELLS = ["lockin_psd_pair", "lockin_ota", "lockin_cmfb", "lockin_dac", "lockin_bias"]
-CASES = {  # name: (overlap as a share of the ramp, 0-100 % ramp)
+CASES = {  # name: (overlap as a share of tr_lo, tr_lo; the 20-80 % time is 0.6 tr_lo)
     "overlap_0.8vdd_30ps": (0.6, "50p"),
     "vdd2_30ps": (0.0, "50p"),
     "vdd2_150ps": (0.0, "250p"),
@@ -26,8 +26,12 @@ CASES = {  # name: (overlap as a share of the ramp, 0-100 % ramp)
 
 def deck(ov, tr):
     lo = (ROOT / "benches" / "include" / "lo.inc").read_text()
-    lo = (lo.replace("0.6*tr_lo", f"{ov}*tr_lo").replace("1.6*tr_lo", f"{1 + ov}*tr_lo")
-            .replace("0.4*tr_lo", f"{1 - ov}*tr_lo").replace(".param tr_lo = 50p", f".param tr_lo = {tr}"))
+    edits = {"0.3*w_lo*tr_lo": f"{ov / 2:g}*w_lo*tr_lo", "0.8*tr_lo": f"{0.5 + ov / 2:g}*tr_lo",
+             ".param tr_lo = 50p": f".param tr_lo = {tr}"}
+    for old, new in edits.items():
+        if old not in lo:
+            raise SystemExit(f"run_lo_crossing: lo.inc has no {old!r}")
+        lo = lo.replace(old, new)
     top = (ROOT / "benches" / "include" / "top.inc").read_text()
     top = top.replace(".include $ROOT/benches/include/lo.inc\n", lo)
     d = (ROOT / "benches" / "channel.sp").read_text()

@@ -9,7 +9,7 @@
 .param ph = @PHASE@
 .include $ROOT/benches/include/pair.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .control
 set num_threads=1
 save v(iop) v(ion) v(qop) v(qon) v(xpsd.gp) v(xpsd.gn) v(loip) v(loin)
