@@ -74,6 +74,20 @@ def phase_variation_pct(mags):
     return float(100.0 * (m.max() - m.min()) / (m.max() + m.min()))
 
 
+def phase_harmonic_pct(mags, order=2):
+    """Amplitude of the magnitudes' component at order x the input phase over
+    their mean, in %, with the magnitudes taken at phases equally spaced over
+    a full turn (a discrete Fourier sum, so a rotated pattern reads the same)."""
+    m = np.asarray(mags, dtype=float)
+    if m.ndim != 1 or m.size <= 2 * order or not np.all(np.isfinite(m)):
+        raise MeasureError(f"the {order}phi component needs more than {2 * order} finite magnitudes")
+    if np.min(m) <= 0:
+        raise MeasureError("a magnitude is zero or negative: a dead channel, not a variation")
+    phi = 2.0 * np.pi * np.arange(m.size) / m.size
+    c = 2.0 / m.size * np.sum(m * np.exp(-1j * order * phi))
+    return float(100.0 * abs(c) / np.mean(m))
+
+
 def flatness_db(mags):
     """Largest over smallest magnitude, in dB."""
     m = np.asarray(mags, dtype=float)

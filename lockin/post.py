@@ -49,7 +49,13 @@ def phase1g(folder, f_lo, periods, vin):
         iq.append((m.lo_average(t, c["i"], f_lo, t1, periods), m.lo_average(t, c["q"], f_lo, t1, periods)))
     i0, q0 = iq[0]
     mags = [m.magnitude(i - i0, q - q0) / vin for i, q in iq[1:]]
-    return {"phase_var_pct": m.phase_variation_pct(mags)}
+
+    # The spread of eight samples reads down to 0.71 of a 2phi pattern whose
+    # peaks fall between them (a delayed LO rotates it), so the figure is the
+    # larger of the spread and the 2phi amplitude, which no rotation changes.
+    spread = m.phase_variation_pct(mags)
+    second = m.phase_harmonic_pct(mags, 2)
+    return {"phase_var_pct": max(spread, second), "phase_spread_pct": spread, "phase_2phi_pct": second}
 
 
 def flatness(folder, freqs, periods_max, window, vin):

@@ -72,6 +72,61 @@ def test_phase_variation_dead_channel_fails():
         m.phase_variation_pct([1.0])
 
 
+def two_phi_pattern(a, rotation_deg, mean=1.0, n=8):
+    """Magnitudes at input phases 0, 360/n, .. deg of mean (1 + a cos(2 (phi - rotation)))."""
+    phi = np.radians(360.0 / n * np.arange(n))
+    return mean * (1 + a * np.cos(2 * (phi - math.radians(rotation_deg))))
+
+
+def test_two_phi_amplitude_between_the_samples():
+    # peaks midway between samples: the spread reads 0.71 of the amplitude
+    mags = two_phi_pattern(0.042, 22.5)
+    assert m.phase_variation_pct(mags) == pytest.approx(4.2 * math.cos(math.radians(45)), rel=1e-9)
+    assert m.phase_variation_pct(mags) == pytest.approx(2.97, abs=0.005)
+    assert m.phase_harmonic_pct(mags) == pytest.approx(4.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("rotation", [0.0, 5.0, 22.5, 30.0, 67.5, 90.0, 135.0])
+def test_two_phi_amplitude_free_of_rotation(rotation):
+    mags = two_phi_pattern(0.042, rotation, mean=0.37)
+    assert m.phase_harmonic_pct(mags) == pytest.approx(4.2, rel=1e-9)
+
+
+def test_two_phi_amplitude_on_the_samples():
+    mags = two_phi_pattern(0.042, 0.0)
+    assert m.phase_variation_pct(mags) == pytest.approx(4.2, rel=1e-9)
+    assert m.phase_harmonic_pct(mags) == pytest.approx(4.2, rel=1e-9)
+
+
+def test_two_phi_amplitude_ignores_other_harmonics():
+    phi = np.radians(45.0 * np.arange(8))
+    mags = 1 + 0.03 * np.cos(phi) + 0.01 * np.cos(3 * phi + 0.4) + 0.02 * np.cos(2 * phi - 0.7)
+    assert m.phase_harmonic_pct(mags) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_two_phi_amplitude_unequal_and_order_free():
+    mags = [1.03, 0.97, 1.01, 0.99, 1.02, 0.96, 1.0, 1.04]
+    ref = m.phase_harmonic_pct(mags)
+    z = np.sum(np.asarray(mags) * np.exp(-2j * np.radians(45.0 * np.arange(8)))) / 4
+    assert ref == pytest.approx(100 * abs(z) / np.mean(mags), rel=1e-12)
+    assert ref > 0.5
+    # reversed order (phase negated) and every rotation by whole samples read the same
+    assert m.phase_harmonic_pct(mags[::-1]) == pytest.approx(ref, rel=1e-12)
+    for k in range(1, 8):
+        assert m.phase_harmonic_pct(mags[k:] + mags[:k]) == pytest.approx(ref, rel=1e-12)
+
+
+def test_two_phi_amplitude_refuses_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.phase_harmonic_pct([1.0, 1.01, 0.99, 1.0])          # 2phi not resolved by four samples
+    with pytest.raises(m.MeasureError):
+        m.phase_harmonic_pct([1.0] * 7 + [float("nan")])
+    with pytest.raises(m.MeasureError):
+        m.phase_harmonic_pct([1.0] * 7 + [0.0])
+    with pytest.raises(m.MeasureError):
+        m.phase_harmonic_pct([])
+
+
 def test_flatness_known_and_order_free():
     assert m.flatness_db([1.0, 2.0]) == pytest.approx(20 * math.log10(2))
     assert m.flatness_db([2.0, 1.0, 1.5]) == pytest.approx(20 * math.log10(2))

@@ -42,6 +42,71 @@ def test_phase1g_known_variation(tmp_path):
     assert figs["phase_var_pct"] == pytest.approx(expect, rel=1e-3)
 
 
+def two_phi_gains(a, rotation_deg, mean=0.37):
+    return [mean * (1 + a * math.cos(2 * math.radians(45 * k - rotation_deg))) for k in range(8)]
+
+
+def test_phase1g_rotated_pattern_reads_its_amplitude(tmp_path):
+    # 4.2 % with its peaks midway between the samples: the spread alone reads 2.97 %
+    phase1g_record(tmp_path / "phase1g.txt", two_phi_gains(0.042, 22.5))
+    figs = post.phase1g(tmp_path, 1e9, 200, 25e-3)
+    assert figs["phase_spread_pct"] == pytest.approx(2.97, abs=0.01)
+    assert figs["phase_2phi_pct"] == pytest.approx(4.2, rel=1e-3)
+    assert figs["phase_var_pct"] == pytest.approx(4.2, rel=1e-3)
+
+
+def test_phase1g_pattern_on_the_samples(tmp_path):
+    phase1g_record(tmp_path / "phase1g.txt", two_phi_gains(0.042, 0.0))
+    figs = post.phase1g(tmp_path, 1e9, 200, 25e-3)
+    assert figs["phase_spread_pct"] == pytest.approx(4.2, rel=1e-3)
+    assert figs["phase_var_pct"] == pytest.approx(4.2, rel=1e-3)
+
+
+def spike_gains():
+    gains = [0.37] * 8
+    gains[3] = 0.385
+    return gains
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gains, larger", [(spike_gains(), "spread"),          # one high phase
+                                           (two_phi_gains(0.02, 22.5), "2phi")])  # a turned pattern
+def test_phase1g_takes_the_larger_part(tmp_path, gains, larger, reverse):
+    gains = gains[::-1] if reverse else gains
+    phase1g_record(tmp_path / "phase1g.txt", gains)
+    figs = post.phase1g(tmp_path, 1e9, 200, 25e-3)
+    spread = 100 * (max(gains) - min(gains)) / (max(gains) + min(gains))
+    z = sum(g * complex(math.cos(math.radians(90 * k)), -math.sin(math.radians(90 * k)))
+            for k, g in enumerate(gains)) / 4
+    second = 100 * abs(z) / (sum(gains) / 8)
+    assert figs["phase_spread_pct"] == pytest.approx(spread, rel=1e-3)
+    assert figs["phase_2phi_pct"] == pytest.approx(second, rel=1e-3)
+    assert (spread > 1.2 * second) if larger == "spread" else (second > 1.2 * spread)
+    assert figs["phase_var_pct"] == pytest.approx(max(spread, second), rel=1e-3)
+
+
+def test_phase1g_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.phase1g(tmp_path, 1e9, 200, 25e-3)
+
+
+def test_phase1g_missing_window_fails(tmp_path):
+    phase1g_record(tmp_path / "phase1g.txt", [0.37] * 8)
+    data = np.loadtxt(tmp_path / "phase1g.txt")
+    np.savetxt(tmp_path / "phase1g.txt", data[data[:, 1] < 7.5])
+    with pytest.raises(MeasureError):
+        post.phase1g(tmp_path, 1e9, 200, 25e-3)
+
+
+def test_phase1g_value_not_finite_fails(tmp_path):
+    phase1g_record(tmp_path / "phase1g.txt", two_phi_gains(0.042, 22.5))
+    data = np.loadtxt(tmp_path / "phase1g.txt")
+    data[-100, 5] = np.nan
+    np.savetxt(tmp_path / "phase1g.txt", data)
+    with pytest.raises(MeasureError):
+        post.phase1g(tmp_path, 1e9, 200, 25e-3)
+
+
 def test_phase1g_zero_window_is_subtracted(tmp_path):
     gains = [0.37] * 8
     phase1g_record(tmp_path / "phase1g.txt", gains, zero=(0.02, 0.02))
