@@ -44,7 +44,7 @@ SOURCE = {
     "phase_var_mc": "transistors: extracted pair with its schematic load",
     "flatness": "transistors: extracted pair with its schematic load",
     "pair_flatness": "transistors: extracted pair with its schematic load",
-    "stability": "transistors: biquad schematic",
+    "stability": "transistors: biquad schematic in the channel, extracted pair",
     "noise": "estimate from .noise, static switches, extracted pair",
     "model_agreement": "model against transistors (extracted pair)",
     "flatness_model": "model",

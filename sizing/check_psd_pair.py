@@ -18,7 +18,8 @@ Figures (all schematic, transistors, at the corner asked):
          flatness_db = 20 log10(max/min) (lockin.measure, as the flatness row).
   phase: 1 GHz, 25 mV, 8 input phases and one zero-input window, each 50 ns settle + 200
          LO periods averaged; magnitude of (I,Q) minus the zero-input (I,Q);
-         phase_var_pct = 100 (max - min)/(max + min) (lockin.measure, as the phase1g row).
+         phase_var_pct = the larger of 100 (max - min)/(max + min) and the 2phi amplitude
+         over the mean (lockin.measure, as the phase1g row).
 Usage: python3 sizing/check_psd_pair.py [--corner tt|ss_cold|ff_hot] [--only op,gain,flat,phase]
        [--seed N]   (N > 0: the kit's mismatch sections, fixed seed N)
 At most two ngspice runs at once, one thread each.
@@ -177,7 +178,10 @@ def main():
             m = math.hypot(r["vi_avg"] - z["vi_avg"], r["vq_avg"] - z["vq_avg"]) / 25e-3
             mags.append(m)
             show(f"mag_1g_ph{ph}", m)
-        show("phase_var_pct", measure.phase_variation_pct(mags), "100 (max - min)/(max + min), as the phase1g row")
+        spread, second = measure.phase_variation_pct(mags), measure.phase_harmonic_pct(mags, 2)
+        show("phase_spread_pct", spread, "100 (max - min)/(max + min)")
+        show("phase_2phi_pct", second, "2phi amplitude over the mean")
+        show("phase_var_pct", max(spread, second), "the larger, as the phase1g row")
         r = res["ph1g_0"]
         show("edge_rf_vds_min_1g", r["rfvds_min"], "I cell RF device Vds, lowest over the LO cycle")
         show("edge_tail_vds_min_1g", r["tailvds_min"], "tail Vds, lowest over the LO cycle")
