@@ -29,9 +29,16 @@ pending:
 	@echo "== signoff/pending: rows, parts and faults not met or not built yet"
 	@cat signoff/pending
 
+# the configurations run side by side, because psd_pair's DRC, LVS and extraction
+# keep one core each while lockin's benches fill the rest; each log is printed after
 signoff: extract
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; \
-	  echo "== minutes of each bench, $$c"; $(PYTHON) lockin/run_times.py build/signoff/$$(basename $$c .toml); done
+	@mkdir -p build/logs; rm -f build/logs/*.rc build/logs/*.log; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; wait; \
+	  status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/logs/$$n.log; rc=$$(cat build/logs/$$n.rc 2>/dev/null || echo 1); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$c exited $$rc"; status=1; }; \
+	  echo "== minutes of each bench, $$c"; $(PYTHON) lockin/run_times.py build/signoff/$$n || status=1; done; \
+	  exit $$status
 
 tables:
 	$(PYTHON) sizing/gmid_tables.py
