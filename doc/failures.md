@@ -281,6 +281,23 @@ trim/codes.inc.
    channel), gain_error 32.0 (five runs a corner), and the faults and
    psd_pair after the spec check (12 min). Not fixed in this release; the
    README lists the candidates.
+3. **The smooth LO at phase1g's old 50 ps step read phase_var 1.046 %**
+   where 12.5 ps read 0.842 % (phase1g at tt on release 0.3's netlists
+   with KLU, ngspice runs of the bench's deck outside the sign-off,
+   2026-12-23). Cause: the linear ramps of the former LO set 16 breakpoints
+   a period, and ngspice's steps at each breakpoint held the error down at
+   84 timepoints a nanosecond; the tanh edges have no breakpoints, so the
+   50 ps limit alone set the step, and the error in the small differences
+   between the eight magnitudes goes as the step squared (0.808 % at
+   25 ps). Fix: 20 ps in phase1g (about 0.03 % of error, 1.25 times the
+   CPU of 25 ps), 25 ps in the other 1 GHz runs, whose figures are single
+   magnitudes (within 0.02 % of 12.5 ps) or offsets (50 ps read 21 uV off
+   at 1 GHz in the offset deck, for no less CPU).
+4. **A 200 ps step in the channel deck cost more than 100 ps** (channel at
+   tt, phase 0, smooth LO and KLU: 72.2 s and 10,007 timepoints against
+   56.2 s and 14,436; 1.00692 against 1.00762 and 1.00788 at 50 ps). Cause:
+   the longer steps were rejected and iterated more often on the 30 ps LO
+   edges. Fix: none needed; the 200 MHz decks keep 100 ps.
 
 ## Offset trim (bench offset)
 
