@@ -17,6 +17,15 @@ LAYERS = {
 TEXT = {"M1": (8, 25), "M4": (50, 25), "M5": (67, 25)}
 METALS = ["M1", "M2", "M3", "M4", "M5"]
 
+# The core is drawn twice: once as written (the upper half and the centre
+# channel), once turned 180 deg about (XC, YC) with every I net exchanged for
+# its Q counterpart, so each I net sees exactly what its Q net sees.
+XC, YC = 78.0, 108.0
+SWAP = {"LOIP": "LOQP", "LOIN": "LOQN", "IOP": "QOP", "ION": "QON",
+        "ai": "aq", "bi": "bq", "si1": "sq1", "si2": "sq2"}
+SWAP.update({q: i for i, q in list(SWAP.items())})
+turned = [False]
+
 
 def layer(name):
     return layout.layer(*LAYERS[name])
@@ -26,20 +35,37 @@ def snap(v):
     return round(round(v / 0.005) * 0.005, 3)
 
 
+def net_of(key):
+    net = key.split("@")[0]
+    return SWAP.get(net, net) if turned[0] else net
+
+
+def turn_box(x0, y0, x1, y1):
+    if turned[0]:
+        return (round(2 * XC - x1, 3), round(2 * YC - y1, 3), round(2 * XC - x0, 3), round(2 * YC - y0, 3))
+    return (x0, y0, x1, y1)
+
+
 def rect(name, x0, y0, x1, y1):
     # corner and size snapped apart, so a via keeps its exact size on the 5 nm grid
     x, y = snap(min(x0, x1)), snap(min(y0, y1))
     w, h = snap(abs(x1 - x0)), snap(abs(y1 - y0))
-    top.shapes(layer(name)).insert(pya.DBox(x, y, x + w, y + h))
+    top.shapes(layer(name)).insert(pya.DBox(*turn_box(x, y, round(x + w, 3), round(y + h, 3))))
 
 
 def label(metal, text, x, y):
-    top.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(text, snap(x), snap(y)))
+    x, y = snap(x), snap(y)
+    if turned[0]:
+        x, y = round(2 * XC - x, 3), round(2 * YC - y, 3)
+    top.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(net_of(text), x, y))
 
 
 def place(pcell, params, x, y, rot=0):
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rot, False, snap(x), snap(y))))
+    trans = pya.DCplxTrans(1, rot, False, snap(x), snap(y))
+    if turned[0]:
+        trans = pya.DCplxTrans(1, 180, False, 2 * XC, 2 * YC) * trans
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell
 
 
@@ -72,28 +98,42 @@ def topvia(x, y):
     rect("TM1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
+def via4(x, y):
+    rect("V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 # ---------------------------------------------------------------- TRACKS AND STUBS
-tracks = {}        # net -> (y0, y1)
-reach = {}         # net -> [x, ...] that its track must cover
-risers = []        # (layer, net, box) of vertical wires and pads, for the short check
+tracks = {}        # key -> (y0, y1); a key is a net, or net@tag for a second track
+reach = {}         # key -> [x, ...] that its track must cover
+risers = []        # (layer, net, box) of vertical wires and pads, turned, for the short check
 
 
 def channel(y, nets):
     y = snap(y)
-    for net, width in nets:
-        tracks[net] = (y, y + width)
-        reach.setdefault(net, [])
-        y += width + 0.5
-    return y - 0.5
+    for key, width in nets:
+        tracks[key] = (y, round(y + width, 3))
+        reach.setdefault(key, [])
+        y = round(y + width + 0.5, 3)
+    return round(y - 0.5, 3)
 
 
-def track_mid(net):
-    y0, y1 = tracks[net]
+def track_mid(key):
+    y0, y1 = tracks[key]
     return (y0 + y1) / 2
 
 
+def image_mid(key):
+    """Centre line of the track that the turn puts where key's image lies: the
+    lower half's copy of net SWAP(key), seen from the upper half."""
+    return 2 * YC - track_mid(key)
+
+
+def note(metal, net, x0, y0, x1, y1):
+    risers.append((metal, net_of(net), pya.DBox(*turn_box(x0, y0, x1, y1))))
+
+
 def riser(metal, net, x, y_from, y_to, width=0.4):
-    """Vertical wire from a pad at y_from to the net's track (or to y_to when given a number)."""
+    """Vertical wire from a pad at y_from to the track y_to (a key), or to the height y_to."""
     hw = width / 2
     if isinstance(y_to, str):
         reach[y_to].append(x)
@@ -104,7 +144,7 @@ def riser(metal, net, x, y_from, y_to, width=0.4):
         y_end = y_to
     lo, hi = min(y_from, y_end) - 0.2, max(y_from, y_end) + 0.2
     rect(metal, x - hw, lo, x + hw, hi)
-    risers.append((metal, net, pya.DBox(x - hw, lo, x + hw, hi)))
+    note(metal, net, x - hw, lo, x + hw, hi)
 
 
 def pad_up(net, x, y, lo, hi, width=0.4, on_bar=False):
@@ -115,8 +155,20 @@ def pad_up(net, x, y, lo, hi, width=0.4, on_bar=False):
     hh = 0.2 if width >= 0.36 else 0.25       # M3/M4 minimum area 0.144 um2
     stack(x - hw, y - hh, x + hw, y + hh, lo, hi, not on_bar)
     for k in range(METALS.index(lo) + 1, METALS.index(hi) + 1):
-        if METALS[k] in ("M3", "M5"):
-            risers.append((METALS[k], net, pya.DBox(x - hw, y - hh, x + hw, y + hh)))
+        if METALS[k] in ("M3", "M4", "M5"):
+            note(METALS[k], net, x - hw, y - hh, x + hw, y + hh)
+
+
+def joiner(key, x, y_top, y_bottom, width=0.6):
+    """M5 column between a track of the upper half and the lower half's track of
+    the same net (the image of SWAP(key)); the turned pass draws its image."""
+    reach[key].append(x)
+    partner = SWAP.get(key.split("@")[0], key.split("@")[0]) + ("@" + key.split("@")[1] if "@" in key else "")
+    reach[partner].append(2 * XC - x)
+    via4(x, y_top)
+    via4(x, y_bottom)
+    rect("M5", x - width / 2, y_bottom - 0.3, x + width / 2, y_top + 0.3)
+    note("M5", key, x - width / 2, y_bottom - 0.3, x + width / 2, y_top + 0.3)
 
 
 # ---------------------------------------------------------------- MOS SEGMENT
@@ -228,10 +280,209 @@ class Units:
         riser("M5", net, x, y, to)
 
 
-# ================================================================ FLOORPLAN
-XC = 75.0          # centre line of the interleaved rows
-YC = 60.0          # bottom of the transistor core (the VSS rail)
 
+
+# ================================================================ ONE HALF OF THE CORE
+# Upper half from the centre channel up: switch row, source channel, RF row,
+# tail channel, tail row, VSS rail; at the west end the I cell's joiners, R_D,
+# R_L and C_1. The turned pass draws the lower half, the Q cell's east end and
+# the centre channel's other half.
+QUAD = [("SI1", "ION", "LOIP", "ai"), ("SQ1", "QON", "LOQP", "aq"),
+        ("SI2", "IOP", "LOIP", "bi"), ("SQ2", "QOP", "LOQP", "bq"),
+        ("SI3", "IOP", "LOIN", "ai"), ("SQ3", "QOP", "LOQN", "aq"),
+        ("SI4", "ION", "LOIN", "bi"), ("SQ4", "QON", "LOQN", "bq")]
+RF = [("MI1", "ai", "gp", "si1"), ("MQ1", "aq", "gp", "sq1"),
+      ("MI2", "bi", "gn", "si2"), ("MQ2", "bq", "gn", "sq2")]
+TAILS = ["si1", "sq1", "si2", "sq2"]
+# joiner columns west of the rows, innermost first
+JOIN = {net: round(XC - 30.5 - 1.4 * k, 3)
+        for k, net in enumerate(["ai", "bi", "VSS", "IBPSD", "si2", "si1", "gn", "gp", "VDD"])}
+Y_RAIL = round(YC + 40.85, 3)
+
+
+def half():
+    tracks.clear()
+    reach.clear()
+    local = []
+
+    # ------------------------------------------------------------ CHANNELS
+    # centre channel: the order reverses under I<->Q, so the turn maps it onto itself
+    channel(YC - 8.15, [("VDD@0a", 1.0), ("IOP", 1.0), ("ION", 1.0), ("VSS@0a", 0.8),
+                        ("LOIP", 0.8), ("LOIN", 0.8), ("LOQN", 0.8), ("LOQP", 0.8),
+                        ("VSS@0b", 0.8), ("QON", 1.0), ("QOP", 1.0), ("VDD@0b", 1.0)])
+    y_sw = snap(YC + 8.15 + 0.7 + 0.52)
+    ch2_top = channel(y_sw + 2.88 + 0.9, [("VSS@2a", 1.0), ("ai", 1.0), ("bi", 1.0), ("aq", 1.0),
+                                          ("bq", 1.0), ("VSS@2b", 1.0)])
+    y_rf = snap(ch2_top + 0.9 + 0.28)
+    ch1_top = channel(y_rf + 0.87 + 0.52 + 0.7, [("VSS@1a", 1.0), ("gp", 0.8), ("gn", 0.8),
+                                                  ("si1", 1.0), ("si2", 1.0), ("sq1", 1.0), ("sq2", 1.0),
+                                                  ("IBPSD", 0.6), ("VSS@1b", 1.0)])
+    y_tail = snap(ch1_top + 0.7 + 0.52)
+    # both switch rows hang on the centre tracks, so each spans both rows' width
+    for key in list(tracks)[:12]:
+        reach[key] += [XC - 26.0, XC + 26.0]
+    tracks["VSS@rail"] = (Y_RAIL, Y_RAIL + 2.0)
+    reach["VSS@rail"] = [XC - 29.0, XC + 29.0]
+
+    # ------------------------------------------------------------ SWITCH ROW (gates down)
+    # Shifted 1.485 um east, so the drains of this row and of the turned row below
+    # the channel never share an x (the rows' risers cross in the channel).
+    x = XC - (8 * 4.94 + 7 * 1.0) / 2 + 1.485
+    for name, drain, gate, source in QUAD:
+        m = Mos("nmos", x, y_sw, 0.2, 2.6, 8, False, drain, source, gate)
+        m.stub("gate", m.gate_x(4), "M5", gate)
+        for k in (0, 8):
+            m.stub("near", m.strip(k), "M3", drain)
+        for k in (3, 5):
+            m.stub("far", m.strip(k), "M3", source)
+        x += 4.94 + 1.0
+
+    # substrate tie under the first VSS track of the source channel (latch-up rule LU.b)
+    y0, _ = tracks["VSS@2a"]
+    x0, x1 = XC - 26.5, XC + 26.5
+    place("ptap1", {"w": "1u", "l": "%.1fu" % (x1 - x0)}, x1, y0, 90)
+    local.append((x0 + 0.5, x1 - 0.5, y0 + 0.1, y0 + 0.9))
+
+    # ------------------------------------------------------------ RF PAIR ROW (gates up)
+    x = XC - (4 * 9.0 + 3 * 1.0) / 2
+    for name, drain, gate, source in RF:
+        m = Mos("nmos", x, y_rf, 0.2, 0.87, 15, True, source, drain, gate)
+        m.stub("gate", m.gate_x(7), "M3", gate)
+        for k in (2, 12):
+            m.stub("near", m.strip(k), "M3", source)
+        for k in (5, 9):
+            m.stub("far", m.strip(k), "M5", drain)
+        x += 9.0 + 1.0
+
+    # ------------------------------------------------------------ TAIL ROW (gates down)
+    x = XC - (4 * 13.5 + 3 * 1.0) / 2
+    for net in TAILS:
+        m = Mos("nmos", x, y_tail, 0.5, 1.63, 15, False, net, "VSS", "IBPSD")
+        m.stub("gate", m.gate_x(7), "M5", "IBPSD")
+        for k in (2, 12):
+            m.stub("near", m.strip(k), "M5", net)
+        for k in (1, 5, 9, 13):
+            m.stub("far", m.strip(k), "M3", Y_RAIL + 1.0)
+            rect("V3", m.strip(k) - 0.095, Y_RAIL + 0.905, m.strip(k) + 0.095, Y_RAIL + 1.095)
+        x += 13.5 + 1.0
+
+    rect("M1", XC - 29.0, Y_RAIL, XC + 29.0, Y_RAIL + 2.0)
+    place("ptap1", {"w": "1u", "l": "56u"}, XC + 28.0, Y_RAIL + 0.5, 90)
+    local.append((XC - 28.0, XC + 28.0, Y_RAIL + 0.2, Y_RAIL + 1.8))
+
+    # ------------------------------------------------------------ JOINERS (west end)
+    for net, partner in (("ai", "aq"), ("bi", "bq"), ("si1", "sq1"), ("si2", "sq2"),
+                         ("gp", "gp"), ("gn", "gn"), ("IBPSD", "IBPSD")):
+        joiner(net, JOIN[net], track_mid(net), image_mid(partner))
+    # The gate joiners run on below the lower channel and the IBPSD and VDD ones
+    # above the upper, because one end of each feeds the shared parts; the turn
+    # gives every such end its image, so both cells see the same stubs.
+    for net, y_end in (("gp", YC - 46.0), ("gn", YC - 46.0), ("IBPSD", YC + 47.0)):
+        y_from = image_mid(net) if y_end < YC else track_mid(net)
+        rect("M5", JOIN[net] - 0.3, min(y_from, y_end), JOIN[net] + 0.3, max(y_from, y_end))
+        note("M5", net, JOIN[net] - 0.3, min(y_from, y_end), JOIN[net] + 0.3, max(y_from, y_end))
+    x = JOIN["VSS"]
+    joiner("VSS@rail", x, track_mid("VSS@rail"), image_mid("VSS@rail"))
+    for tag in ("2a", "2b", "1a", "1b"):
+        key = "VSS@" + tag
+        via4(x, track_mid(key))
+        via4(x, image_mid(key))
+        reach[key] += [x, 2 * XC - x]
+    for key in ("VSS@0a", "VSS@0b"):
+        via4(x, track_mid(key))
+        reach[key].append(x)
+    x = JOIN["VDD"]
+    via4(x, track_mid("VDD@0a"))
+    via4(x, track_mid("VDD@0b"))
+    reach["VDD@0a"].append(x)
+    reach["VDD@0b"].append(x)
+    rect("M5", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 47.0)
+    note("M5", "VDD", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 47.0)
+
+    # ------------------------------------------------------------ R_L (west end, under the channel)
+    # one cell's loads, IOP on units 1 and 4, ION on 2 and 3, dummies on VDD
+    rl = Units(XC - 60.5, YC - 11.9, 6)
+    rl.link([1, 4], "bottom", 1)
+    rl.link([2, 3], "bottom", 0)
+    rl.drop(1, "VDD", "VDD@0a")
+    rl.drop(2, "VDD", "VDD@0a")
+    rl.drop(4, "IOP", "IOP")
+    rl.drop(3, "ION", "ION")
+    for i in (0, 5):
+        rl.dummy(i)
+        rl.drop(i, "VDD", "VDD@0a")
+
+    # ------------------------------------------------------------ R_D (west end, over the channel)
+    # 5 units in series and 2 in parallel; the chain's ends reach the si joiners on Metal4
+    rd = Units(XC - 69.5, YC + 9.65, 9)
+    rd.link([1, 2], "bottom", 0)
+    rd.link([2, 3], "top", 0)
+    rd.link([3, 4], "bottom", 0)
+    rd.link([4, 5], "top", 0)
+    rd.link([5, 6, 7], "bottom", 0)
+    rd.link([6, 7], "top", 0)
+    for slot, net, lift in ((1, "si1", 4.6), (6, "si2", 5.4)):
+        xd, yd = rd.sx(slot) + 0.3, rd.y + (TOP_T[0] + TOP_T[1]) / 2
+        pad_up(net, xd, yd, "M1", "M5")
+        riser("M5", net, xd, yd, rd.y + lift)
+        via4(xd, rd.y + lift)
+        rect("M4", xd - 0.3, rd.y + lift - 0.25, JOIN[net] + 0.3, rd.y + lift + 0.25)
+        via4(JOIN[net], rd.y + lift)
+    # dummies on VDD, from their lower heads down to the channel's VDD track
+    for slot in (0, 8):
+        rd.dummy(slot)
+        xd, yd = rd.sx(slot) + 1.0, rd.y + (BOT_T[0] + BOT_T[1]) / 2
+        pad_up("VDD", xd, yd, "M1", "M5")
+        riser("M5", "VDD", xd, yd, "VDD@0b")
+
+    # ------------------------------------------------------------ C_1 (west end)
+    # XC1IA over R_D (top plate IOP), XC1IB under R_L (top plate ION)
+    x_cap = XC - 72.8
+    y_a = YC + 17.5
+    place("cmim", {"w": "28.7u", "l": "28.7u"}, x_cap, y_a)
+    rect("TM1", 12.0 - 0.82, YC + 2.0 - 0.82, 12.0 + 0.82, y_a + 3.0)
+    topvia(12.0, YC + 2.0)
+    riser("M5", "IOP", 12.0, YC + 2.0, "IOP")
+    riser("M5", "ION", 15.0, y_a - 0.3, "ION")
+    y_b = YC - 44.2
+    place("cmim", {"w": "28.7u", "l": "28.7u"}, x_cap, y_b)
+    rect("TM1", 9.0 - 0.82, y_b + 25.7, 9.0 + 0.82, YC - 2.0 + 0.82)
+    topvia(9.0, YC - 2.0)
+    riser("M5", "ION", 9.0, YC - 2.0, "ION")
+    riser("M5", "IOP", 6.5, y_b + 29.0, "IOP")
+
+    # ------------------------------------------------------------ RAIL AND TIE VIAS
+    # M1 to M4 stacks every 4 um along the rail and the tie track, where no riser passes
+    for x0, x1, y0, y1 in local:
+        x = x0
+        while x + 0.8 <= x1:
+            box = pya.DBox(*turn_box(x - 0.6, y0, x + 1.4, y1))
+            if any(m == "M3" and box.overlaps(b) for m, _, b in risers):
+                x += 0.5
+                continue
+            stack(x, y0, x + 0.8, y1, "M1", "M4")
+            x += 4.0
+
+    # ------------------------------------------------------------ TRACKS
+    for key, (y0, y1) in tracks.items():
+        xs = reach[key]
+        if not xs:
+            raise SystemExit("track %s reaches nothing" % key)
+        rect("M4", min(xs) - 0.5, y0, max(xs) + 0.5, y1)
+    return dict(tracks), {k: list(v) for k, v in reach.items()}
+
+
+upper_tracks, upper_reach = half()
+for net in ("LOIP", "LOIN", "LOQP", "LOQN", "IOP", "ION", "QOP", "QON"):
+    label("M4", net, min(upper_reach[net]), track_mid(net))
+turned[0] = True
+half()
+turned[0] = False
+tracks.clear()
+tracks.update(upper_tracks)
+
+
+# ================================================================ SHARED PARTS (drawn once)
 # ---------------------------------------------------------------- INPUT CAPACITORS (bottom edge)
 # C_c 51.5 um squares; top plate (gate side) taken north on TopMetal1 to a TopVia1.
 # The strips start 9 um above the caps' corner and the pin labels sit near it, so
@@ -247,278 +498,110 @@ rect("TM1", 70.0, 10.0, 71.64, 58.64)
 rect("TM1", X_GN - 0.82, 57.0, 71.64, 58.64)
 topvia(X_GN, 57.82)
 
-# C_B (IBPSD) and C_V (VCMRF), bottom plates on VSS
-place("cmim", {"w": "25.8u", "l": "25.8u"}, 109.5, 1.0)
-place("cmim", {"w": "25.8u", "l": "25.8u"}, 109.5, 28.5)
-rect("M5", 115.0, 27.0, 130.0, 28.5)
-X_CB, X_CV = 159.0, 161.0
-rect("TM1", 130.0, 12.0, X_CB + 0.82, 13.64)
-topvia(X_CB, 12.82)
-rect("TM1", 130.0, 40.0, X_CV + 0.82, 41.64)
-topvia(X_CV, 40.82)
+# gate lines west on Metal4 under the core, up the west joiners to the lower tail channel
+for xg, yg, net in ((X_GP, 54.2, "gp"), (X_GN, 57.82, "gn")):
+    xj = JOIN[net]
+    via4(xg, yg)
+    rect("M4", xg - 0.3, yg - 0.3, xj + 0.3, yg + 0.3)
+    via4(xj, yg)
+    rect("M5", xj - 0.3, yg - 0.3, xj + 0.3, YC - 45.0)
+    note("M5", net, xj - 0.3, yg - 0.3, xj + 0.3, YC - 45.0)
 
-# ---------------------------------------------------------------- RAILS
-X_RAIL0, X_RAIL1 = 12.0, 153.0
-rect("M1", X_RAIL0, YC, X_RAIL1, YC + 2.0)
-rect("M4", X_RAIL0, YC, X_RAIL1, YC + 2.0)
-ties = [(X_RAIL0 + 1.0, X_RAIL1 - 1.0, YC + 0.2, YC + 1.8)]
-# the tie stops short of R_R, whose body crosses the rail
-place("ptap1", {"w": "1u", "l": "130u"}, X_RAIL0 + 1.5 + 130.0, YC + 0.5, 90)
-label("M1", "VSS", X_RAIL0 + 0.5, YC + 1.0)
-rect("M5", 119.5, 54.9, 121.5, YC + 2.0)
-rect("V4", 120.405, YC + 0.9, 120.595, YC + 1.09)
+# ---------------------------------------------------------------- BIAS BAND (top edge)
+# Bias nets come up the west IBPSD and VDD joiners and the east gp and gn joiners,
+# above the upper VSS rail, which screens the band from the tail row.
+band = {}
+y = snap(YC + 48.0)
+for key, width in (("VSS@b", 1.0), ("gp@b", 0.6), ("gn@b", 0.6), ("VCMRF@b", 0.6), ("xr@b", 0.6),
+                   ("nd@b", 0.6), ("npd@b", 0.6), ("IBPSD@b", 0.6), ("VDD@b", 1.0)):
+    tracks[key] = (y, round(y + width, 3))
+    reach[key] = []
+    y = round(y + width + 0.5, 3)
+band_top = round(y - 0.5, 3)
 
-# ---------------------------------------------------------------- TAIL ROW (gates north)
-y_tail = YC + 3.0
-tail_fingers, tail_gap = 15, 1.0
-order = ["si1", "sq1", "si2", "sq2"]
-seg_w = tail_fingers * 0.88 + 0.3
-bias_w = 2 * 1.18 + tail_gap
-row_w = 8 * seg_w + 7 * tail_gap + bias_w + tail_gap
-x = XC - row_w / 2
-segments = []
-for half in (order, list(reversed(order))):
-    for net in half:
-        segments.append((net, x))
-        x += seg_w + tail_gap
-    if half is order:
-        x_bias = x
-        x += bias_w + tail_gap
+for x, key, start in ((JOIN["IBPSD"], "IBPSD@b", upper_tracks["IBPSD"]),
+                      (JOIN["VDD"], "VDD@b", upper_tracks["VDD@0b"]),
+                      (2 * XC - JOIN["gp"], "gp@b", upper_tracks["gp"]),
+                      (2 * XC - JOIN["gn"], "gn@b", upper_tracks["gn"])):
+    y0 = (start[0] + start[1]) / 2
+    reach[key].append(x)
+    via4(x, track_mid(key))
+    rect("M5", x - 0.3, y0 - 0.3, x + 0.3, track_mid(key) + 0.3)
+    note("M5", key, x - 0.3, y0 - 0.3, x + 0.3, track_mid(key) + 0.3)
+# VSS track of the band joined to the rail below on Metal4
+rect("M4", XC - 1.0, Y_RAIL + 1.0, XC + 1.0, tracks["VSS@b"][1])
+reach["VSS@b"] += [XC]
 
-# ---------------------------------------------------------------- CHANNEL 1: tails up, RF pair down
-ch1_top = channel(YC + 6.0, [("IBPSD", 0.6), ("nd", 0.6), ("npd", 0.6), ("xr", 0.6),
-                             ("si1", 1.0), ("si2", 1.0), ("sq1", 1.0), ("sq2", 1.0),
-                             ("gp", 0.8), ("gn", 0.8)])
-
-for net, xs in segments:
-    m = Mos("nmos", xs, y_tail, 0.5, 1.63, tail_fingers, True, net, "VSS", "IBPSD")
-    m.stub("gate", m.gate_x(7), "M3", "IBPSD")
-    for k in (2, 12):
-        m.stub("near", m.strip(k), "M5", net)
-    for k in (1, 5, 9, 13):
-        m.stub("far", m.strip(k), "M3", YC + 1.0)
-        rect("V3", m.strip(k) - 0.095, YC + 0.905, m.strip(k) + 0.095, YC + 1.095)
-# x30 mirror input and the replica's sink share the tail row at its centre
-for i, net in enumerate(("nd", "npd")):
-    m = Mos("nmos", x_bias + i * (1.18 + tail_gap), y_tail, 0.5, 1.63, 1, True, net, "VSS", "IBPSD")
-    m.stub("gate", m.gate_x(0), "M3", "IBPSD", 0.3)
-    m.stub("near", m.strip(0), "M5", net, 0.3)
-    m.stub("far", m.strip(1), "M3", YC + 1.0, 0.3)
-    rect("V3", m.strip(1) - 0.095, YC + 0.905, m.strip(1) + 0.095, YC + 1.095)
-
-# ---------------------------------------------------------------- R_D (I and Q interleaved, dummies at the ends)
-y_rd = ch1_top + 2.2
-rd = Units(XC - 8 * PITCH + 1.5, y_rd, 16)
-# Tie the dummies to the VSS rail, because a floating dummy leaves a net
-# without a DC path and the extracted operating point fails on it.
-for i, dx in ((0, 1.3), (15, 0.7)):
-    rd.dummy(i)
-    xd, yd = rd.sx(i) + dx, rd.y + (BOT_T[0] + BOT_T[1]) / 2
-    pad_up("VSS", xd, yd, "M1", "M5")
-    riser("M5", "VSS", xd, yd, YC + 1.0)
-    rect("V4", xd - 0.095, YC + 0.905, xd + 0.095, YC + 1.095)
-for c, (s1, s2) in enumerate((("si1", "si2"), ("sq1", "sq2"))):
-    u = [1 + c + 2 * k for k in range(7)]      # slots of units 1..7
-    rd.link([u[0], u[1]], "bottom", c)
-    rd.link([u[1], u[2]], "top", c)
-    rd.link([u[2], u[3]], "bottom", c)
-    rd.link([u[3], u[4]], "top", c)
-    rd.link([u[4], u[5], u[6]], "bottom", c)
-    rd.link([u[5], u[6]], "top", c)
-    rd.drop(u[0], s1, s1)
-    rd.drop(u[5], s2, s2, 0.3 if c == 0 else 0.5)      # Q drop clear of the sq2 tail riser (V4.b)
-
-# ---------------------------------------------------------------- RF PAIR ROW (gates south)
-y_rf = y_rd + TOP_T[1] + 1.5 + 1.2
-rf_fingers, rf_gap = 15, 1.0
-rf_w = rf_fingers * 0.58 + 0.3
-rf_order = [("MI1", "ai", "gp", "si1"), ("MQ1", "aq", "gp", "sq1"),
-            ("MI2", "bi", "gn", "si2"), ("MQ2", "bq", "gn", "sq2")]
-x = XC - (8 * rf_w + 7 * rf_gap) / 2
-rf_segments = []
-for half in (rf_order, list(reversed(rf_order))):
-    for seg in half:
-        rf_segments.append((seg, x))
-        x += rf_w + rf_gap
-x_rf_end = x
-
-ch2_base = y_rf + 0.87 + 0.28 + 0.9
-ch2_top = channel(ch2_base, [("VSS@2", 1.0), ("ai", 1.0), ("bi", 1.0), ("aq", 1.0), ("bq", 1.0), ("VCMRF", 0.6)])
-
-# substrate tie under the VSS track, for the RF and switch rows (latch-up rule LU.b)
-y0, _ = tracks["VSS@2"]
-x0, x1 = XC - 50.0, x_rf_end + 6.0
-place("ptap1", {"w": "1u", "l": "%.1fu" % (x1 - x0)}, x1, y0, 90)
-reach["VSS@2"] += [X_RAIL0 - 1.5, x1]
-ties.append((x0 + 0.5, x1 - 0.5, y0 + 0.1, y0 + 0.9))
-link_vss = X_RAIL0 - 1.5
-
-for (name, drain, gate, source), xs in rf_segments:
-    m = Mos("nmos", xs, y_rf, 0.2, 0.87, rf_fingers, False, source, drain, gate)
-    m.stub("gate", m.gate_x(7), "M3", gate)
-    for k in (2, 12):
-        m.stub("near", m.strip(k), "M3", source)
-    for k in (5, 9):
-        m.stub("far", m.strip(k), "M3", drain)
-
-# cascode of the mirror input and the replica finger, gates north to VCMRF
-x = x_rf_end + 1.0
-m = Mos("nmos", x, y_rf, 0.2, 0.87, 1, True, "IBPSD", "nd", "VCMRF")
-m.stub("gate", m.strip(1), "M3", "VCMRF", 0.3)
-m.stub("near", m.strip(0), "M3", "IBPSD", 0.3)
-m.stub("far", m.strip(1), "M3", "nd", 0.3)
-x += 0.88 + 1.5
-m = Mos("nmos", x, y_rf, 0.2, 0.87, 1, True, "VCMRF", "xr", "VCMRF")
-m.stub("gate", m.gate_x(0), "M3", "VCMRF", 0.3)
-m.box("M2", m.x, -0.52, m.x + 0.88, 0.3)        # diode: gate pad joined to the drain bar
-m.stub("far", m.strip(1), "M3", "xr", 0.3)
-
-# ---------------------------------------------------------------- SWITCH QUADS (gates north)
-y_sw = ch2_top + 0.9
-sw_fingers, sw_gap = 8, 1.0
-sw_w = sw_fingers * 0.58 + 0.3
-quad = [("SI1", "ION", "LOIP", "ai"), ("SQ1", "QON", "LOQP", "aq"),
-        ("SI2", "IOP", "LOIP", "bi"), ("SQ2", "QOP", "LOQP", "bq"),
-        ("SI3", "IOP", "LOIN", "ai"), ("SQ3", "QOP", "LOQN", "aq"),
-        ("SI4", "ION", "LOIN", "bi"), ("SQ4", "QON", "LOQN", "bq")]
-sw_row_w = 16 * sw_w + 15 * sw_gap
-x = XC - sw_row_w / 2
-sw_segments = []
-for half in (quad, list(reversed(quad))):
-    for seg in half:
-        sw_segments.append((seg, x))
-        x += sw_w + sw_gap
-
-ch3_base = y_sw + 2.6 + 0.52 + 0.7
-lo_nets = [("LOIP", 0.8), ("LOIN", 0.8), ("LOQP", 0.8), ("LOQN", 0.8)]
-out_nets = [("IOP", 1.0), ("ION", 1.0), ("QOP", 1.0), ("QON", 1.0)]
-ch3_top = channel(ch3_base, lo_nets + out_nets + [("npd@3", 0.6), ("VCMRF@3", 0.6)])
-
-for (name, drain, gate, source), xs in sw_segments:
-    m = Mos("nmos", xs, y_sw, 0.2, 2.6, sw_fingers, True, drain, source, gate)
-    m.stub("gate", m.gate_x(4), "M3", gate)
-    for k in (0, 8):
-        m.stub("near", m.strip(k), "M3", drain)
-    for k in (3, 5):
-        m.stub("far", m.strip(k), "M5", source)
-lo_span = (XC - sw_row_w / 2 - 2.0, XC + sw_row_w / 2 + 2.0)
-for net, _ in lo_nets + out_nets:
-    reach[net] += list(lo_span)
-
-# ---------------------------------------------------------------- R_L (I and Q interleaved, dummies at the ends)
-y_rl = ch3_top + 3.2
-rl = Units(XC - 5 * PITCH + 0.5, y_rl, 10)
-y_vdd = y_rl + TOP_T[1] + 0.8
-for i in (0, 9):
-    rl.dummy(i)
-    rect("M1", rl.sx(i) + 0.7, y_rl + TOP_T[0], rl.sx(i) + 1.3, y_vdd + 1.0)      # dummy on VDD
-chains = [("IOP", 1, 8), ("QOP", 2, 7), ("ION", 3, 6), ("QON", 4, 5)]
-for level, (out, a, b) in enumerate(reversed(chains)):
-    rl.link([a, b], "bottom", level)
-    rect("M1", rl.sx(a) + 0.7, y_rl + TOP_T[0], rl.sx(a) + 1.3, y_vdd + 1.0)
-    rl.drop(b, out, out)
-
-# ---------------------------------------------------------------- PMOS MIRROR OF THE REPLICA (gates south)
-y_p = y_vdd - 4.45 - 0.28 - 0.6
-x_p = 138.0
+# x30 mirror input, replica sink, cascode, replica finger, PMOS mirror (gates up)
+y_dev = snap(band_top + 0.9 + 0.28)
+# one-finger gates are tapped over the far strip, clear of the near riser
+for x, l, wf, near, far, gate in ((66.0, 0.5, 1.63, "nd", "VSS", "IBPSD"),
+                                  (68.5, 0.5, 1.63, "npd", "VSS", "IBPSD"),
+                                  (71.0, 0.2, 0.87, "IBPSD", "nd", "VCMRF"),
+                                  (73.0, 0.2, 0.87, "VCMRF", "xr", "VCMRF")):
+    m = Mos("nmos", x, y_dev, l, wf, 1, True, near, far, gate)
+    m.stub("gate", m.strip(1), "M5", gate + "@b", 0.3)
+    m.stub("near", m.strip(0), "M3", near + "@b", 0.3)
+    m.stub("far", m.strip(1), "M3", far + "@b", 0.3)
+x_p = 76.0
 for i, drain in enumerate(("npd", "VCMRF")):
-    m = Mos("pmos", x_p + i * 7.32, y_p, 1.0, 4.45, 4, False, drain, "VDD", "npd")
-    m.stub("gate", m.gate_x(1), "M5", "npd@3")
+    m = Mos("pmos", x_p + i * 7.32, y_dev, 1.0, 4.45, 4, True, drain, "VDD", "npd")
+    m.stub("gate", m.gate_x(1), "M5", "npd@b")
     for k in (0, 4):
-        m.stub("near", m.strip(k), "M5", drain + "@3")
+        m.stub("near", m.strip(k), "M3", drain + "@b")
     for k in (1, 3):
-        m.stub("far", m.strip(k), "M3", y_vdd + 1.0)
-        rect("V3", m.strip(k) - 0.095, y_vdd + 0.905, m.strip(k) + 0.095, y_vdd + 1.095)
+        m.stub("far", m.strip(k), "M3", "VDD@b")
 x_ntap = x_p + 2 * 7.32 - 0.5
-place("ntap1", {"w": "1u", "l": "4.45u"}, x_ntap, y_p)
-rect("M1", x_ntap + 0.08, y_p + 0.15, x_ntap + 0.92, y_vdd + 1.0)
-rect("NWell", x_p - 0.8, y_p - 0.9, x_ntap + 1.6, y_p + 4.45 + 0.9)
-
-# VDD rail
-rect("M1", X_RAIL0, y_vdd, x_ntap + 1.0, y_vdd + 2.0)
-rect("M4", X_RAIL0, y_vdd, x_ntap + 1.0, y_vdd + 2.0)
-ties.append((X_RAIL0 + 1.0, x_ntap, y_vdd + 0.2, y_vdd + 1.8))
-label("M1", "VDD", X_RAIL0 + 0.5, y_vdd + 1.0)
-
-# ---------------------------------------------------------------- OUTPUT CAPACITORS C_1 (top edge)
-y_tv = y_vdd + 2.9
-y_cap = y_tv + 1.5
-for x0, top_net, bottom_net, x_top, x_bottom in ((12.0, "IOP", "ION", 20.0, 30.0),
-                                                  (44.0, "ION", "IOP", 52.0, 62.0),
-                                                  (76.0, "QON", "QOP", 90.0, 100.0),
-                                                  (108.0, "QOP", "QON", 116.0, 126.0)):
-    place("cmim", {"w": "28.7u", "l": "28.7u"}, x0, y_cap)
-    rect("TM1", x_top - 0.82, y_tv - 0.82, x_top + 0.82, y_cap + 3.0)
-    topvia(x_top, y_tv)
-    riser("M5", top_net, x_top, y_tv, top_net)
-    riser("M5", bottom_net, x_bottom, y_cap - 0.3, bottom_net)
-
-# ---------------------------------------------------------------- BIAS COLUMNS (east side)
-def link(x, a, b, net):
-    y = track_mid(a)
-    rect("V4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    reach[a].append(x)
-    riser("M5", net, x, y, b)
+place("ntap1", {"w": "1u", "l": "4.45u"}, x_ntap, y_dev)
+pad_up("VDD", x_ntap + 0.5, y_dev + 0.6, "M1", "M3")
+riser("M3", "VDD", x_ntap + 0.5, y_dev + 0.6, "VDD@b")
+rect("NWell", x_p - 0.8, y_dev - 0.9, x_ntap + 1.6, y_dev + 4.45 + 0.9)
 
 
-link(155.0, "npd", "npd@3", "npd")
-link(157.0, "VCMRF", "VCMRF@3", "VCMRF")
-riser("M5", "IBPSD", X_CB, 12.82, "IBPSD")
-riser("M5", "VCMRF", X_CV, 40.82, "VCMRF")
+def bar(params, x_end, y, length, width, ends):
+    """Resistor lying east-west (PCell turned 90 deg), heads down to band tracks on Metal3."""
+    place("rppd", params, x_end, y, 90)
+    for x, key in ((x_end + 0.28, ends[0]), (x_end - length - 0.28, ends[1])):
+        yh = y + width / 2
+        pad_up(key, x, yh, "M1", "M3", 0.3)
+        riser("M3", key, x, yh, key, 0.3)
 
-# R_R ~21 k, from the VSS rail north to the switch band, then back down to its track
-x_rr = 150.75
-y_rr = y_sw + 1.3 - 40.3 - 0.28
-place("rppd", {"w": "0.5u", "l": "40.3u"}, x_rr, y_rr)
-rect("M1", x_rr + 0.02, y_rr - 0.43, x_rr + 1.3, y_rr - 0.13)
-rect("M1", x_rr + 0.9, y_rr - 0.43, x_rr + 1.3, YC + 1.5)
-pad_up("xr", x_rr + 0.25, y_rr + 40.58, "M1", "M5")
-riser("M5", "xr", x_rr + 0.25, y_rr + 40.58, "xr")
 
-# ---------------------------------------------------------------- R_B (west side)
-# bottom head on its own gate track, top to VCMRF on Metal4
-y_vm = track_mid("VCMRF")
-for xg, net, y_cc in ((X_GP, "gp", 54.2), (X_GN, "gn", 57.82)):
-    y_bottom = track_mid(net)
-    y_top = y_bottom + 19.72
-    place("rppd", {"w": "1u", "l": "19.16u"}, xg - 0.5, y_bottom + 0.28)
-    stack(xg - 0.35, y_top - 0.2, xg + 0.35, y_top + 0.2, "M1", "M4")
-    rect("M4", xg - 0.35, min(y_top, y_vm) - 0.2, xg + 0.35, max(y_top, y_vm) + 0.2)
-    reach["VCMRF"].append(xg)
-    reach[net].append(xg)
-    pad_up(net, xg, y_bottom, "M1", "M5")
-    riser("M5", net, xg, y_cc, y_bottom)
+# R_R ~21 k over the devices; R_B 5 k each, gp and gn to VCMRF
+y_rr = snap(y_dev + 6.5)
+bar({"w": "0.5u", "l": "40.3u"}, 104.5, y_rr, 40.3, 0.5, ("VSS@b", "xr@b"))
+bar({"w": "1u", "l": "19.16u"}, 123.0, y_rr + 2.0, 19.16, 1.0, ("gp@b", "VCMRF@b"))
+bar({"w": "1u", "l": "19.16u"}, 121.0, y_rr + 4.0, 19.16, 1.0, ("gn@b", "VCMRF@b"))
 
-# VSS rail to the tie track of channel 2
-rect("M1", link_vss - 0.5, YC, X_RAIL0, YC + 2.0)
-rect("M4", link_vss - 0.5, YC, X_RAIL0, YC + 2.0)
-rect("V4", link_vss - 0.095, YC + 0.905, link_vss + 0.095, YC + 1.095)
-riser("M5", "VSS", link_vss, YC + 1.0, "VSS@2")
-
-# ---------------------------------------------------------------- TIES AND RAIL VIAS
-# M1 to M4 stacks every 4 um along the rails and the tie track, where no riser passes
-for x0, x1, y0, y1 in ties:
-    x = x0
-    while x + 0.8 <= x1:
-        box = pya.DBox(x - 0.6, y0, x + 1.4, y1)
-        if any(m == "M3" and box.overlaps(b) for m, _, b in risers):
-            x += 0.5
-            continue
-        stack(x, y0, x + 0.8, y1, "M1", "M4")
-        x += 4.0
+# C_B (IBPSD) and C_V (VCMRF); their bottom plates share one Metal5 tab down to the band's VSS track
+y_vss = track_mid("VSS@b")
+for x0, y0, net in ((5.0, YC + 53.0, "IBPSD"), (36.0, band_top + 1.8, "VCMRF")):
+    place("cmim", {"w": "25.8u", "l": "25.8u"}, x0, y0)
+    xt = x0 + 27.6
+    rect("TM1", x0 + 20.0, y0 + 10.0, xt + 0.82, y0 + 11.64)
+    topvia(xt, y0 + 10.82)
+    riser("M5", net, xt, y0 + 10.82, net + "@b")
+rect("M5", 31.0, YC + 53.0, 35.6, YC + 54.0)
+rect("M5", 34.7, y_vss - 0.3, 35.6, band_top + 2.5)
+via4(35.0, y_vss)
+reach["VSS@b"].append(35.0)
 
 # ---------------------------------------------------------------- TRACKS AND PORTS
-for name, (y0, y1) in tracks.items():
-    xs = reach[name]
+for key in [k for k in tracks if k.endswith("@b")]:
+    y0, y1 = tracks[key]
+    xs = reach[key]
+    if not xs:
+        raise SystemExit("track %s reaches nothing" % key)
     rect("M4", min(xs) - 0.5, y0, max(xs) + 0.5, y1)
-for net in ("IBPSD", "LOIP", "LOIN", "LOQP", "LOQN", "IOP", "ION", "QOP", "QON"):
-    label("M4", net, min(reach[net]), track_mid(net))
+label("M4", "IBPSD", JOIN["IBPSD"], track_mid("IBPSD@b"))
+label("M4", "VDD", JOIN["VDD"], track_mid("VDD@b"))
+label("M1", "VSS", XC, Y_RAIL + 1.0)
 
 # a short between risers of two nets is a slip of this script, so stop before writing
 shorts = 0
 for i, (ma, na, ba) in enumerate(risers):
     for mb, nb, bb in risers[i + 1:]:
-        if ma == mb and ba.enlarged(0.2, 0.2).overlaps(bb) and (na != nb or not ba.overlaps(bb)):
+        if ma == mb and na != nb and ba.enlarged(0.2, 0.2).overlaps(bb):
             print("risers of %s and %s touch on %s at %s" % (na, nb, ma, ba))
             shorts += 1
 if shorts:
