@@ -7,7 +7,8 @@
 #   make codes    trim/codes.inc from trim/codes.toml
 #   make blocks   each block's sizing check at typical (outside the sign-off)
 #   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
-#   make extract  the pair's extraction, its fingers merged (build/merged/lockin_psd_pair.spice)
+#   make extract  the pair's extraction, its fingers merged (build/merged/lockin_psd_pair.spice),
+#                 and the table of its corresponding I and Q nets
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
 #   make datasheet  doc/datasheet.md's tables and curves from the last signoff run (build/signoff)
 PYTHON ?= python3
@@ -51,6 +52,7 @@ layout:
 extract: layout
 	signoff extract -D pair_view= signoff/psd_pair.toml lockin_psd_pair
 	$(PYTHON) layout/merge_fingers.py build/extracted/lockin_psd_pair.spice build/merged/lockin_psd_pair.spice
+	$(PYTHON) layout/net_table.py build/merged/lockin_psd_pair.spice
 
 crossings: extract
 	$(PYTHON) sizing/run_crossings.py

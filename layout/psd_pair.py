@@ -491,18 +491,19 @@ place("cmim", {"w": "51.5u", "l": "51.5u"}, 1.0, 1.0)
 place("cmim", {"w": "51.5u", "l": "51.5u"}, 55.0, 1.0)
 label("M5", "RFP", 6.0, 1.0)
 label("M5", "RFN", 60.0, 1.0)
-X_GP, X_GN = 4.0, 7.3
+X_GP, X_GN = 4.0, 41.5
 rect("TM1", X_GP - 0.82, 10.0, X_GP + 0.82, 55.0)
 topvia(X_GP, 54.2)
 rect("TM1", 70.0, 10.0, 71.64, 58.64)
 rect("TM1", X_GN - 0.82, 57.0, 71.64, 58.64)
 topvia(X_GN, 57.82)
 
-# gate lines west on Metal4 under the core, up the west joiners to the lower tail channel
+# gate lines on Metal4 under the core to the west joiners; the gn strip stops east of
+# the lower C_1, which it would otherwise couple to ION alone
 for xg, yg, net in ((X_GP, 54.2, "gp"), (X_GN, 57.82, "gn")):
     xj = JOIN[net]
     via4(xg, yg)
-    rect("M4", xg - 0.3, yg - 0.3, xj + 0.3, yg + 0.3)
+    rect("M4", min(xg, xj) - 0.3, yg - 0.3, max(xg, xj) + 0.3, yg + 0.3)
     via4(xj, yg)
     rect("M5", xj - 0.3, yg - 0.3, xj + 0.3, YC - 45.0)
     note("M5", net, xj - 0.3, yg - 0.3, xj + 0.3, YC - 45.0)
