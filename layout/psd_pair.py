@@ -159,12 +159,16 @@ def pad_up(net, x, y, lo, hi, width=0.4, on_bar=False):
             note(METALS[k], net, x - hw, y - hh, x + hw, y + hh)
 
 
+def image_key(key):
+    net, at, tag = key.partition("@")
+    return SWAP.get(net, net) + at + tag
+
+
 def joiner(key, x, y_top, y_bottom, width=0.6):
     """M5 column between a track of the upper half and the lower half's track of
-    the same net (the image of SWAP(key)); the turned pass draws its image."""
+    the same net (the image of image_key(key)); the turned pass draws its image."""
     reach[key].append(x)
-    partner = SWAP.get(key.split("@")[0], key.split("@")[0]) + ("@" + key.split("@")[1] if "@" in key else "")
-    reach[partner].append(2 * XC - x)
+    reach[image_key(key)].append(2 * XC - x)
     via4(x, y_top)
     via4(x, y_bottom)
     rect("M5", x - width / 2, y_bottom - 0.3, x + width / 2, y_top + 0.3)
@@ -280,8 +284,6 @@ class Units:
         riser("M5", net, x, y, to)
 
 
-
-
 # ================================================================ ONE HALF OF THE CORE
 # Upper half from the centre channel up: switch row, source channel, RF row,
 # tail channel, tail row, VSS rail; at the west end the I cell's joiners, R_D,
@@ -298,18 +300,19 @@ TAILS = ["si1", "sq1", "si2", "sq2"]
 JOIN = {net: round(XC - 30.5 - 1.4 * k, 3)
         for k, net in enumerate(["ai", "bi", "VSS", "IBPSD", "si2", "si1", "gn", "gp", "VDD"])}
 Y_RAIL = round(YC + 40.85, 3)
+# centre channel: the order reverses under I<->Q, so the turn maps it onto itself
+CENTRE = [("VDD@0a", 1.0), ("IOP", 1.0), ("ION", 1.0), ("VSS@0a", 0.8),
+          ("LOIP", 0.8), ("LOIN", 0.8), ("LOQN", 0.8), ("LOQP", 0.8),
+          ("VSS@0b", 0.8), ("QON", 1.0), ("QOP", 1.0), ("VDD@0b", 1.0)]
 
 
 def half():
     tracks.clear()
     reach.clear()
-    local = []
+    ties = []
 
     # ------------------------------------------------------------ CHANNELS
-    # centre channel: the order reverses under I<->Q, so the turn maps it onto itself
-    channel(YC - 8.15, [("VDD@0a", 1.0), ("IOP", 1.0), ("ION", 1.0), ("VSS@0a", 0.8),
-                        ("LOIP", 0.8), ("LOIN", 0.8), ("LOQN", 0.8), ("LOQP", 0.8),
-                        ("VSS@0b", 0.8), ("QON", 1.0), ("QOP", 1.0), ("VDD@0b", 1.0)])
+    channel(YC - 8.15, CENTRE)
     y_sw = snap(YC + 8.15 + 0.7 + 0.52)
     ch2_top = channel(y_sw + 2.88 + 0.9, [("VSS@2a", 1.0), ("ai", 1.0), ("bi", 1.0), ("aq", 1.0),
                                           ("bq", 1.0), ("VSS@2b", 1.0)])
@@ -319,7 +322,7 @@ def half():
                                                   ("IBPSD", 0.6), ("VSS@1b", 1.0)])
     y_tail = snap(ch1_top + 0.7 + 0.52)
     # both switch rows hang on the centre tracks, so each spans both rows' width
-    for key in list(tracks)[:12]:
+    for key, _ in CENTRE:
         reach[key] += [XC - 26.0, XC + 26.0]
     tracks["VSS@rail"] = (Y_RAIL, Y_RAIL + 2.0)
     reach["VSS@rail"] = [XC - 29.0, XC + 29.0]
@@ -341,7 +344,7 @@ def half():
     y0, _ = tracks["VSS@2a"]
     x0, x1 = XC - 26.5, XC + 26.5
     place("ptap1", {"w": "1u", "l": "%.1fu" % (x1 - x0)}, x1, y0, 90)
-    local.append((x0 + 0.5, x1 - 0.5, y0 + 0.1, y0 + 0.9))
+    ties.append((x0 + 0.5, x1 - 0.5, y0 + 0.1, y0 + 0.9))
 
     # ------------------------------------------------------------ RF PAIR ROW (gates up)
     x = XC - (4 * 9.0 + 3 * 1.0) / 2
@@ -368,7 +371,7 @@ def half():
 
     rect("M1", XC - 29.0, Y_RAIL, XC + 29.0, Y_RAIL + 2.0)
     place("ptap1", {"w": "1u", "l": "56u"}, XC + 28.0, Y_RAIL + 0.5, 90)
-    local.append((XC - 28.0, XC + 28.0, Y_RAIL + 0.2, Y_RAIL + 1.8))
+    ties.append((XC - 28.0, XC + 28.0, Y_RAIL + 0.2, Y_RAIL + 1.8))
 
     # ------------------------------------------------------------ JOINERS (west end)
     for net, partner in (("ai", "aq"), ("bi", "bq"), ("si1", "sq1"), ("si2", "sq2"),
@@ -453,7 +456,7 @@ def half():
 
     # ------------------------------------------------------------ RAIL AND TIE VIAS
     # M1 to M4 stacks every 4 um along the rail and the tie track, where no riser passes
-    for x0, x1, y0, y1 in local:
+    for x0, x1, y0, y1 in ties:
         x = x0
         while x + 0.8 <= x1:
             box = pya.DBox(*turn_box(x - 0.6, y0, x + 1.4, y1))

@@ -407,3 +407,43 @@ those runs' header and netlist), so the formula is kept as it stands.
    labels near the corner (D11); the extraction of the pair is unchanged
    and the patched copy still matches its schematic in LVS.
 
+
+## Detector pair redrawn I/Q-symmetric (release 0.4)
+
+The core is drawn twice by layout/psd_pair.py, the second time turned
+180 deg about the centre of the LO channel with every I net exchanged for
+its Q net. Figures are from `make layout`, `signoff run
+signoff/psd_pair.toml --only drc,lvs` and `make extract`, which prints the
+corresponding-net table (layout/net_table.py).
+
+1. **Centre tracks in two pieces** (LVS: sg13_lv_nmos 28 in the layout
+   against 20, four gate nets of the lower switch row unmatched). Cause:
+   each pass drew its centre-channel tracks only as far as its own row's
+   stubs, and the gates of one LO net sit at other x in the turned row, so
+   the two pieces of each track never met. Fix: every centre track spans
+   the width of both switch rows.
+2. **Outputs unequal after the first clean extraction** (IOP 74.82 against
+   QOP 73.13 fF, ION 73.64 against QON 71.19 fF; coupling to the switching
+   nets 7.89 against 6.24 fF and 7.91 against 5.92 fF). Cause: parts that
+   are drawn once sat beside the I cell's lower C_1 with no image at the Q
+   cell: the gp and gn joiners ran on alone to the C_c leads, the VDD
+   joiner alone up to the bias band, and the gn TopMetal1 strip from the
+   C_c passed 1.6 um under the C_1's top plate (ION). Fix: the ends of the
+   gp, gn, IBPSD and VDD joiners are drawn in both passes and the core
+   moved 4 um up; totals then agreed within 0.12 %, but ION still coupled
+   0.883 fF to gn against 0.154 fF on QON (mapped difference 12 %).
+3. **gn strip under the lower C_1** (the 0.883 fF above). Fix: the gn
+   TopMetal1 strip and its TopVia1 stop at x = 41.5 um, east of the C_1,
+   and a Metal4 line takes gn to its joiner; every pair is now within
+   0.25 % in total and 0.11 % in mapped coupling.
+4. **Via4 at the end of the gn Metal4 line** (DRC V4.c1 at (39.1, 57.82)
+   and (41.5, 57.82), LVS: gp and gn open). Cause: with the TopVia1 moved
+   east of the joiner the line was drawn from its east end to its west end,
+   so it covered neither via. Fix: the line spans from the western to the
+   eastern via whatever their order.
+5. **One-finger gates of the bias band too close to the near riser** (the
+   script's own riser check: VCMRF and IBPSD touching on Metal3 at XMCB).
+   Cause: in the bias band every riser runs down to the band's tracks, and
+   the gate tap of a one-finger device sits 0.29 um from its near strip.
+   Fix: one-finger gates are tapped over the far strip, whose riser starts
+   below the gate.
