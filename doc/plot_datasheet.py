@@ -45,6 +45,7 @@ SOURCE = {
     "flatness": "transistors: extracted pair with its schematic load",
     "pair_flatness": "transistors: extracted pair with its schematic load",
     "stability": "transistors: biquad schematic in the channel, extracted pair",
+    "iq_gain_mc": "transistors: biquad, DAC and bias schematics",
     "noise": "estimate from .noise, static switches, extracted pair",
     "model_agreement": "model against transistors (extracted pair)",
     "flatness_model": "model",
@@ -177,6 +178,38 @@ def plot_offset(folder, label):
     save(fig, "datasheet_offset.png")
 
 
+# I/Q GAIN MATCH
+def iq_ratios(folder):
+    path = folder / "spec" / "values.csv"
+    found = {}
+    try:
+        with open(path, newline="") as fh:
+            for row in csv.DictReader(fh):
+                if row["row"] == "iq_gain_mc":
+                    found[row["where"]] = float(row["value"])
+    except (OSError, KeyError, ValueError) as exc:
+        raise SystemExit(f"plot_datasheet: cannot read {path}: {exc}")
+    ratios = []
+    for k in SAMPLES:
+        where = [w for w in found if w.split()[-1] == str(k) and "sample" in w]
+        if len(where) != 1:
+            raise SystemExit(f"plot_datasheet: {path} has no single iq_gain_mc value of sample {k}")
+        ratios.append(found[where[0]])
+    return np.array(ratios)
+
+
+def plot_iq(folder, label):
+    fig, ax = figure(label, "I/Q ratio of the channels' gain, detector outputs to outputs, tt, 8 mismatch samples")
+    x = np.array(list(SAMPLES))
+    ax.plot(x, 100 * (iq_ratios(folder) - 1), "o")
+    ax.axhline(2, color="grey", lw=0.6)
+    ax.axhline(-2, color="grey", lw=0.6)
+    ax.set_xticks(x)
+    ax.set_xlabel("mismatch sample")
+    ax.set_ylabel("gain I / gain Q - 1 (%)")
+    save(fig, "datasheet_iq_gain.png")
+
+
 # CHARACTERISTICS TABLE
 def limit_text(spec):
     parts = []
@@ -260,12 +293,14 @@ def main():
     try:
         write_between(BEGIN, END, characteristics(
             [folder, folder.parent / "psd_pair"],
-            [root / "signoff" / "lockin.limits.toml", root / "signoff" / "psd_pair.limits.toml"], label))
+            [root / "signoff" / "lockin.limits.toml", root / "signoff" / "lockin.toml",
+             root / "signoff" / "psd_pair.limits.toml"], label))
         write_between(MODEL_BEGIN, MODEL_END, model_table(folder, label))
         plot_gain(folder, label)
         plot_phase(folder, label)
         plot_settling(folder, label)
         plot_offset(folder, label)
+        plot_iq(folder, label)
     except m.MeasureError as exc:
         print(f"plot_datasheet: {exc}", file=sys.stderr)
         return 1

@@ -136,6 +136,8 @@ bench's five frequencies (the pair on its extraction with its real load).
 
 ![offset before and after trim](datasheet_offset.png)
 
+![I/Q gain match](datasheet_iq_gain.png)
+
 ## Trim
 
 The gain code of each process and the nominal offset codes are found by
