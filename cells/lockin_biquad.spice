@@ -29,9 +29,11 @@ xcore VDD VSS INP INN OUTP OUTN IBF IBG VCMREF vcf1 vcf1 vcf2 vcf2 OUTP OUTN loc
 * pair with this stage alone (benches/include/pair.inc).
 * CF1/CG1: node 1's CMFB output / the gates of the loads on node 1 (joined in use)
 .subckt lockin_biquad_input VDD VSS INP INN N1P N1N IBF IBG VCMREF CF1 CG1
-* bias diodes: two tail fingers each (5 uA per finger, L 4 um), as the tails
-xdf IBF IBF VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
-xdg IBG IBG VSS VSS sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
+* bias diodes: two tail fingers each (5 uA per finger, 7.2/8 um), as the tails.
+* At 3.6/4 um their Vt mismatch against the tails gave 0.8 % rms of the I/Q
+* gain ratio (D15), the largest share; four times the area halves it
+xdf IBF IBF VSS VSS sg13_lv_nmos w=14.4e-6 l=8e-6 ng=2
+xdg IBG IBG VSS VSS sg13_lv_nmos w=14.4e-6 l=8e-6 ng=2
 * Gm1: input, 26 units from IBG (134 uA at code 8), gm 1.3 mS per device,
 * pair 2 x 179 um x 2 um for the 1/f corner
 xg1 VDD VSS INP INN N1P N1N IBG CG1 lockin_ota nu=26

@@ -21,9 +21,9 @@ xm1a dm OUTP sa VSS sg13_lv_nmos w={na*0.48e-6} l=1e-6 ng=1
 xm2a VCMFB VCMREF sa VSS sg13_lv_nmos w={na*0.48e-6} l=1e-6 ng=1
 xm1b dm OUTN sb VSS sg13_lv_nmos w={na*0.48e-6} l=1e-6 ng=1
 xm2b VCMFB VCMREF sb VSS sg13_lv_nmos w={na*0.48e-6} l=1e-6 ng=1
-* tails: the OTA tail finger (5 uA, L 4 um)
-xta sa IBN VSS VSS sg13_lv_nmos w={na*3.6e-6} l=4e-6 ng={na}
-xtb sb IBN VSS VSS sg13_lv_nmos w={na*3.6e-6} l=4e-6 ng={na}
+* tails: the OTA tail finger (5 uA, 7.2/8 um)
+xta sa IBN VSS VSS sg13_lv_nmos w={na*7.2e-6} l=8e-6 ng={na}
+xtb sb IBN VSS VSS sg13_lv_nmos w={na*7.2e-6} l=8e-6 ng={na}
 * mirror load: 2.5 uA per 2.4 um finger at L 0.5 um, gm/ID 14: short, so the
 * mirror pole (~300 MHz) stays far above the loop's crossing; the loads (L 2)
 * need a Vsg ~30 mV lower, which the amplifier's gain turns into a CM

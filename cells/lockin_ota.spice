@@ -14,8 +14,10 @@
 * L 2 for gm/gds ~30 (24 at L 1) and a large gate area for the 1/f corner
 xm1 OUTN INP tail VSS sg13_lv_nmos w={nu*6.9e-6} l=2e-6 ng={2*nu}
 xm2 OUTP INN tail VSS sg13_lv_nmos w={nu*6.9e-6} l=2e-6 ng={2*nu}
-* tail: 5 uA per finger, L 4 um, gm/ID 10 (Vdsat ~0.15 V; tail Vds >= 0.3 V at ss_cold)
-xmt tail IBN VSS VSS sg13_lv_nmos w={nu*3.6e-6} l=4e-6 ng={nu}
+* tail: 5 uA per finger, 7.2/8 um, gm/ID 10 (Vdsat ~0.15 V; tail Vds >= 0.3 V at ss_cold).
+* The tails and the parent's bias diodes set Gm1/Gm2, so their current match sets
+* the I/Q gain ratio: 7.2/8 (not 3.6/4) for four times the area at the same W/L
+xmt tail IBN VSS VSS sg13_lv_nmos w={nu*7.2e-6} l=8e-6 ng={nu}
 * PMOS loads: 2.5 uA per unit, L 2 um, gm/ID 14 (0.29 uA/um): 2 fingers x 4.3 um;
 * Vov ~0.1 V under the 0.24 V that the output CM leaves them. L 2 (not 0.5)
 * for their flicker noise, which dominated the input noise at L 0.5, and for
