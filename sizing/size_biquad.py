@@ -23,6 +23,7 @@ GAIN = 2.73              # Gm1/Gm2 at gain code 8
 IBF = 10e-6              # A, fixed bias into IBF
 IBG8 = 10.08e-6          # A, IBG at code 8
 I_UNIT = 5e-6            # A, one tail finger
+TAIL_SCALE = 2           # tail and bias-diode fingers drawn at 2 W, 2 L of the sized finger
 
 # operating points (tt, 27 C), chosen for headroom at ss_cold, 1.08 V:
 # node CM = VDD - 0.24 = 0.84 V there
@@ -83,6 +84,9 @@ def main():
     show("tail L", TAIL["l"], "um", f"long for mirror accuracy (gm/gds {t['gm_gds']:.0f})")
     show("tail W per finger", w_tail, "um", f"5 uA at gm/ID 10: Vdsat ~0.15 V < tail Vds 0.44 V at ss_cold")
     show("IBF/IBG diode fingers", IBF / I_UNIT, "", "10 uA into two tail fingers: one tail finger = 5 uA")
+    # The tables stop at L 4, so the drawn finger takes this W/L at twice W and L.
+    show("tail finger as built, W", TAIL_SCALE * w_tail, "um", "same W/L, four times the area: I/Q gain match (D15)")
+    show("tail finger as built, L", TAIL_SCALE * TAIL["l"], "um", "diode-to-tail Vt mismatch halves")
 
     w_load = width_for(LOAD["dev"], LOAD["l"], LOAD["gm_id"], i_side, 0.3)
     show("load L", LOAD["l"], "um", "flicker noise of the loads dominated at L 0.5 (24 nV at 100 kHz)")

@@ -274,7 +274,8 @@ def test_extracted_view_needs_the_merged_netlist(tmp_path, monkeypatch):
 
 
 def test_benches_read_the_offset_codes():
-    for name in ("channel.sp", "gain_error.sp", "settling.sp", "startup.sp", "noise.sp", "include/pair.inc"):
+    for name in ("channel.sp", "gain_error.sp", "settling.sp", "startup.sp", "noise.sp", "iq_gain.sp",
+                 "include/pair.inc"):
         deck = (ROOT / "benches" / name).read_text()
         assert not re.search(r"^\.param os[iq]_code = \d", deck, re.M), name
         assert "os1" not in deck, name
@@ -282,7 +283,7 @@ def test_benches_read_the_offset_codes():
 
 
 @pytest.mark.skipif(not NGSPICE, reason="ngspice is needed")
-@pytest.mark.parametrize("name", ["channel.sp", "startup.sp", "noise.sp", "include/pair.inc"])
+@pytest.mark.parametrize("name", ["channel.sp", "startup.sp", "noise.sp", "iq_gain.sp", "include/pair.inc"])
 def test_benches_set_the_offset_bits(tmp_path, name):
     # the deck's own bit sources, evaluated by ngspice at codes 22 and 9
     deck = (ROOT / "benches" / name).read_text()

@@ -407,3 +407,43 @@ those runs' header and netlist), so the formula is kept as it stands.
    labels near the corner (D11); the extraction of the pair is unchanged
    and the patched copy still matches its schematic in LVS.
 
+
+## I/Q gain match (review finding D15)
+
+Figures from `signoff sim signoff/lockin.toml iq_gain --corner tt -j 2`
+(the 8 fixed-seed samples at tt) unless said. The shares per device group
+come from `python3 sizing/iq_contributors.py`, which reruns those decks with
+one group's mismatch scaled to zero.
+
+1. **The biquads' I/Q gain ratio read 0.98662-1.02186, over the 2 % row at
+   sample 6.** Cause: each biquad's Gm1/Gm2 follows the current ratio of
+   its two bias diodes to the OTA tails, and the diodes were two fingers of
+   3.6/4 um (29 um2). Their Vt mismatch gave 0.82 % rms of the ratio, the
+   OTA tails 0.41 %, lockin_bias 0.33 % and the CMFBs 0.21 %; the input
+   pairs, loads and DACs less than 0.1 % each. Fix: every tail finger and
+   both bias diodes at 7.2/8 um (the same W/L, four times the area). The
+   diodes' and tails' shares halve and the ratio reads 0.99177-1.01200.
+   The whole channel at phases 0, 90 and 180 reads -0.76 to +1.09 % on the
+   same samples (`signoff sim signoff/lockin.toml channel --samples 8 --at
+   phase=0,90,180 -j 2`, then `python3 sizing/iq_channel.py`), against
+   -0.89 to +2.20 % in the review.
+2. **Switching a group's mismatch off with mm_ok=0 moved every other draw**
+   (first cut of sizing/iq_contributors.py). The groups' shares summed to
+   several times the total, and the DACs alone seemed to move the ratio by
+   3 %. Cause: the kit's agauss takes no draw when mm_ok is 0, so every
+   later device gets another number. A copied model library was first
+   ignored as well, because ngspice found the kit's files on its sourcepath
+   before the copies. Fix: a copy of the MOS mismatch library in which every
+   device draws and mm_ok scales the deviation, included by absolute path.
+   The shares now add up to the total within 0.015 %.
+3. **A static-LO split overstated the biquads' share** (sizing/iq_split.py,
+   first reading). With the LO held in one state the RF pair's offset stays
+   at DC on the biquads' inputs and changes sign with the state, and the
+   biquads' gain moves with it: sample 1 read 2.92 and 2.86 in the two
+   states, a ratio of +2.6 % against +0.47 % for the switching channel.
+   Fix: only the pair's column of that script is used (the pair's outputs
+   agree within 0.01 % between the states); the biquads' share of the
+   channel is the channel's ratio over the pair's.
+4. **The first iq_gain deck indexed a one-point ac result** (`gi[0]`), and
+   ngspice refused to index a scalar, so every run failed. Fix: the vector
+   itself.
