@@ -298,8 +298,8 @@ RF = [("MI1", "ai", "gp", "si1"), ("MQ1", "aq", "gp", "sq1"),
 TAILS = ["si1", "sq1", "si2", "sq2"]
 # joiner columns west of the rows, innermost first
 JOIN = {net: round(XC - 30.5 - 1.4 * k, 3)
-        for k, net in enumerate(["ai", "bi", "VSS", "IBPSD", "si2", "si1", "gn", "gp", "VDD"])}
-Y_RAIL = round(YC + 40.85, 3)
+        for k, net in enumerate(["ai", "VSS", "bi", "si1", "gp", "IBPSD", "gn", "si2", "VDD"])}
+Y_RAIL = round(YC + 43.85, 3)
 # centre channel: the order reverses under I<->Q, so the turn maps it onto itself
 CENTRE = [("VDD@0a", 1.0), ("IOP", 1.0), ("ION", 1.0), ("VSS@0a", 0.8),
           ("LOIP", 0.8), ("LOIN", 0.8), ("LOQN", 0.8), ("LOQP", 0.8),
@@ -314,11 +314,13 @@ def half():
     # ------------------------------------------------------------ CHANNELS
     channel(YC - 8.15, CENTRE)
     y_sw = snap(YC + 8.15 + 0.7 + 0.52)
-    ch2_top = channel(y_sw + 2.88 + 0.9, [("VSS@2a", 1.0), ("ai", 1.0), ("bi", 1.0), ("aq", 1.0),
-                                          ("bq", 1.0), ("VSS@2b", 1.0)])
+    # nets in phase side by side (ai with aq, si1 with sq1, gp with si1, ...), and a
+    # shield between the two sides of the RF pair
+    ch2_top = channel(y_sw + 2.88 + 0.9, [("VSS@2a", 1.0), ("ai", 1.0), ("aq", 1.0), ("VSS@2c", 1.0),
+                                          ("bq", 1.0), ("bi", 1.0), ("VSS@2b", 1.0)])
     y_rf = snap(ch2_top + 0.9 + 0.28)
-    ch1_top = channel(y_rf + 0.87 + 0.52 + 0.7, [("VSS@1a", 1.0), ("gp", 0.8), ("gn", 0.8),
-                                                  ("si1", 1.0), ("si2", 1.0), ("sq1", 1.0), ("sq2", 1.0),
+    ch1_top = channel(y_rf + 0.87 + 0.52 + 0.7, [("VSS@1a", 1.0), ("gp", 0.8), ("si1", 1.0), ("sq1", 1.0),
+                                                  ("VSS@1c", 1.0), ("sq2", 1.0), ("si2", 1.0), ("gn", 0.8),
                                                   ("IBPSD", 0.6), ("VSS@1b", 1.0)])
     y_tail = snap(ch1_top + 0.7 + 0.52)
     # both switch rows hang on the centre tracks, so each spans both rows' width
@@ -380,13 +382,13 @@ def half():
     # The gate joiners run on below the lower channel and the IBPSD and VDD ones
     # above the upper, because one end of each feeds the shared parts; the turn
     # gives every such end its image, so both cells see the same stubs.
-    for net, y_end in (("gp", YC - 46.0), ("gn", YC - 46.0), ("IBPSD", YC + 47.0)):
+    for net, y_end in (("gp", YC - 49.0), ("gn", YC - 49.0), ("IBPSD", YC + 50.0)):
         y_from = image_mid(net) if y_end < YC else track_mid(net)
         rect("M5", JOIN[net] - 0.3, min(y_from, y_end), JOIN[net] + 0.3, max(y_from, y_end))
         note("M5", net, JOIN[net] - 0.3, min(y_from, y_end), JOIN[net] + 0.3, max(y_from, y_end))
     x = JOIN["VSS"]
     joiner("VSS@rail", x, track_mid("VSS@rail"), image_mid("VSS@rail"))
-    for tag in ("2a", "2b", "1a", "1b"):
+    for tag in ("2a", "2b", "2c", "1a", "1b", "1c"):
         key = "VSS@" + tag
         via4(x, track_mid(key))
         via4(x, image_mid(key))
@@ -399,8 +401,8 @@ def half():
     via4(x, track_mid("VDD@0b"))
     reach["VDD@0a"].append(x)
     reach["VDD@0b"].append(x)
-    rect("M5", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 47.0)
-    note("M5", "VDD", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 47.0)
+    rect("M5", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 50.0)
+    note("M5", "VDD", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 50.0)
 
     # ------------------------------------------------------------ R_L (west end, under the channel)
     # one cell's loads, IOP on units 1 and 4, ION on 2 and 3, dummies on VDD
@@ -494,7 +496,7 @@ place("cmim", {"w": "51.5u", "l": "51.5u"}, 1.0, 1.0)
 place("cmim", {"w": "51.5u", "l": "51.5u"}, 55.0, 1.0)
 label("M5", "RFP", 6.0, 1.0)
 label("M5", "RFN", 60.0, 1.0)
-X_GP, X_GN = 4.0, 41.5
+X_GP, X_GN = 4.0, 43.5
 rect("TM1", X_GP - 0.82, 10.0, X_GP + 0.82, 55.0)
 topvia(X_GP, 54.2)
 rect("TM1", 70.0, 10.0, 71.64, 58.64)
@@ -508,14 +510,14 @@ for xg, yg, net in ((X_GP, 54.2, "gp"), (X_GN, 57.82, "gn")):
     via4(xg, yg)
     rect("M4", min(xg, xj) - 0.3, yg - 0.3, max(xg, xj) + 0.3, yg + 0.3)
     via4(xj, yg)
-    rect("M5", xj - 0.3, yg - 0.3, xj + 0.3, YC - 45.0)
-    note("M5", net, xj - 0.3, yg - 0.3, xj + 0.3, YC - 45.0)
+    rect("M5", xj - 0.3, yg - 0.3, xj + 0.3, YC - 48.0)
+    note("M5", net, xj - 0.3, yg - 0.3, xj + 0.3, YC - 48.0)
 
 # ---------------------------------------------------------------- BIAS BAND (top edge)
 # Bias nets come up the west IBPSD and VDD joiners and the east gp and gn joiners,
 # above the upper VSS rail, which screens the band from the tail row.
 band = {}
-y = snap(YC + 48.0)
+y = snap(YC + 51.0)
 for key, width in (("VSS@b", 1.0), ("gp@b", 0.6), ("gn@b", 0.6), ("VCMRF@b", 0.6), ("xr@b", 0.6),
                    ("nd@b", 0.6), ("npd@b", 0.6), ("IBPSD@b", 0.6), ("VDD@b", 1.0)):
     tracks[key] = (y, round(y + width, 3))
@@ -579,13 +581,13 @@ bar({"w": "1u", "l": "19.16u"}, 121.0, y_rr + 4.0, 19.16, 1.0, ("gn@b", "VCMRF@b
 
 # C_B (IBPSD) and C_V (VCMRF); their bottom plates share one Metal5 tab down to the band's VSS track
 y_vss = track_mid("VSS@b")
-for x0, y0, net in ((5.0, YC + 53.0, "IBPSD"), (36.0, band_top + 1.8, "VCMRF")):
+for x0, y0, net in ((5.0, YC + 56.0, "IBPSD"), (36.0, band_top + 1.8, "VCMRF")):
     place("cmim", {"w": "25.8u", "l": "25.8u"}, x0, y0)
     xt = x0 + 27.6
     rect("TM1", x0 + 20.0, y0 + 10.0, xt + 0.82, y0 + 11.64)
     topvia(xt, y0 + 10.82)
     riser("M5", net, xt, y0 + 10.82, net + "@b")
-rect("M5", 31.0, YC + 53.0, 35.6, YC + 54.0)
+rect("M5", 31.0, YC + 56.0, 35.6, YC + 57.0)
 rect("M5", 34.7, y_vss - 0.3, 35.6, band_top + 2.5)
 via4(35.0, y_vss)
 reach["VSS@b"].append(35.0)
