@@ -101,7 +101,7 @@ not committed). The picture above is written by that script. The I and Q
 RF pairs, switch quads and tails stand in interleaved rows mirrored about
 the centre, R_L and R_D are interleaved rppd units with dummies at the ends,
 the MIMs sit at the edges and the four LO lines have the same length to both
-cells. The cell is 151.0 x 194.0 um (`make layout`, which prints it; the
+cells. The cell is 151.0 x 197.0 um (`make layout`, which prints it; the
 same run). signoff's DRC and LVS pass on it
 (`signoff/psd_pair.toml`), and the planted fault `layout_q_lo_swapped` (the Q
 cell's LO gates exchanged on one switch pair in the script) is caught by LVS.

@@ -433,7 +433,7 @@ corresponding-net table (layout/net_table.py).
    moved 4 um up; totals then agreed within 0.12 %, but ION still coupled
    0.883 fF to gn against 0.154 fF on QON (mapped difference 12 %).
 3. **gn strip under the lower C_1** (the 0.883 fF above). Fix: the gn
-   TopMetal1 strip and its TopVia1 stop at x = 41.5 um, east of the C_1,
+   TopMetal1 strip and its TopVia1 stop east of the C_1 (x = 41.5 um),
    and a Metal4 line takes gn to its joiner; every pair is now within
    0.25 % in total and 0.11 % in mapped coupling.
 4. **Via4 at the end of the gn Metal4 line** (DRC V4.c1 at (39.1, 57.82)
@@ -447,3 +447,16 @@ corresponding-net table (layout/net_table.py).
    the gate tap of a one-finger device sits 0.29 um from its near strip.
    Fix: one-finger gates are tapped over the far strip, whose riser starts
    below the gate.
+6. **pair_flatness 0.666 dB against 0.282 dB on the 0.3 drawing**
+   (`signoff run signoff/psd_pair.toml` at tt, with every pair already
+   within 0.25 %). Cause: the tail channel held gp next to gn and gn next
+   to si1, the si1 and si2 tracks and joiners ran side by side, and ai lay
+   next to bi, so the gates coupled 29.8 fF to each other, si1 7.6 fF to
+   the opposite gate and 12.4 fF across R_D, which bypassed the
+   degeneration at 1 GHz. Fix: nets in phase stand side by side (gp, si1,
+   sq1 and gn, si2, sq2 in the tail channel, ai with aq and bi with bq in
+   the source channel), with a VSS track between the two sides of the RF
+   pair, and the joiners in the order ai, VSS, bi, si1, gp, IBPSD, gn, si2,
+   VDD. gp to gn is now 5.0 fF, si1 to si2 2.7 fF, and pair_flatness
+   0.280 dB. The gp joiner then crossed the gn TopVia1 (LVS: gp and gn one
+   net), so the TopVia1 moved to x = 43.5 um.
