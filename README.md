@@ -97,37 +97,56 @@ After this run only the documents, the pending row's reason, one comment in layo
 
 `layout/psd_pair.py` draws lockin_psd_pair from the kit's PCells with fixed
 coordinates and straight wires (`make layout`; the GDS goes to build/ and is
-not committed). The picture above is written by that script. The I and Q
-RF pairs, switch quads and tails stand in interleaved rows mirrored about
-the centre, R_L and R_D are interleaved rppd units with dummies at the ends,
-the MIMs sit at the edges and the four LO lines have the same length to both
-cells. The cell is 151.0 x 197.0 um (`make layout`, which prints it; the
-same run). signoff's DRC and LVS pass on it
-(`signoff/psd_pair.toml`), and the planted fault `layout_q_lo_swapped` (the Q
-cell's LO gates exchanged on one switch pair in the script) is caught by LVS.
+not committed). The picture above is written by that script. The core is
+drawn twice about one LO and output channel whose tracks run VDD IOP ION
+VSS LOIP LOIN LOQN LOQP VSS QON QOP VDD. Above it stand the switch row, the
+source channel, the RF row, the tail channel and the tail row; the second
+pass draws the same half turned 180 deg with every I net exchanged for its
+Q net. Each I device then lands on its Q counterpart, each device pair of a
+cell (MI1 and MI2, for example) sits as a cross-quad across the two halves,
+and every channel has VSS shields at its edges. Nets in phase stand side by
+side in the tail and source channels, with a VSS track between the RF
+pair's two sides, because gp beside gn and si1 beside si2 bypassed the
+degeneration at 1 GHz (doc/failures.md). R_L, R_D and C_1 stand in one
+column per cell with dummies at the ends (I at the west, Q at the east),
+and the bias devices, R_R, R_B, C_B and C_V in a band above the upper VSS
+rail. The cell is 151.0 x 197.0 um (`make layout`, which prints it, on
+1f39d1b). signoff's DRC and LVS pass on it (`signoff/psd_pair.toml`), and
+the planted fault `layout_q_lo_swapped` (the Q cell's LO gates exchanged on
+one switch pair in both passes of the script) is caught by LVS.
 
 Magic extracts one device per finger. `make extract` runs `signoff extract`
 and `layout/merge_fingers.py`, which merges parallel fingers back into one
 instance and keeps every capacitor; both configurations simulate that
-netlist (build/merged/lockin_psd_pair.spice).
+netlist (build/merged/lockin_psd_pair.spice). Then `layout/net_table.py`
+prints the corresponding nets of the two cells: each net's total
+capacitance and its coupling to the switching nets (LOIP, LOIN, LOQP, LOQN,
+gp, gn, RFP, RFN), where the coupling difference sums |C(I net, s) - C(Q net,
+s')| over the switching nets with the LO nets mapped I<->Q. From `make
+extract` on bc429b0:
+
+| pair | total I, fF | total Q, fF | difference | to switching nets I, fF | Q, fF | mapped difference | within 2 % |
+|---|---|---|---|---|---|---|---|
+| LOIP/LOQP | 27.50 | 27.50 | 0.00 % | 7.442 | 7.442 | 0.00 % | yes |
+| LOIN/LOQN | 27.40 | 27.40 | 0.00 % | 12.685 | 12.685 | 0.00 % | yes |
+| IOP/QOP | 73.13 | 73.13 | 0.00 % | 5.796 | 5.797 | 0.01 % | yes |
+| ION/QON | 71.49 | 71.49 | 0.00 % | 5.666 | 5.666 | 0.00 % | yes |
+| ai/aq | 49.82 | 49.82 | 0.00 % | 2.755 | 2.755 | 0.00 % | yes |
+| bi/bq | 54.34 | 54.34 | 0.00 % | 2.739 | 2.739 | 0.00 % | yes |
+| si1/sq1 | 53.55 | 53.55 | 0.00 % | 10.647 | 10.647 | 0.00 % | yes |
+| si2/sq2 | 55.43 | 55.42 | 0.03 % | 14.056 | 14.042 | 0.10 % | yes |
+
+In release 0.3 LOIP carried 27.5 fF against 35.0-35.6 fF on the other LO
+nets and QON 66.1 against 72.6-73.6 fF. The gates gp and gn, shared by both
+cells, are not a corresponding pair and carry 79 and 91 fF.
 
 | netlist of the pair | nmos | pmos | rppd | cap_cmim | capacitors | ties of floating nets |
 |---|---|---|---|---|---|---|
 | schematic (cells/) | 20 | 2 | 25 | 8 | 0 | 0 |
-| signoff's extraction | 372 | 8 | 29 | 8 | 503 | 29 |
-| merged (simulated) | 20 | 2 | 29 | 8 | 503 | 29 |
+| signoff's extraction | 372 | 8 | 33 | 8 | 504 | 33 |
+| merged (simulated) | 20 | 2 | 33 | 8 | 504 | 33 |
 
-The four more rppd are the dummies, tied to the rails. One channel run
-(tt, input phase 0, `signoff sim signoff/lockin.toml channel --corner tt
---at phase=0 -j 1`, 2026-12-23, commit efba6d7) took 95 s of CPU on the
-merged extraction and 104 s with `--schematic`, and read a magnitude gain
-of 1.0070 and 1.0168 at the extracted view's tt code 9. An ac check at
-200 MHz outside the sign-off (one ngspice .ac run with the stimulus of
-benches/block/psd_pair_op.sp on each netlist at tt, 2026-12-23, commit
-18df522 with the layout uncommitted) gave a conversion gain of 0.11086 on
-the schematic, 0.10741 on the unmerged extraction and 0.10813 on the merged
-one. The two extractions are 0.7 % apart; signoff's notes say that RF
-devices simulated finger by finger carry more gate capacitance.
+The eight more rppd are the dummies, tied to the rails.
 
 ## Production trim
 
@@ -170,32 +189,36 @@ phase1g and flatness). The offset bench keeps searching its own codes on
 each mismatch sample. `make codes` rewrites the include from the TOML file.
 The schematic's gain codes stay in codes.toml as history.
 
-From `make trim` on a clean clone of commit 742d934 (2026-12-23, five
-processes at once), the run that codes.toml names; the pre-trim offsets are
-at code 15 and gain code 8, the search gains are the carrier's own (the
-zero-input run subtracted) and the verified gain is the bench's figure:
+From `make trim` in the work tree of commit d0d1312 (2026-12-23, five
+processes at once, nothing uncommitted), the run that codes.toml names; the
+pre-trim offsets are at code 15 and gain code 8, the search gains are the
+carrier's own (the zero-input run subtracted) and the verified gain is the
+bench's figure:
 
 | process | process_id | gain code | offset codes I / Q | pre-trim offset I / Q, mV | verified offset I / Q, mV | search gains at codes c-1, c, c+1 | verified mag_gain | schematic gain code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 9 | 15 / 15 | 0.014 / -0.002 | 0.014 / -0.002 | 0.99062 / 1.00629 / 1.02182 | 1.00698 | 8 |
-| ss, res wcs, cap wcs | 1 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 0.99073 / 1.00732 / 1.02351 | 1.00803 | 6 |
-| ff, res bcs, cap bcs | 2 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 0.98895 / 1.00377 / 1.01840 | 1.00443 | 10 |
-| ss, res bcs, cap bcs (crossing) | 3 | 11 | 15 / 15 | 0.013 / -0.002 | 0.013 / -0.002 | 0.99056 / 1.00547 / 1.02019 | 1.00613 |  |
-| ff, res wcs, cap wcs (crossing) | 4 | 7 | 15 / 15 | 0.015 / -0.002 | 0.015 / -0.002 | 0.99100 / 1.00751 / 1.02367 | 1.00823 |  |
+| tt | 0 | 9 | 15 / 15 | 0.056 / 0.051 | 0.067 / 0.040 | 0.98821 / 1.00350 / 1.01954 | 1.00601 | 8 |
+| ss, res wcs, cap wcs | 1 | 7 | 15 / 15 | 0.049 / 0.066 | 0.069 / 0.072 | 0.98879 / 1.00413 / 1.02142 | 1.00644 | 6 |
+| ff, res bcs, cap bcs | 2 | 11 | 15 / 15 | 0.043 / 0.051 | 0.034 / 0.061 | 0.98631 / 1.00073 / 1.01783 | 1.00337 | 10 |
+| ss, res bcs, cap bcs (crossing) | 3 | 11 | 15 / 15 | 0.052 / 0.052 | 0.053 / 0.078 | 0.98709 / 1.00173 / 1.01670 | 1.00435 |  |
+| ff, res wcs, cap wcs (crossing) | 4 | 7 | 15 / 15 | 0.062 / 0.066 | 0.042 / 0.054 | 0.98853 / 1.00419 / 1.02201 | 1.00727 |  |
 
-That run took 5776 s of CPU (user 5758 s, system 17 s) and 20.5 minutes
-of wall time, `make layout` and `make extract` included. Each process is 16
-ngspice runs: the pre-trim run, five search runs, four gain trials each
-with its zero-input run, and the two verification runs.
+That run took 4028 s of CPU (user 4013 s, system 15 s) and 13.8 minutes
+of wall time, `make layout` and `make extract` included, against 5776 s for
+release 0.3's netlists and LO. Each process is 16 ngspice runs: the
+pre-trim run, five search runs, four gain trials each with its zero-input
+run, and the two verification runs. The codes are those of release 0.3.
+An earlier `make trim` on the first symmetric drawing (93ad42e, whose pair
+flatness had risen to 0.67 dB, doc/failures.md) gave ff code 12 with the
+other codes the same; it was not recorded.
 
-The nominal channel has almost no offset of its own (about 15 uV against a
+The nominal channel has almost no offset of its own (about 50 uV against a
 DAC step of about 1.8 mV), so every process keeps the zero code 15. The
 offset codes of a die come from its mismatch, which the offset bench
-covers. The gain codes are those that the former finder gave, with the same
-gains to five digits. IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's
-gain -13.1 / +10.6 % from code 8 at tt (benches/block/biquad_ac.sp, `make
-crossings` on 9aca2b8), so every code found has four codes or more to
-either end.
+covers. IBG = 10 uA x (0.84 + 0.024 k) moves the biquad's gain -13.2 /
++10.7 % from code 8 at tt (`python3 sizing/check_biquad.py tt` on 7efa40e,
+the biquad with its larger tails), so every code found has four codes or
+more to either end.
 
 At phase 0 the whole 20 mV sits in the I channel, so a die's residual
 offset would add to a raw gain reading: half a DAC step (0.9 mV) moves it
@@ -215,13 +238,14 @@ the sign-off (schematics; each line names the command that made it, run on
 | detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 (x = 3.81) | same |
 | detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
 | detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
-| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.763 / 2.02 MHz / 0.728 | benches/block/biquad_ac.sp at tt (the ac bench of `python3 sizing/check_biquad.py tt`) |
-| biquad | gain at codes 0 and 15 | -13.1 % / +10.6 % | same |
+| biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.764 / 2.017 MHz / 0.7276 | `python3 sizing/check_biquad.py tt` (its ac bench benches/block/biquad_ac.sp) on 7efa40e, with the tails and bias diodes at 7.2/8 um |
+| biquad | gain at codes 0 and 15 | -13.2 % / +10.7 % | same |
+| biquad, DAC, bias | I/Q gain ratio share of each device group, rms over 8 samples, tails and diodes at 3.6/4 um | bias diodes 0.82 %, OTA tails 0.41 %, lockin_bias 0.33 %, CMFB 0.21 %, pair sources and DACs under 0.1 % | `python3 sizing/iq_contributors.py` on 06792ec's parent cells |
 | biquad | input-referred noise at 100 kHz | 12.8 nV/rtHz | `python3 sizing/check_biquad.py tt` at code 8 of the former span (IBG 10.08 uA), not run again since |
 | offset DAC | step / worst DNL / difference at code 15 | 0.815 uA / ~1e-5 LSB / -7e-8 uA | `python3 sizing/check_dac_bias.py --corner tt` |
 | bias | outputs / nominal; VCMREF - VDD; own current | 1.010-1.011; -0.2397 V; 26.2 uA | `python3 sizing/check_dac_bias.py bias_dc --corner tt` |
 | bias | IBG at codes 0 / 8 / 15, of 10 uA; step | 0.849 / 1.042 / 1.211; 2.38-2.42 % | same |
-| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py`, before the replica change of f0e673f |
+| channel | LO crossing at VDD/2 at ss_cold (R5), outside CI | see doc/failures.md | `python3 sizing/run_lo_crossing.py`, before the replica change of f0e673f and with the ramp LO of release 0.3; the script now edits the smooth LO and was not run again |
 
 ## Crossings
 
@@ -232,7 +256,9 @@ process's code (outside CI, 12 core-minutes). Every block works at every
 case and the channel stays inside the mag_gain row, lowest at ff, bcs,
 1.08 V, 105 C with 0.9347. The figures and their run are in
 doc/crossings.md. The first run trimmed the two mixed cases with their MOS
-corner's code and read 0.878 and 1.117 (doc/failures.md).
+corner's code and read 0.878 and 1.117 (doc/failures.md). Those runs were
+made on release 0.3's pair, biquad and ramp LO; `make crossings` was not
+run again for release 0.4.
 
 ## CPU time of CI
 
@@ -303,7 +329,8 @@ configurations run side by side.
 - `make test` is the test command, also CI's (`.ci/run` installs what it
   needs and calls it): the project's own tests (pytest), the list of open
   items `signoff/pending`, `signoff run` on each configuration in
-  `signoff/`, then `make datasheet`.
+  `signoff/` (the two side by side, each log printed after both), then
+  `make datasheet`.
 - `make datasheet` writes the datasheet's tables and curves
   (`doc/plot_datasheet.py`) from the last `signoff run` in build/signoff.
 - `make trim` trims every process on the extracted pair and records the
@@ -311,8 +338,9 @@ configurations run side by side.
   `trim/codes.inc` from `trim/codes.toml`.
 - `make tables` rebuilds the gm/ID tables; `make blocks` runs each block's
   sizing check at typical outside the sign-off.
-- `make layout` draws the detector pair, `make extract` extracts it and
-  merges its fingers (the sign-off targets depend on it), and
+- `make layout` draws the detector pair, `make extract` extracts it,
+  merges its fingers and prints the table of corresponding nets (the
+  sign-off targets depend on it), and
   `make crossings` runs the crossing cases and rewrites doc/crossings.md.
 
 The project needs the tool `signoff` (on PATH on this machine kind; it is
@@ -329,8 +357,8 @@ noise stretch row, which signoff prints and does not gate.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file, sizes' reasons beside the devices: `lockin_psd_pair`, `lockin_ota`, `lockin_cmfb`, `lockin_biquad` (parent), `lockin_dac`, `lockin_bias`, `lockin_top` (parent) |
 | `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings; `benches/model/` the model's block decks |
-| `layout/` | the detector pair's drawing script (`psd_pair.py`) and the finger merge of its extraction (`merge_fingers.py`) |
-| `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`) and the crossing runs (`run_crossings.py`) |
+| `layout/` | the detector pair's drawing script (`psd_pair.py`), the finger merge of its extraction (`merge_fingers.py`) and the table of corresponding nets (`net_table.py`) |
+| `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`), the crossing runs (`run_crossings.py`) and the I/Q gain studies (`iq_contributors.py`, `iq_split.py`, `iq_channel.py`) |
 | `lockin/` | product code: the channel model and its bench (`model.py`), measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
 | `trim/` | gain and offset trim codes per process (`codes.toml`) and the generated `codes.inc` |
 | `signoff/` | `lockin.toml` (cells, benches, faults) and `psd_pair.toml` (the drawn pair), the locked `lockin.limits.toml` and `psd_pair.limits.toml`, `pending` |

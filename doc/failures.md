@@ -298,6 +298,34 @@ trim/codes.inc.
    56.2 s and 14,436; 1.00692 against 1.00762 and 1.00788 at 50 ps). Cause:
    the longer steps were rejected and iterated more often on the 30 ps LO
    edges. Fix: none needed; the 200 MHz decks keep 100 ps.
+5. **The smooth LO at 20 ps reads phase_var about 0.12 % high on the
+   symmetric pair** (`.ci/run` on a clean clone of bc429b0: 0.144 % at tt,
+   0.233 % at ss_cold, 0.159 % at ff_hot, each a 2phi pattern). The tt
+   deck of that run, rerun outside the sign-off, read 0.0196 % with the
+   step at 10 ps (583 s of CPU), 0.034 % at 20 ps with reltol 5e-4
+   (487 s), and 0.029 % with the former ramp LO and KLU at 20 ps, where the
+   breakpoints set the step (589 s); the run at 20 ps takes about 270 s
+   alone. Cause: without breakpoints the step at the I and Q edges follows
+   the local truncation error, which depends on the carrier's phase at each
+   edge, so the error has the 2phi shape of a quadrature error. The
+   estimate of item 3 (0.03 % at 20 ps) came from the former drawing, whose
+   own 0.85 % hid it. Not fixed: a step that reads within 0.02 % costs
+   about as much as the ramp LO, and phase1g would take some 110
+   core-minutes, over CI's budget (item 6). phase1g stays at 20 ps and its
+   figures carry this error of about +-0.13 %; the row's limit is 3 %.
+6. **CI at 30.2 minutes of wall against its 30 minute aim, and 195.2
+   core-minutes against 200** (`.ci/run` on a clean clone of bc429b0 with
+   an empty HOME, 8 cores: 1812 s of wall, 11710 s of CPU, an occupancy of
+   81 %). Release 0.3 took 293 core-minutes in 48.0 minutes. This is the
+   first attempt of release 0.4 at the budget (the smooth LO, KLU, the step
+   limits of items 3 and 4 and the two configurations side by side). Cause:
+   phase1g (57.2 core-minutes) and offset (59.7) are 61 % of the CPU, and
+   eight runs at once stretch each run by about a quarter against the same
+   run alone (phase1g at tt: 5.5 minutes in CI, 4.4 minutes alone). Not
+   fixed: the 200 core-minutes leave no room for the about 40 of the LO
+   generator's benches. The candidates are shorter settled checks of the
+   offset bench at 1 GHz (133 s of each sample's 330-600 s) and the faults'
+   reruns (5.6 minutes of wall after the rows).
 
 ## Offset trim (bench offset)
 
