@@ -20,9 +20,9 @@ rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
 * KLU and a 20 ps step limit: the smooth LO sets no breakpoints, so the
-* step limit alone sets the timepoints. phase_var_pct read 1.046, 0.808 and
-* 0.842 at 50, 25 and 12.5 ps (tt, release 0.3's netlists): its error goes as
-* the step squared, about 0.03 at 20 ps
+* step limit sets the timepoints. At 20 ps phase_var_pct reads about 0.12
+* high on the symmetric pair (0.144 against 0.020 at 10 ps, tt), a 2phi
+* error; 10 ps costs twice the CPU (doc/failures.md, CI time 5)
 .option reltol=2e-3 klu
 .control
 set num_threads=1
