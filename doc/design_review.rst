@@ -4,7 +4,9 @@ Design review of gorse-lockin
 The plan was reviewed before any design work by reviewers who had no part
 in it; their findings R1-R9 hold and the plan carries each fix. A second
 review of the plan gave cases C1-C3, and the review of release 0.1 gave
-findings D1-D10; the work on release 0.3 added D11 and D12. Each row names the test or run of this project that covers
+findings D1-D10; the work on release 0.3 added D11 and D12. The review of
+releases 0.2 and 0.3 gave D13-D18 and that of the plan of release 0.4
+E1-E5; D17, E2 and E3 concern the LO generator of release 0.5. Each row names the test or run of this project that covers
 the finding; where that run is not built yet, the row says so and the item
 stands in ``signoff/pending``.
 
@@ -259,3 +261,109 @@ stands in ``signoff/pending``.
      - ``tests/test_production_trim.py`` (test_planted_codes_in_both_orders):
        residual offsets planted in both orders give the carrier's own code,
        which the raw reading would miss; ``make trim``.
+   * - D13
+     - The drawn pair added about 1.1 deg of I/Q quadrature error at 1 GHz:
+       phase_var read 0.73-1.00 % on the extraction against 0.019 % on the
+       schematic, with the sin 2phi shape of a quadrature error, and the
+       merged extraction loaded corresponding nets unequally (LOIP 27.5 fF
+       against 35.0-35.6 fF on the other LO nets, QON 66.1 against
+       72.6-73.6 fF).
+     - serious
+     - The core is drawn twice, the second time turned 180 deg with every I
+       net exchanged for its Q net, so the track order reverses under
+       I<->Q and each device's image is its counterpart; nets in phase
+       stand side by side in the tail and source channels, with a VSS
+       track between the RF pair's two sides. Every corresponding pair is within 0.03 % in total capacitance and 0.10 % in mapped coupling (``make extract`` on bc429b0).
+     - Rows phase_var (every corner) and phase_var_mc (8 samples):
+       0.144-0.233 % over the corners and at most 0.642 % on the samples
+       (``.ci/run`` on a clean clone of bc429b0), of which about 0.12 % is
+       phase1g's step error with the smooth LO; the tt deck at 10 ps reads
+       0.020 % (doc/failures.md, CI time 5). ``make extract`` prints the
+       corresponding-net table (``layout/net_table.py``, tested in
+       ``tests/test_net_table.py``).
+   * - D14
+     - CI took 48 min and 293 core-minutes, and a 2-core machine would need
+       about 150 min against CI's 120-minute limit.
+     - serious (CI)
+     - The bench LO is made of tanh edges with the same 20-80 % time,
+       50 % points and 0.8 VDD crossing, so it sets no breakpoints; KLU in
+       every transient deck (not in .noise); step limits of 20 ps in
+       phase1g and 25 ps in the other 1 GHz runs, where the smooth LO needs
+       them (doc/failures.md, CI time 3 and 4); the two configurations run
+       side by side. No row's windows, phases, corners, samples or blocks
+       changed.
+     - ``.ci/run`` on a clean clone of bc429b0: 195.2 core-minutes and 30.2 minutes of wall (81 % occupancy) against 293 and 48.0; 0.2 minutes over the aim and no room left for release 0.5, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6).
+   * - D15
+     - The I and Q channels' gain match under mismatch was never simulated
+       past the detector: the whole channel's I/Q gain ratio read -0.89 to
+       +2.20 % off 1 on the 8 samples at tt, and no row saw it.
+     - moderate
+     - Bench ``iq_gain`` and row ``iq_gain_mc`` of the project's
+       configuration (0.98 to 1.02 on the 8 samples). The biquads' bias
+       diodes (0.82 % rms of the ratio) and OTA tails (0.41 %) set most of
+       it, the pair under 0.1 % in that bench; every OTA and CMFB tail
+       finger and both bias diodes went from 3.6/4 um to 7.2/8 um, four
+       times the area at the same W/L.
+     - Row iq_gain_mc: 0.9918 to 1.0120 on the 8 samples (``.ci/run`` on a clean clone of bc429b0). The whole channel's ratio
+       (channel deck at tt, phases 0, 90 and 180 on the 8 samples,
+       ``sizing/iq_channel.py``, before the pair was redrawn) read -0.76 to
+       +1.09 %.
+   * - D16
+     - The trimmed gain falls to 0.93 at the hot corners and reads 1.05 cold:
+       a +-6 % drift over temperature from x = gm R_D/2 ~3.8.
+     - moderate (margin)
+     - None for the rows. Holding the gain over temperature changes the
+       architecture and is scheduled after release 0.6 with its own review.
+     - Row mag_gain at every corner: 0.9275 at ff_hot to 1.0546 (``.ci/run`` on a clean clone of bc429b0).
+   * - D17
+     - The phase-independent magnitude is shown only with an ideal bench LO;
+       on a chip the LO is divided down on chip.
+     - serious for the product
+     - The LO generator lockin_lo and the variant lockin_top_lo, scheduled
+       for release 0.5.
+     - Not built yet: ``lockin_lo``, ``lockin_top_lo``, ``lo_benches`` and
+       ``lo_faults`` stand in ``signoff/pending``.
+   * - D18
+     - The stability bench biased the biquad from ideal sources in place of
+       lockin_bias.
+     - minor
+     - The bench is the whole channel with the I biquad's loops broken out:
+       lockin_bias fed 10 uA at IBIAS with the process's gain code, the pair
+       on IBPSD, both DACs at their codes and the Q biquad.
+     - Row stability at every corner: 68.27 deg worst, at ss_cold (``.ci/run`` on a clean clone of bc429b0); the fault reads 34.3 deg there; fault
+       ``cmfb_miller_small``.
+   * - E1
+     - The CPU target did not add up: 240 core-minutes at 76 % occupancy
+       still take 39 min on 8 cores.
+     - serious (CI)
+     - At most 200 core-minutes and 30 min of wall on 8 cores for the whole
+       of ``.ci/run``, every row, sample and fault counted.
+     - ``.ci/run`` on a clean clone of bc429b0: 195.2 core-minutes and 30.2 minutes of wall (81 % occupancy) against 293 and 48.0; 0.2 minutes over the aim and no room left for release 0.5, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6).
+   * - E2
+     - The sync of lockin_lo held only from one hold state and outside a
+       release race.
+     - serious
+     - SYNCB synchronous, retimed inside, one hold state (release 0.5).
+     - Not built yet (``lo_benches``, ``lo_faults`` in ``signoff/pending``).
+   * - E3
+     - A CKN skew moves both clock crossings alike; the duty was never varied.
+     - moderate
+     - Rows lo_quad_skew and lo_duty_known (release 0.5).
+     - Not built yet (``lo_benches`` in ``signoff/pending``).
+   * - E4
+     - (max-min)/(max+min) of eight samples of cos(2phi - psi) reads as low
+       as 0.71 of its amplitude when the pattern is turned.
+     - moderate
+     - phase1g reports the larger of the spread and the amplitude of the
+       eight magnitudes' 2phi component, and prints both parts.
+     - ``tests/test_post.py`` and ``tests/test_measure.py``: a pattern of
+       4.2 % turned by 22.5 deg of input phase reads 2.97 % as a spread and
+       4.2 % as the figure; rows phase_var and phase_var_mc.
+   * - E5
+     - A mirror takes I onto I, so no reflection gives LOIP the neighbours of
+       LOQP, and a table of totals can pass while couplings differ.
+     - moderate
+     - The 180 deg turn with I and Q exchanged of D13; the table prints each
+       net's coupling to the switching nets, the LO nets mapped I<->Q.
+     - The corresponding-net table of ``make extract``; rows phase_var and
+       phase_var_mc.
