@@ -10,9 +10,10 @@ DACs trim the offsets and a bias mirror with a 4-bit gain trim hands out
 every current. The gain is a ratio of like devices (rppd R_L/R_D in the
 detector, Gm1/Gm3 in the biquad, the trim acting on Gm1 alone), so one trim
 at 1.2 V and 27 C holds over supply and temperature. sg13_lv devices only,
-VDD 1.08-1.32 V, -40..105 C. This is release 0.3: every binding row at
+VDD 1.08-1.32 V, -40..105 C. This is release 0.4: every binding row at
 the three corners and on the fixed-seed mismatch samples, the detector pair
-drawn common-centroid and simulated from its extraction in every bench, a
+drawn I/Q-symmetric and simulated from its extraction in every bench, the
+I/Q gain match of the two channels under mismatch as a row of its own, a
 Python model of the channel checked against the transistors at every
 corner, the production trim procedure (`make trim`) and a datasheet
 ([doc/datasheet.md](doc/datasheet.md)).
@@ -30,66 +31,72 @@ corner, the production trim procedure (`make trim`) and a datasheet
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 4f8c678 with an empty HOME,
+Run: `.ci/run` on a clean clone of commit bc429b0 with an empty HOME,
 2026-12-23, 8 cores. `signoff run signoff/lockin.toml` ends `SIGNOFF PASS`,
-`signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and CI exits 0.
-Every bench simulates the detector pair from its merged extraction, and the
-other blocks are schematics with estimated wire loads, which is why signoff
-writes "met on the schematic". The model rows come from the model (bench
-`model`), whose parameters come from block runs at the same corner, and the
-noise row is an estimate from .noise with static switches. Values are the
-worst over the corners and samples each row names. The tables are signoff's
-own (build/signoff/NAME/spec/table.md of that run).
+`signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and CI exits 0 in
+1812 s. Every bench simulates the detector pair from its merged extraction,
+and the other blocks are schematics with estimated wire loads, which is why
+signoff writes "met on the schematic". The model rows come from the model
+(bench `model`), whose parameters come from block runs at the same corner,
+and the noise row is an estimate from .noise with static switches. Values
+are the worst over the corners and samples each row names. The tables are
+signoff's own (build/signoff/NAME/spec/table.md of that run); the last row
+of the first, iq_gain_mc, is a row of the project's configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.007 | V/V | tt phase=0 | 1.0007 | 1.007 | met on the schematic |
-| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9315 | V/V | ff_hot phase=225 | 0.9315 | 1.053 | met on the schematic |
-| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0338 | mA | tt phase=0 | 2.0338 | 2.0338 | met on the schematic |
-| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 1.0027 | % | ss_cold | 0.72815 | 1.0027 | met on the schematic |
-| the same under mismatch, fixed seeds, at typical | at most 3 | 1.0991 | % | tt sample 5 | 0.60063 | 1.0991 | met on the schematic |
-| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.28233 | dB | tt | 0.28233 | 0.28233 | met on the schematic |
-| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.2133 | mV | tt sample 5 | 0.21341 | 1.2133 | met on the schematic |
-| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.3912 | mV | tt sample 2 | 0.23175 | 1.3912 | met on the schematic |
-| I channel offset referred to input before trim (spread printed) | no limit | 6.0458 | mV | tt, sigma of 8 samples | 6.0458 | 6.0458 | measured on the schematic (stretch) |
-| Q channel offset referred to input before trim (spread printed) | no limit | 5.4875 | mV | tt, sigma of 8 samples | 5.4875 | 5.4875 | measured on the schematic (stretch) |
-| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 1.8696 | % | ss_cold | 0.55982 | 1.8696 | met on the schematic |
-| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.54333 | us | ff_hot | 0.48345 | 0.54333 | met on the schematic |
-| phase margin of every common-mode feedback loop | at least 60 | 68.487 | deg | ss_cold | 68.487 | 75.186 | met on the schematic |
-| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93256 | V/V | ff_hot | 0.93256 | 1.0446 | met on the schematic |
-| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 | 3.7798 | % | ss_cold | 1.1608 | 3.7798 | met on the schematic |
-| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 | 0.31047 | dB | ss_cold | 0.1769 | 0.31047 | met on the schematic |
-| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 43.975 | nV/rtHz | tt | 43.975 | 43.975 | missed on the schematic (stretch) |
-| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 | 0.98344 | dB | ss_cold | 0.23781 | 0.98344 | met on the schematic (stretch) |
+| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.0063 | V/V | tt phase=270 | 0.9953 | 1.0063 | met on the schematic |
+| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9275 | V/V | ff_hot phase=135 | 0.9275 | 1.0546 | met on the schematic |
+| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0321 | mA | tt phase=45 | 2.032 | 2.0321 | met on the schematic |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.23257 | % | ss_cold | 0.14432 | 0.23257 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 3 | 0.64186 | % | tt sample 5 | 0.09536 | 0.64186 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.2985 | dB | tt | 0.2985 | 0.2985 | met on the schematic |
+| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.5995 | mV | tt sample 1 | 0.10191 | 1.5995 | met on the schematic |
+| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.3918 | mV | tt sample 6 | 0.15198 | 1.3918 | met on the schematic |
+| I channel offset referred to input before trim (spread printed) | no limit | 3.8538 | mV | tt, sigma of 8 samples | 3.8538 | 3.8538 | measured on the schematic (stretch) |
+| Q channel offset referred to input before trim (spread printed) | no limit | 4.2402 | mV | tt, sigma of 8 samples | 4.2402 | 4.2402 | measured on the schematic (stretch) |
+| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 1.7169 | % | ss_cold | 1.273 | 1.7169 | met on the schematic |
+| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.60201 | us | ff_hot | 0.51104 | 0.60201 | met on the schematic |
+| phase margin of every common-mode feedback loop | at least 60 | 68.273 | deg | ss_cold | 68.273 | 75.784 | met on the schematic |
+| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93144 | V/V | ff_hot | 0.93144 | 1.0412 | met on the schematic |
+| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 | 3.9657 | % | ss_cold | 1.0837 | 3.9657 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 | 0.27265 | dB | ss_cold | 0.14703 | 0.27265 | met on the schematic |
+| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 44.033 | nV/rtHz | tt | 44.033 | 44.033 | missed on the schematic (stretch) |
+| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 | 0.84557 | dB | ss_cold | 0.14703 | 0.84557 | met on the schematic (stretch) |
+| I/Q ratio of the channels' gain from the detector outputs to the outputs at 100 kHz, process's gain code, fixed seeds, at typical | at least 0.98, at most 1.02 | 1.012 | V/V | tt sample 6 | 0.99177 | 1.012 | met on the schematic |
 
 The drawn pair alone (`signoff/psd_pair.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.28233 | dB | tt | 0.28233 | 0.28233 | met |
+| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.2985 | dB | tt | 0.2985 | 0.2985 | met |
 
 In the same run DRC, LVS and extraction of the pair pass, and the four
-planted faults are caught: `cmfb_miller_small` by stability (36.5 deg at
-ss_cold), `q_vcmref_grounded` by startup (0.605 at ff_hot),
-`cc_typed_small` by flatness_model (5.24 dB at ff_hot, 3.64 dB at ss_cold)
+planted faults are caught: `cmfb_miller_small` by stability (34.3 deg at
+ss_cold), `q_vcmref_grounded` by startup (0.608 at ff_hot),
+`cc_typed_small` by flatness_model (4.98 dB at ff_hot, 3.46 dB at ss_cold)
 and `layout_q_lo_swapped` by LVS. gain_error prints both phases: at 0 deg
-and 45 deg it reads 1.076 / 0.546 % at tt, 1.870 / 0.925 % at ss_cold and
-0.560 / 0.287 % at ff_hot, and the row takes the worse. The model's
-agreement is least at ss_cold (3.78 %), where the detector formula reads
-2.7 % under the pair's own transient at 100 MHz (doc/failures.md, channel
-model). The noise stretch row stays unmet at 43.97 nV/rtHz; three recorded
-attempts and the analysis in doc/failures.md (open shortfalls 1) show 30
-out of reach within the 3.5 mA supply row, so it stays in
-`signoff/pending`, printed, and gates nothing.
+and 45 deg it reads 1.005 / 1.273 % at tt, 1.717 / 0.808 % at ss_cold and
+1.304 / 0.408 % at ff_hot, and the row takes the worse. The noise stretch
+row stays unmet at 44.03 nV/rtHz; it is marked out_of_reach in the locked
+limits with its three attempts, stays in `signoff/pending`, is printed and
+gates nothing.
 
-The magnitude variation at 1 GHz reads 0.73-1.0 % over the corners on the
-extracted pair against at most 0.019 % on the schematic (`.ci/run` on
-f0e673f, release 0.1); the model's I/Q errors from the pair at 1 GHz give
-the same spread (0.73-1.00 %, a gain error of 0.6-0.9 % and a quadrature
-error of 0.8-1.0 deg). The datasheet ([doc/datasheet.md](doc/datasheet.md))
-holds the same figures with min, typ and max, the model's parameters at
-each corner and the curves, all written by `make datasheet` in this run.
-After this run only the documents, the pending row's reason, one comment in layout/psd_pair.py and the matching context line of the fault patch changed; pytest was run after them, CI was not.
+The magnitude variation at 1 GHz reads 0.144-0.233 % over the corners,
+against 0.73-1.00 % on the drawing of release 0.3. Of that reading about
+0.12 % is phase1g's own step error with the smooth LO at 20 ps: the tt deck
+of this run read 0.0196 % at 10 ps and 0.029 % with the former ramp LO
+(runs of the deck outside the sign-off, doc/failures.md, CI time 5), and the
+model's I/Q errors from the pair give 0.004-0.020 % (a gain error of at most
+0.026 % and a quadrature error of at most 0.018 deg). On the 8 samples the
+mismatch reads up to 0.642 % (sample 5). The I/Q gain ratio from the
+detector outputs to the outputs reads 0.9918-1.0120 on the samples, after
+the biquads' tails and bias diodes grew four times in area. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) holds the same figures with min, typ
+and max, the model's parameters at each corner and the curves, written by
+`doc/plot_datasheet.py` from this run's build folder. After this run only
+the documents, `signoff/pending` and one comment of benches/phase1g.sp
+changed; pytest was run after them, CI was not.
 
 ## The drawn detector pair
 
@@ -262,65 +269,79 @@ run again for release 0.4.
 
 ## CPU time of CI
 
-From the same run: 2801 s (47 min) of wall time and 283 core-minutes (user
-16948 s, system 61 s), against the aim of 30 minutes and about 200
-core-minutes. The minutes of each bench are the spans of its run folders
-(`python3 lockin/run_times.py build/signoff/NAME`, printed by CI), with eight
-runs at once on the 8 cores:
+From the same run: 1812 s (30.2 min) of wall time and 195.2 core-minutes
+(user 11657 s, system 53 s, the children of `.ci/run` as `times` prints
+them), an occupancy of 81 % (core-minutes over 8 x wall minutes). Release
+0.3 took 293 core-minutes in 48.0 minutes. The minutes of each bench are the
+spans of its run folders (`python3 lockin/run_times.py build/signoff/NAME`,
+printed by CI), with eight runs at once on the 8 cores:
 
-| bench | runs | minutes, summed | longest run |
+| bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| phase1g | 11 | 99.6 | 11.0 |
-| offset | 8 | 73.9 | 13.1 |
-| channel | 24 | 44.5 | 2.3 |
-| gain_error | 3 | 22.0 | 7.5 |
-| startup | 3 | 12.7 | 4.3 |
-| model | 3 | 7.7 | 2.6 |
-| settling | 3 | 3.1 | 1.1 |
-| flatness | 1 | 2.8 | 2.8 |
-| noise, stability | 4 | 0.1 | 0.1 |
+| offset | 8 | 59.7 | 10.1 |
+| phase1g | 11 | 57.2 | 5.5 |
+| channel | 24 | 26.8 | 1.3 |
+| gain_error | 3 | 17.8 | 6.0 |
+| startup | 3 | 8.5 | 3.0 |
+| model | 3 | 5.9 | 2.0 |
+| settling | 3 | 3.2 | 1.1 |
+| flatness | 1 | 2.5 | 2.5 |
 | pair_flatness (psd_pair) | 1 | 2.6 | 2.6 |
-| all | 61 | 269.0 | |
+| iq_gain, stability, noise | 12 | 0.7 | 0.1 |
+| all benches | 69 | 184.8 | |
 
-The spec check of lockin took 35 min, its three faults 8 min (each reruns
-its row at that row's corners; `cc_typed_small` also redraws and extracts
-the pair) and psd_pair 3 min after them. The same benches took 22 % less
-than in the run of 008ec0d (release 0.2), whose decks had the same lengths
-and steps; the cause of that difference was not examined. CI misses its aim by 17 minutes. phase1g (200 LO
-periods a window at 1 GHz, as its row says) and the offset bench (settled
-checks at three LO frequencies, D2) are 64 % of the CPU. A 30 minute CI
-needs about a third less; the candidates are fewer LO breakpoints a period
-in the 1 GHz benches, shorter or fewer 1 GHz offset checks, one
-small-signal run shared by both gain_error phases, and the two
-configurations run side by side.
+The spec check of lockin took 24.0 min and its three faults 5.6 min after
+it (each reruns its row at that row's corners; `cc_typed_small` also redraws
+and extracts the pair); psd_pair (3.0 min, its checks' seconds summed) ran beside lockin. The cuts:
+the bench LO has smooth edges and no breakpoints, every transient deck
+uses KLU, the 1 GHz runs have step limits of 20 ps (phase1g) and 25 ps, and
+the two configurations run side by side; no row's windows, phases,
+corners, samples or blocks changed. CPU time fits the 200 core-minutes,
+but the wall is 0.2 minutes over the 30 minute aim, and nothing is left for
+the about 40 core-minutes of the LO generator's benches in release 0.5.
+This is the first recorded attempt (doc/failures.md, CI time 6), and
+`ci_budget` stands in `signoff/pending`.
 
 ### What was run and what was not
 
-- Run: `.ci/run` on a clean clone with an empty HOME, which runs the
-  tests, prints `signoff/pending`, runs `signoff run` on
+- Run: `.ci/run` on a clean clone of bc429b0 with an empty HOME, which
+  runs the tests, prints `signoff/pending`, runs `signoff run` on
   `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on the 8
   mismatch samples, the pair from its merged extraction, the model at each
   corner, three faults) and on `signoff/psd_pair.toml` (DRC, LVS,
   extraction, pair_flatness at tt, the layout fault), then `make
-  datasheet`. Outside CI: `make trim` on a clean clone of 742d934 (the
-  codes that every bench reads), the block sizing checks at typical, the
-  crossing runs, the R5 LO crossing run (`sizing/run_lo_crossing.py`,
-  before the replica change of f0e673f), the two noise attempts of
-  doc/failures.md, and the single-bench runs named there.
-- Not run: a layout of the biquad, DAC and bias (their schematics carry
+  datasheet`. Outside CI: `make trim` in the work tree of d0d1312 (the
+  codes that every bench reads; the trim code and the cells have not
+  changed since), the phase1g deck of the CI run at tt with other steps and
+  LO (doc/failures.md, CI time 5), single-bench runs of the smooth LO's
+  steps on release 0.3's netlists (CI time 3 and 4), the I/Q gain studies
+  (`sizing/iq_contributors.py`, `sizing/iq_split.py`, `sizing/iq_channel.py`
+  on the biquad's branch before the pair was redrawn), the stability
+  bench's fault at every corner on a patched copy, and `python3
+  sizing/check_biquad.py tt`.
+- Not run for release 0.4: the crossing runs (`make crossings`), the R5 LO
+  crossing run (its script now edits the smooth LO), the other block sizing
+  checks, a layout of the biquad, DAC and bias (their schematics carry
   estimated wire loads), antenna and density rules (signoff does not run
-  them on this cell), `make trim` on the commit of the CI run (the trim
-  code has not changed since 742d934).
+  them on this cell), and the whole channel's I/Q gain ratio on the samples
+  with the redrawn pair.
+- The redrawn pair keeps R_L, R_D and C_1 in one column per cell (I at the
+  west, Q at the east) with dummies, no longer interleaved between the
+  cells as in release 0.3; each cell's R_L and R_D stand side by side, so a
+  gradient largely cancels in each cell's R_L/R_D, but a gradient across
+  the cell is not simulated (mismatch samples are random draws).
 - Estimates: the noise row and the model's noise figure are estimates from
   .noise with static switches (ngspice has no periodic noise analysis),
   referred as R8 says; the noise row is a stretch row and gates nothing.
   The per-bench minutes above are spans of run folders, not measured CPU
   time.
-- The IP has no logic in releases 0.1-0.3: the trim codes are static
+- The IP has no logic in releases 0.1-0.4: the trim codes are static
   inputs from the host's trim register, so no logic fault and no logic flow
   apply.
 - Everything still open is in `signoff/pending`, which CI prints: the
-  noise stretch row alone.
+  noise stretch row, the CI budget (`ci_budget`), phase1g's step error
+  (`phase1g_step`) and the parts of release 0.5 (`lockin_lo`,
+  `lockin_top_lo`, `lo_benches`, `lo_faults`).
 
 ## Commands
 
@@ -349,7 +370,8 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict li
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list `signoff/pending`, which CI prints. In this
 release both configurations end SIGNOFF PASS; the pending list holds the
-noise stretch row, which signoff prints and does not gate.
+noise stretch row, which signoff prints and does not gate, the CI budget,
+phase1g's step error and the parts of release 0.5.
 
 ## Layout of the repository
 

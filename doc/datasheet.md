@@ -140,7 +140,10 @@ The magnitude over the eight input phases at 1 GHz comes from the phase1g
 bench at each corner, the pair on its extraction. The row's figure is the
 larger of the spread (max - min)/(max + min) and the amplitude of the
 magnitudes' 2phi component, so a quadrature error reads the same whatever
-the pattern's rotation against the eight phases.
+the pattern's rotation against the eight phases. About 0.12 % of the
+curve's 2phi shape is the bench's own step error with the smooth bench LO
+at 20 ps: the tt deck of the same run reads 0.020 % at 10 ps
+(doc/failures.md).
 
 ![settling step](datasheet_settling.png)
 
