@@ -49,7 +49,7 @@ vmfi ibfi bqfi 0
 vmfq ibfq bqfq 0
 vmgi ibgi bqgi 0
 vmgq ibgq bqgq 0
-* the pair's tail diode in place of the pair
+* an NMOS diode loads IBPSD in place of the pair's bias input
 xdpsd ibpsd ibpsd 0 0 sg13_lv_nmos w=7.2e-6 l=4e-6 ng=2
 
 * WIRE AND OUTPUT LOADS OF LOCKIN_TOP
