@@ -95,7 +95,8 @@ the biquads' tails and bias diodes grew four times in area. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) holds the same figures with min, typ
 and max, the model's parameters at each corner and the curves, written by
 `doc/plot_datasheet.py` from this run's build folder. After this run only
-the documents, `signoff/pending` and one comment of benches/phase1g.sp
+the documents, `signoff/pending` and one comment each of benches/phase1g.sp
+and benches/iq_gain.sp
 changed; pytest was run after them, CI was not.
 
 ## The drawn detector pair
