@@ -11,13 +11,16 @@
 #                 and the table of its corresponding I and Q nets
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
 #   make datasheet  doc/datasheet.md's tables and curves from the last signoff run (build/signoff)
+#   make phase1g-steps  phase1g at every corner and on two samples at its step and at half of it,
+#                 with the numerical error of each (outside CI, STEP_JOBS runs at once)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 TRIM_JOBS ?= 5
+STEP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: channel test unit signoff tables trim codes blocks pending layout extract crossings datasheet
+.PHONY: channel test unit signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -63,6 +66,9 @@ extract: layout
 
 crossings: extract
 	$(PYTHON) sizing/run_crossings.py
+
+phase1g-steps: extract
+	$(PYTHON) -m lockin.step_error --jobs $(STEP_JOBS)
 
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/lockin "$(RUN_LABEL)"

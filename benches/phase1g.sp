@@ -10,24 +10,30 @@
 .include $ROOT/benches/include/pair.inc
 
 * WINDOWS AND CARRIER
-vwin win 0 pwl(0 0 {tw} 0 {tw+10p} 1 {2*tw} 1 {2*tw+10p} 2 {3*tw} 2 {3*tw+10p} 3
-+ {4*tw} 3 {4*tw+10p} 4 {5*tw} 4 {5*tw+10p} 5 {6*tw} 5 {6*tw+10p} 6 {7*tw} 6
-+ {7*tw+10p} 7 {8*tw} 7 {8*tw+10p} 8)
-vamp amp 0 pwl(0 0 {tw} 0 {tw+10p} 25m)
-brfp rfp_s 0 v = v(amp)/2*sin(2*pi*f_rf*time + (v(win)-1)*pi/4)
-brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + (v(win)-1)*pi/4)
+* The window number, amplitude and phase change without breakpoints: a
+* breakpoint restarts the step and moves the time grid against the LO
+* edges, differently in each window. Phase and amplitude move as tanh steps
+* of 0.2 ns, well inside each window's 30 ns of settling.
+.param tr_win = 0.2n
+bwin win 0 v = min(floor(time/tw), 8)
+bamp amp 0 v = 12.5m*(1 + tanh((time - tw)/tr_win))
+bph ph 0 v = 0.5*(7 + tanh((time - 2*tw)/tr_win) + tanh((time - 3*tw)/tr_win) + tanh((time - 4*tw)/tr_win)
++ + tanh((time - 5*tw)/tr_win) + tanh((time - 6*tw)/tr_win) + tanh((time - 7*tw)/tr_win) + tanh((time - 8*tw)/tr_win))
+brfp rfp_s 0 v = v(amp)/2*sin(2*pi*f_rf*time + (v(ph)-1)*pi/4)
+brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + (v(ph)-1)*pi/4)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* KLU and a 20 ps step limit: the smooth LO sets no breakpoints, so the
-* step limit sets the timepoints. At 20 ps phase_var_pct reads about 0.12
-* high on the symmetric pair (0.144 against 0.020 at 10 ps, tt), a 2phi
-* error; 10 ps costs twice the CPU (doc/failures.md, CI time 5)
+* KLU, and a step of a twelfth of a quarter LO period. Every I edge and its
+* Q edge a quarter period later then fall on the same place of the time
+* grid, so the step's error is alike in both cells; at 20 ps the Q edges
+* fell half a step off the I edges' places, and phase_var read a 2phi
+* error of about 0.12 % (doc/failures.md, CI time 5 and 7)
 .option reltol=2e-3 klu
 .control
 set num_threads=1
 save v(win) v(iop) v(ion) v(qop) v(qon)
-tran 20p 2.07u 0 20p
+tran 20.833333333p 2.07u 0 20.833333333p
 wrdata phase1g.txt v(win) v(iop,ion) v(qop,qon)
 .endc
 .end

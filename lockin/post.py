@@ -36,7 +36,7 @@ def settling(folder, f_lo, t_step, t_pre, t_final):
     return {"settle_us": ts * 1e6}
 
 
-def phase1g(folder, f_lo, periods, vin):
+def phase1g_magnitudes(folder, f_lo, periods, vin):
     t, c = m.read_wrdata(folder / "phase1g.txt", ["win", "i", "q"])
     spans = m.windows_from_index(t, c["win"])
     numbers = [s[0] for s in spans]
@@ -48,7 +48,11 @@ def phase1g(folder, f_lo, periods, vin):
             raise m.MeasureError(f"phase1g: window {t0:.3g}..{t1:.3g} s is shorter than {periods} LO periods")
         iq.append((m.lo_average(t, c["i"], f_lo, t1, periods), m.lo_average(t, c["q"], f_lo, t1, periods)))
     i0, q0 = iq[0]
-    mags = [m.magnitude(i - i0, q - q0) / vin for i, q in iq[1:]]
+    return [m.magnitude(i - i0, q - q0) / vin for i, q in iq[1:]]
+
+
+def phase1g(folder, f_lo, periods, vin):
+    mags = phase1g_magnitudes(folder, f_lo, periods, vin)
 
     # The spread of eight samples reads down to 0.71 of a 2phi pattern whose
     # peaks fall between them (a delayed LO rotates it), so the figure is the
