@@ -300,6 +300,7 @@ TAILS = ["si1", "sq1", "si2", "sq2"]
 JOIN = {net: round(XC - 30.5 - 1.4 * k, 3)
         for k, net in enumerate(["ai", "VSS", "bi", "si1", "gp", "IBPSD", "gn", "si2", "VDD"])}
 Y_RAIL = round(YC + 43.85, 3)
+Y_DIODE = round(YC - 47.7, 3)
 # centre channel: the order reverses under I<->Q, so the turn maps it onto itself
 CENTRE = [("VDD@0a", 1.0), ("IOP", 1.0), ("ION", 1.0), ("VSS@0a", 0.8),
           ("LOIP", 0.8), ("LOIN", 0.8), ("LOQN", 0.8), ("LOQP", 0.8),
@@ -386,6 +387,14 @@ def half():
         y_from = image_mid(net) if y_end < YC else track_mid(net)
         rect("M5", JOIN[net] - 0.3, min(y_from, y_end), JOIN[net] + 0.3, max(y_from, y_end))
         note("M5", net, JOIN[net] - 0.3, min(y_from, y_end), JOIN[net] + 0.3, max(y_from, y_end))
+
+    # antenna diodes under the gate joiners, below the lower VSS rail
+    # The C_c top plates exceed the kit's metal-to-gate ratio on gp and gn (Ant.b), so
+    # each gate gets the smallest dantenna here and its image from the turned pass.
+    for net in ("gp", "gn"):
+        x, y = JOIN[net], Y_DIODE
+        place("dantenna", {"w": "0.48u", "l": "0.48u"}, x - 0.24, y - 0.24)
+        pad_up(net, x, y, "M1", "M5")
     x = JOIN["VSS"]
     joiner("VSS@rail", x, track_mid("VSS@rail"), image_mid("VSS@rail"))
     for tag in ("2a", "2b", "2c", "1a", "1b", "1c"):

@@ -5,7 +5,8 @@ Used by the sizing checks and block benches while designing. A deck body has no
 sections, the temperature, .param vdd and process_id, and the cells, then runs
 ngspice on one thread in the given run folder and returns what it printed.
 The resistor and capacitor sections follow the process unless res or cap
-names another; process_id stays the named process's.
+names another; process_id stays the named process's. The diode section (the
+pair's antenna diodes) follows the MOS process, as in signoff's header.
 """
 import os
 import re
@@ -46,6 +47,7 @@ def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=1, res=None, cap
         f".lib {MODELS}/cornerMOSlv.lib {mos}{sfx}",
         f".lib {MODELS}/cornerRES.lib {res}",
         f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerDIO.lib {mos.replace('mos_', 'dio_')}",
         f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",

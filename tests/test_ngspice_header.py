@@ -5,7 +5,13 @@ from lockin import ngspice
 
 
 def sections(text):
-    return {line.split()[-1] for line in text.splitlines() if line.startswith(".lib")}
+    return {line.split()[-1] for line in text.splitlines() if line.startswith(".lib") and "cornerDIO" not in line}
+
+
+def test_diodes_follow_the_process():
+    for process, section in (("tt", "dio_tt"), ("ss", "dio_ss"), ("ff", "dio_ff"), ("ss_bcs", "dio_ss"),
+                             ("ff_wcs", "dio_ff")):
+        assert f"cornerDIO.lib {section}\n" in ngspice.header(process, mismatch=True)
 
 
 def test_each_process_keeps_its_own_passives():

@@ -143,6 +143,7 @@ def test_renumbered_pair_from_ngspice(tmp_path):
         f".lib {models}/cornerMOSlv.lib mos_tt",
         f".lib {models}/cornerRES.lib res_typ",
         f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerDIO.lib dio_tt",
         *lines,
         ".subckt shell VDD VSS RFP RFN LOIP LOIN LOQP LOQN IOP ION QOP QON IBPSD",
         "xpsd VDD VSS RFP RFN LOIP LOIN LOQP LOQN IOP ION QOP QON IBPSD lockin_psd_pair",
