@@ -7,6 +7,8 @@ the switching nets, with the Q side's LO nets mapped back onto the I side's.
 
 A pair misses when either figure differs by more than 2 %; a miss is printed,
 and only a netlist that can't be read, or lacks a net of the table, fails.
+The gates gp and gn, shared by both cells, are no pair; their totals follow
+the table on a line of their own.
 """
 import re
 import sys
@@ -15,6 +17,7 @@ from pathlib import Path
 PAIRS = [("LOIP", "LOQP"), ("LOIN", "LOQN"), ("IOP", "QOP"), ("ION", "QON"),
          ("ai", "aq"), ("bi", "bq"), ("si1", "sq1"), ("si2", "sq2")]
 SWITCHING = ["LOIP", "LOIN", "LOQP", "LOQN", "gp", "gn", "RFP", "RFN"]
+GATES = ["gp", "gn"]
 SWAP = {"loip": "loqp", "loqp": "loip", "loin": "loqn", "loqn": "loin"}
 LIMIT_PCT = 2.0
 
@@ -112,6 +115,21 @@ def rows(caps):
     return out
 
 
+def gate_totals(caps):
+    table = couplings(caps)
+    totals = {}
+    for gate in GATES:
+        net = gate.lower()
+        if net not in table:
+            raise TableError(f"net {net} has no capacitor in the netlist")
+        totals[gate] = sum(table[net].values())
+    return totals
+
+
+def render_gates(totals):
+    return "gates of both cells: " + ", ".join("%s %.2f fF" % (gate, value * 1e15) for gate, value in totals.items())
+
+
 def render(found):
     lines = ["| pair | C total I, fF | C total Q, fF | diff % | to switching I, fF | to switching Q, fF "
              "| mapped diff % | status |",
@@ -130,13 +148,15 @@ def main(argv):
         return 2
     path = Path(argv[1])
     try:
-        found = rows(capacitors(path.read_text()))
+        caps = capacitors(path.read_text())
+        found, gates = rows(caps), gate_totals(caps)
     except (OSError, UnicodeDecodeError, TableError) as err:
         print(f"net_table: {path}: {err}", file=sys.stderr)
         return 1
     print(f"corresponding nets of {path} (mapped diff: sum of |C(I,s) - C(Q,s')| over switching nets s,"
           f" LO nets mapped I<->Q, over the mean of the two sums)")
     print(render(found))
+    print(render_gates(gates))
     misses = sum(not row["met"] for row in found)
     print("net_table: %d of %d pairs within %.0f %%" % (len(found) - misses, len(found), LIMIT_PCT))
     return 0

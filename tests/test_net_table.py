@@ -62,3 +62,20 @@ def test_garbled_netlist_fails(name):
 def test_missing_netlist_fails(tmp_path):
     done = run(tmp_path / "absent.spice")
     assert done.returncode == 1 and done.stdout == ""
+
+
+def test_gate_totals():
+    caps = nt.capacitors((CASES / "known.spice").read_text())
+    assert nt.gate_totals(caps) == pytest.approx({"gp": 6e-15, "gn": 4e-15})
+    done = run(CASES / "known.spice")
+    assert done.returncode == 0
+    assert "gates of both cells: gp 6.00 fF, gn 4.00 fF" in done.stdout
+
+
+def test_missing_gate_fails():
+    caps = nt.capacitors((CASES / "no_gate.spice").read_text())
+    assert all(row["met"] for row in nt.rows(caps))
+    with pytest.raises(nt.TableError, match="gn"):
+        nt.gate_totals(caps)
+    done = run(CASES / "no_gate.spice")
+    assert done.returncode == 1 and "net gn" in done.stderr
