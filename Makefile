@@ -1,12 +1,14 @@
 # gorse-lockin
 #   make          the channel at typical (8 input phases), its figures printed
-#   make test     the project's tests, then signoff run on each configuration, then the datasheet's curves
+#   make test     the project's tests, the kit's antenna rules, then signoff run on each configuration,
+#                 then the datasheet's curves
 #   make tables   rebuild the gm/ID tables from ngspice sweeps
 #   make trim     production trim of every process on the extracted pair: offset and gain codes
 #                 searched, verified, recorded in trim/codes.toml and trim/codes.inc (TRIM_JOBS at once)
 #   make codes    trim/codes.inc from trim/codes.toml
 #   make blocks   each block's sizing check at typical (outside the sign-off)
 #   make layout   build/gds/lockin_psd_pair.gds and its picture from layout/psd_pair.py
+#   make antenna  the kit's antenna rules on every cell that signoff/*.toml draws, errors per cell
 #   make extract  the pair's extraction, its fingers merged (build/merged/lockin_psd_pair.spice),
 #                 and the table of its corresponding I and Q nets
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
@@ -17,11 +19,11 @@ TRIM_JOBS ?= 5
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: channel test unit signoff tables trim codes blocks pending layout extract crossings datasheet
+.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
-test: unit pending signoff datasheet
+test: unit antenna pending signoff datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +57,10 @@ blocks:
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/psd_pair.py
+
+# signoff's drc leaves antennas out on drawn analog cells, so the kit's own deck runs here
+antenna: layout
+	$(PYTHON) layout/antenna.py
 
 extract: layout
 	signoff extract -D pair_view= signoff/psd_pair.toml lockin_psd_pair
