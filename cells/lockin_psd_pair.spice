@@ -56,9 +56,9 @@ XRBP gp VCMRF VSS rppd w=1u l=19.16u
 XRBN gn VCMRF VSS rppd w=1u l=19.16u
 * dantenna on each gate, one per half of the drawing: the C_c top plates give gp and gn a
 * metal-to-gate area ratio of ~270 against 200 (Ant.b); with a diode the limit is 20000.
-* 0.48 x 0.48 um is the PCell's smallest (the deck wants over 0.16 um2). At the gates' 0.68 V
-* the model gives 0.24 fF each (0.12 fF at 1 GHz behind its series resistance) and 60 pA of
-* leakage at 27 C, 0.37 nA at 105 C, which drops 4 uV across R_b.
+* 0.48 x 0.48 um is the PCell's smallest (the deck wants over 0.16 um2). At the gates' 0.81 V
+* (VCMRF at tt) the model gives 0.24 fF each (0.12 fF at 1 GHz behind its series resistance)
+* and 70 pA of leakage at 27 C, 0.41 nA at 105 C, which drops 4 uV across R_b.
 XDGP1 VSS gp dantenna w=0.48u l=0.48u
 XDGP2 VSS gp dantenna w=0.48u l=0.48u
 XDGN1 VSS gn dantenna w=0.48u l=0.48u
