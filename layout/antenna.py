@@ -19,7 +19,7 @@ class AntennaError(ValueError):
     pass
 
 
-# ---------------------------------------------------------------- DRAWN CELLS
+# DRAWN CELLS
 def drawn_cells(root=ROOT):
     """Cell name -> GDS path of every cell that a configuration in signoff/ gives a layout."""
     found = {}
@@ -42,7 +42,7 @@ def drawn_cells(root=ROOT):
     return found
 
 
-# ---------------------------------------------------------------- REPORT
+# REPORT
 def count(report, cell=None):
     """Errors per rule in a KLayout report database; a report that can't be read raises."""
     path = Path(report)
@@ -69,7 +69,7 @@ def count(report, cell=None):
     return rules
 
 
-# ---------------------------------------------------------------- KIT DECK
+# KIT DECK
 def run_deck(cell, gds, folder):
     """The kit's antenna rules alone, one thread, into a fresh folder; returns the deck's exit code."""
     shutil.rmtree(folder, ignore_errors=True)
