@@ -326,6 +326,35 @@ trim/codes.inc.
    generator's benches. The candidates are shorter settled checks of the
    offset bench at 1 GHz (133 s of each sample's 330-600 s) and the faults'
    reruns (5.6 minutes of wall after the rows).
+7. **Item 5's cause was wrong: the 20 ps step put the Q edges half a step
+   off the I edges' places on the time grid** (the tt deck of `signoff sim
+   signoff/lockin.toml phase1g --corner tt` on da2b511, its step and windows
+   edited, ngspice runs outside the sign-off, 2026-12-24). With no
+   breakpoint the step stays at its limit, so the timepoints form a fixed
+   grid. The Q edges come a quarter LO period (250 ps) after the I edges,
+   12.5 steps of 20 ps, so each Q edge fell half a step off where its I
+   edge fell, the step's error differed between the cells, and it read as
+   an I/Q error with the 2phi shape. At 10 ps (25 steps) the places agree,
+   which is why that run read 0.0196 %. Fix: a step of a twelfth of a
+   quarter period, 20.833 ps, which read phase_var 0.0220 % (2phi part
+   0.0091 %) in 445 s of CPU, 0.0206 % at half of it, an error of 0.0154 %
+   by the half-step comparison of `lockin/step_error.py`. The window
+   number and the carrier's amplitude still came from PWL sources, whose
+   breakpoints at each window's start cut the step and moved the grid
+   against the LO by a different amount in each window (89 steps off the
+   grid). With those as smooth B-sources the grid holds through the whole
+   run (9 steps off the grid, all in the first 14 ps and the last step):
+   0.0159 % (2phi part 0.0063 %) against 0.0178 % at half the step, an
+   error of 0.0101 %, and the common gain moved 0.010 %. A 25 ps step (ten
+   to a quarter period) read 0.0514 % against 0.0267 % at 12.5 ps, an error
+   of 0.042 %: at 25 ps the truncation-error control cut 132 steps and moved
+   the grid; 22.73 ps (eleven) still cut 109, two of them inside the
+   windows, and read an error of 0.0167 % with the common gain 0.051 %
+   off, for no less CPU (563 s against 595 s for 20.833 ps, the machine
+   equally loaded). The cure places no source at the
+   LO pins: a clock at 2 f_LO from the bench has its edges every quarter LO
+   period, so the LO generator's I and Q edges, which come from alternate
+   clock edges, keep the same places on the grid in phase1g_lo too.
 
 ## Offset trim (bench offset)
 
@@ -545,3 +574,24 @@ one group's mismatch scaled to zero.
 4. **The first iq_gain deck indexed a one-point ac result** (`gi[0]`), and
    ngspice refused to index a scalar, so every run failed. Fix: the vector
    itself.
+
+## Antenna rules of the drawn pair (release 0.4.1)
+
+1. **240 antenna errors on the RF gates** (the kit's KLayout deck with its
+   antenna rules on the GDS of da2b511: 120 Ant.b on TopMetal1 and 120 on
+   TopMetal2, one per gate finger of the RF pair in both passes). Cause:
+   the C_c MIM plates sit on gp and gn, a cumulative metal-to-gate ratio of
+   265.9 and 273.8 against 200 without a protection diode, and signoff's
+   drc does not run antenna rules on a drawn analog cell, so release 0.4
+   passed its sign-off. Fix: the smallest dantenna that the rules accept
+   (0.48 x 0.48 um, 0.23 um2) on each gate in each pass, four in all,
+   drawn and in the schematic, and `make antenna` in `make test`. `make
+   antenna` on ebfab54 reads 0 errors; the planted patch that leaves the
+   diodes out of the drawing reads 240 again.
+2. **The project's own ngspice runner had no diode models**
+   (`lockin/ngspice.py`, found by reading the deck header that signoff
+   writes, before any run failed). signoff's header loads the kit's diode
+   corner library, the project's runner for `make trim`, the crossings and
+   the sizing checks did not, and the dantenna subcircuit would have been
+   unknown there. Fix: the runner loads the diode library at the process's
+   corner (70921a0); the pair's operating-point check runs with it.
