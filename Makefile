@@ -14,7 +14,8 @@
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
 #   make datasheet  doc/datasheet.md's tables and curves from the last signoff run (build/signoff)
 #   make phase1g-steps  phase1g at every corner and on two samples at its step and at half of it,
-#                 with the numerical error of each (outside CI, STEP_JOBS runs at once)
+#                 with the numerical error of each (outside CI, STEP_JOBS runs at once); with
+#                 STEP_RUNS=build/signoff/lockin, the phase1g runs of that sign-off at half their step
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 TRIM_JOBS ?= 5
@@ -74,7 +75,7 @@ crossings: extract
 	$(PYTHON) sizing/run_crossings.py
 
 phase1g-steps: extract
-	$(PYTHON) -m lockin.step_error --jobs $(STEP_JOBS)
+	$(PYTHON) -m lockin.step_error --jobs $(STEP_JOBS) $(if $(STEP_RUNS),--runs $(STEP_RUNS))
 
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/lockin "$(RUN_LABEL)"

@@ -90,17 +90,26 @@ def run_half(source, target, spiceinit):
     return step, usage.ru_utime + usage.ru_stime
 
 
-def sweep(out, jobs, corners, samples):
-    out = Path(out)
-    cmd = ["signoff", "sim", "signoff/lockin.toml", "phase1g", "--corner", corners,
-           "--samples", str(samples), "--out", str(out / "step"), "-j", str(jobs)]
-    print("$", " ".join(cmd), flush=True)
-    if subprocess.run(cmd, cwd=ROOT).returncode != 0:
-        raise StepError("signoff sim of phase1g failed")
-    runs = sorted(p for p in (out / "step" / "spec" / "phase1g").iterdir() if p.is_dir())
+def run_folders(signoff_dir):
+    runs = sorted(p for p in (Path(signoff_dir) / "spec" / "phase1g").iterdir() if p.is_dir())
     if not runs:
-        raise StepError("signoff sim left no phase1g run folder")
-    spiceinit = out / "step" / "spice" / ".spiceinit"
+        raise StepError(f"{signoff_dir} holds no phase1g run folder")
+    spiceinit = Path(signoff_dir) / "spice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise StepError(f"{spiceinit} is missing")
+    return runs, spiceinit
+
+
+def sweep(out, jobs, corners, samples, runs_of=None):
+    out = Path(out)
+    if runs_of is None:
+        cmd = ["signoff", "sim", "signoff/lockin.toml", "phase1g", "--corner", corners,
+               "--samples", str(samples), "--out", str(out / "step"), "-j", str(jobs)]
+        print("$", " ".join(cmd), flush=True)
+        if subprocess.run(cmd, cwd=ROOT).returncode != 0:
+            raise StepError("signoff sim of phase1g failed")
+        runs_of = out / "step"
+    runs, spiceinit = run_folders(runs_of)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = list(pool.map(lambda r: run_half(r, out / "half" / r.name, spiceinit), runs))
     rows = []
@@ -131,13 +140,14 @@ def main(argv=None):
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
     ap.add_argument("--samples", type=int, default=2)
     ap.add_argument("--compare", nargs=2, metavar=("DIR_H", "DIR_HALF"))
+    ap.add_argument("--runs", metavar="SIGNOFF_DIR", help="the phase1g runs of a sign-off folder, at half their step")
     a = ap.parse_args(argv)
     try:
         if a.compare:
             (mags_h, var_h), (mags_2, var_2) = figures(a.compare[0]), figures(a.compare[1])
             rows = [(Path(a.compare[0]).name, float("nan"), var_h, var_2, compare(mags_h, mags_2), float("nan"))]
         else:
-            rows = sweep(a.out, a.jobs, a.corners, a.samples)
+            rows = sweep(a.out, a.jobs, a.corners, a.samples, a.runs)
     except (StepError, m.MeasureError, OSError) as exc:
         print(f"lockin.step_error: {exc}", file=sys.stderr)
         return 1

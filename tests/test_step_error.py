@@ -70,3 +70,25 @@ def test_deck_halved():
 def test_deck_without_one_clear_tran_fails(deck):
     with pytest.raises(se.StepError):
         se.halved_deck(deck)
+
+
+def test_runs_of_a_signoff_folder(tmp_path):
+    for name in ("tt", "tt_sample_1"):
+        (tmp_path / "spec" / "phase1g" / name).mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("* init\n")
+    runs, init = se.run_folders(tmp_path)
+    assert [r.name for r in runs] == ["tt", "tt_sample_1"] and init.is_file()
+
+
+@pytest.mark.parametrize("leave_out", ["runs", "init"])
+def test_signoff_folder_without_runs_or_init_fails(tmp_path, leave_out):
+    if leave_out != "runs":
+        (tmp_path / "spec" / "phase1g" / "tt").mkdir(parents=True)
+    else:
+        (tmp_path / "spec" / "phase1g").mkdir(parents=True)
+    if leave_out != "init":
+        (tmp_path / "spice").mkdir()
+        (tmp_path / "spice" / ".spiceinit").write_text("* init\n")
+    with pytest.raises(se.StepError):
+        se.run_folders(tmp_path)
