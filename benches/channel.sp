@@ -10,7 +10,11 @@
 .param osq_code = {osq_trim}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3 klu
+* chgtol 1e-13: at the default the truncation test cut the step on every LO edge
+* and rejected a fifth of the steps. At tt the eight phases read within 0.2 % of
+* 50 ps at the default, for 0.8 of the CPU of the default at 100 ps (doc/failures.md,
+* CI time 8); 150 ps read up to 0.74 % off.
+.option reltol=1e-3 klu chgtol=1e-13
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn) i(vsup)

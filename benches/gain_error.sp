@@ -11,13 +11,15 @@
 .param osq_code = {osq_trim}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3 klu
+* chgtol as in channel.sp, and 150 ps: the figure is a difference of two gains
+* and moves about 1 % between steps at any step tried (doc/failures.md, CI time 8)
+.option reltol=1e-3 klu chgtol=1e-13
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
 
 * ZERO INPUT
-tran 100p 1.05u 0 100p
+tran 150p 1.05u 0 150p
 let vdi = v(oip) - v(oin)
 meas tran vi_0 avg vdi from=0.95u to=1.05u
 let vdq = v(oqp) - v(oqn)
@@ -32,7 +34,7 @@ foreach phase 0 45
   alterparam ph = $phase
   alterparam vin = 25m
   reset
-  tran 100p 1.05u 0 100p
+  tran 150p 1.05u 0 150p
   let vdi = v(oip) - v(oin)
   meas tran vi_l avg vdi from=0.95u to=1.05u
   let vdq = v(oqp) - v(oqn)
@@ -41,7 +43,7 @@ foreach phase 0 45
   set vql = $&vq_l
   alterparam vin = 2.5m
   reset
-  tran 100p 1.05u 0 100p
+  tran 150p 1.05u 0 150p
   let vdi = v(oip) - v(oin)
   meas tran vi_s avg vdi from=0.95u to=1.05u
   let vdq = v(oqp) - v(oqn)

@@ -34,11 +34,13 @@ cloip oip 0 0.5p
 cloin oin 0 0.5p
 cloqp oqp 0 0.5p
 cloqn oqn 0 0.5p
-.option reltol=1e-3 klu
+* chgtol as in channel.sp, and 150 ps: the row asks whether both channels come up
+* (a dead one leaves 0.71), which a step error of under 1 % cannot hide
+.option reltol=1e-3 klu chgtol=1e-13
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
-tran 100p 3.05u 0 100p
+tran 150p 3.05u 0 150p
 let vdi = v(oip) - v(oin)
 meas tran vi avg vdi from=2.95u to=3.05u
 let vdq = v(oqp) - v(oqn)

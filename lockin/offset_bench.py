@@ -55,7 +55,7 @@ DECK = """* offset run {name}: f_lo = {f_lo:g} Hz, codes I {ci} Q {cq}
 .param osq_code = {cq}
 .include $ROOT/benches/include/top.inc
 .include $ROOT/benches/include/rf.inc
-.option reltol=1e-3 klu
+.option reltol=1e-3 klu chgtol=1e-13
 .control
 set num_threads=1
 save v(oip) v(oin) v(oqp) v(oqn)
@@ -78,8 +78,12 @@ class BenchError(RuntimeError):
 
 
 def time_step(f_lo):
-    # 25 ps at 1 GHz: with the smooth LO, 50 ps read 21 uV off at tt for no less CPU
-    return min(100e-12, 1 / (40 * f_lo))
+    # chgtol 1e-13 in the deck keeps the step at this limit on the LO edges. 150 ps, and
+    # 42 ps at 1 GHz, fall unevenly on the LO period: steps of a whole fraction of it
+    # (156.25 ps, 41.7 ps) moved the pre-trim figures by up to 0.33 mV. At tt samples 1 and 2
+    # the trimmed figures read within 6 uV, the pre-trim within 29 uV, of the default
+    # chgtol at 100 ps and 25 ps (doc/failures.md, CI time 8)
+    return min(150e-12, 0.042 / f_lo)
 
 
 class Runner:
@@ -99,7 +103,7 @@ class Runner:
         span = max(int(T_AVG * f_lo), 1) / f_lo
         windows = "".join(WINDOW.format(k=k, t0=f"{t - span:.6g}", t1=f"{t:.6g}") for k, t in enumerate(ends))
         deck = DECK.format(name=name, f_lo=f_lo, ci=ci, cq=cq, header=self.header, netlist=self.netlist,
-                           tstep=f"{tstep:.4g}", tsim=f"{max(ends):.4g}", windows=windows)
+                           tstep=f"{tstep:.6g}", tsim=f"{max(ends):.4g}", windows=windows)
         (run_dir / "run.sp").write_text(deck)
         if self.init:
             shutil.copy(self.init, run_dir / ".spiceinit")

@@ -168,7 +168,7 @@ class ChannelBench:
             names += [f"yi{k}", f"yq{k}"]
         windows += measure_lines({name: name for name in names})
         deck = offset_bench.DECK.format(name=label, f_lo=f_lo, ci=ci, cq=cq, header=self.header,
-                                        netlist=self.netlist, tstep=f"{tstep:.4g}",
+                                        netlist=self.netlist, tstep=f"{tstep:.6g}",
                                         tsim=f"{max(ends):.4g}", windows=windows)
         deck = with_codes(deck, self.gain_code, ci, cq)
         got = self.tester.run(label, deck, names)

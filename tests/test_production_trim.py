@@ -261,7 +261,7 @@ def test_channel_decks_take_the_codes_given(tmp_path, monkeypatch):
         assert ".param osi_trim = 17\n.param osq_trim = 12\n" in deck
         assert f".include {tmp_path / 'ss' / 'header.spice'}" in deck
     assert ".param osi_code = 17\n.param osq_code = 12\n" in decks["search"]
-    assert "tran 1e-10 3e-07 0 1e-10" in decks["search"] and "from=2e-07 to=3e-07" in decks["search"]
+    assert "tran 1.5e-10 3e-07 0 1.5e-10" in decks["search"] and "from=2e-07 to=3e-07" in decks["search"]
     assert ".param osi_code = {osi_trim}" in decks["gain"] and ".param ph = 0" in decks["gain"]
     assert 'echo "mag_gain = $&mag" > measure.txt' in decks["gain"]
     assert "mos_ss" in (tmp_path / "ss" / "header.spice").read_text()
