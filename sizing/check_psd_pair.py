@@ -6,11 +6,13 @@ Benches (benches/block/):
                     and the static transconductance at 200 MHz / 1 MHz (ac)
   psd_pair_tran.sp  the pair converting a carrier with the LO of lo.inc, outputs averaged
                     over whole LO periods by .meas (vi_avg, vq_avg, vcm_avg, idd_avg)
+  antenna_diode.sp  one antenna diode of the gates at VCMRF from the op bench
 
 Figures (all schematic, transistors, at the corner asked):
   op:    margins Vds - Vdsat of tail, RF device, switch (LO static), out_cm, r_l, gm, gmb;
          g_formula = (4/pi)(R_L/R_D) x/(1+x), x = gm R_D/2 with the simulated gm (review R1);
-         g_refined adds the RF device's gmb and gds and the tail's output resistance.
+         g_refined adds the RF device's gmb and gds and the tail's output resistance;
+         dio_leak_pa, dio_cap_ff, dio_cap_1g_ff of one antenna diode (1 MHz and 1 GHz).
   gain:  conv_gain at 200 MHz from the RF pins through the 50 ohm source, each figure from
          the phase pair 0/180 deg (offset and even order cancel); r1_ratio = conversion
          gain referred to the gates / g_formula; compression 25 mV against 2.5 mV.
@@ -39,6 +41,7 @@ from lockin import measure  # noqa: E402
 RUN = ROOT / "build" / "work" / "psd_pair"
 OP = (ROOT / "benches" / "block" / "psd_pair_op.sp").read_text()
 TRAN = (ROOT / "benches" / "block" / "psd_pair_tran.sp").read_text()
+DIODE = (ROOT / "benches" / "block" / "antenna_diode.sp").read_text()
 CELLS = ["lockin_psd_pair"]
 # R_D / R_L by construction: R_L = 2 series units, R_D = 5 series units + 2 units in parallel
 RD_OVER_RL = 5.5 / 2.0
@@ -55,6 +58,17 @@ def run_op(corner):
     if rc != 0 or any(k not in figs for k in need):
         raise RuntimeError(f"op bench failed at {corner} (rc {rc}); see {RUN / corner / 'op'}")
     figs["op_was_transient"] = 1.0 if "Transient op" in log else 0.0
+    return figs
+
+
+def run_diode(corner, vgate):
+    body, n = re.subn(r"^\.param vgate=.*$", f".param vgate={vgate:.4f}", DIODE, flags=re.M)
+    if n != 1:
+        raise RuntimeError("antenna_diode.sp has no single '.param vgate=' line")
+    folder = RUN / corner / "diode"
+    rc, _, figs = ngspice.run(body, folder, corner=corner, name="diode")
+    if rc != 0 or any(k not in figs for k in ("dio_leak_pa", "dio_cap_ff", "dio_cap_1g_ff")):
+        raise RuntimeError(f"diode bench failed at {corner} (rc {rc}); see {folder}")
     return figs
 
 
@@ -127,6 +141,10 @@ def main():
         show("g_formula", g_formula, "(4/pi)(R_L/R_D) x/(1+x)")
         show("g_refined", g_refined, "with gmb, gds and the tail r_o")
         show("g_static_gates", 2 / math.pi * op["gm_stat"], "(2/pi) x static ac gain, gates to outputs")
+        diode = run_diode(c, op["vcmrf"])
+        show("dio_leak_pa", diode["dio_leak_pa"], "one antenna diode, VDD into the gate")
+        show("dio_cap_ff", diode["dio_cap_ff"], "one antenna diode at 1 MHz")
+        show("dio_cap_1g_ff", diode["dio_cap_1g_ff"], "at 1 GHz, behind the model's series resistance")
 
     jobs = {}
     if "gain" in parts:
