@@ -54,15 +54,18 @@ XCCN gn RFN cap_cmim w=51.5u l=51.5u
 * R_b 5 k (w 1, l 19.16) to VCMRF: high-pass 1/(2 pi R_b C_c) = 8 MHz.
 XRBP gp VCMRF VSS rppd w=1u l=19.16u
 XRBN gn VCMRF VSS rppd w=1u l=19.16u
-* dantenna on each gate, one per half of the drawing: the C_c top plates give gp and gn a
+* dpantenna on each gate, one per half of the drawing: the C_c top plates give gp and gn a
 * metal-to-gate area ratio of ~270 against 200 (Ant.b); with a diode the limit is 20000.
-* 0.48 x 0.48 um is the PCell's smallest (the deck wants over 0.16 um2). At the gates' 0.81 V
-* (VCMRF at tt) the model gives 0.24 fF each (0.12 fF at 1 GHz behind its series resistance)
-* and 70 pA of leakage at 27 C, 0.41 nA at 105 C, which drops 4 uV across R_b.
-XDGP1 VSS gp dantenna w=0.48u l=0.48u
-XDGP2 VSS gp dantenna w=0.48u l=0.48u
-XDGN1 VSS gn dantenna w=0.48u l=0.48u
-XDGN2 VSS gn dantenna w=0.48u l=0.48u
+* 0.48 x 0.48 um is the PCell's smallest (the deck wants over 0.16 um2). The NWell cathode is
+* tied to VDD, so the diode sits 0.39 V reverse at tt. A dantenna to VSS passed the deck too,
+* but the start-up transient stalled on its model (doc/failures.md).
+* At tt each gives 0.23 fF (0.16 fF at 1 GHz behind its series resistance) and under 1 aA of
+* leakage; at ff_hot (105 C) 1.2 fA, so the two on a gate drop 12 pV across R_b
+* (sizing/check_psd_pair.py --only op).
+XDGP1 gp VDD dpantenna w=0.48u l=0.48u
+XDGP2 gp VDD dpantenna w=0.48u l=0.48u
+XDGN1 gn VDD dpantenna w=0.48u l=0.48u
+XDGN2 gn VDD dpantenna w=0.48u l=0.48u
 
 * ---------------------------------------------------------------- I cell
 * split tails, L 0.5, gm/ID 12, 30 x 1.63 um: 300 uA each, Vdsat ~0.13 V at Vds ~0.25 V

@@ -390,11 +390,19 @@ def half():
 
     # antenna diodes under the gate joiners, below the lower VSS rail
     # The C_c top plates exceed the kit's metal-to-gate ratio on gp and gn (Ant.b), so
-    # each gate gets the smallest dantenna here and its image from the turned pass.
+    # each gate gets the smallest dpantenna here and its image from the turned pass.
+    # A dantenna passes the deck as well, but its model stalls the start-up transient.
     for net in ("gp", "gn"):
         x, y = JOIN[net], Y_DIODE
-        place("dantenna", {"w": "0.48u", "l": "0.48u"}, x - 0.24, y - 0.24)
+        place("dpantenna", {"w": "0.48u", "l": "0.48u"}, x - 0.24, y - 0.24)
         pad_up(net, x, y, "M1", "M5")
+
+    # their NWell, tied to VDD by an ntap under the VDD joiner
+    x = JOIN["VDD"]
+    place("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, Y_DIODE - 0.5)
+    pad_up("VDD", x, Y_DIODE, "M1", "M5")
+    rect("NWell", x - 0.74, Y_DIODE - 0.74, JOIN["gp"] + 0.55, Y_DIODE + 0.74)
+
     x = JOIN["VSS"]
     joiner("VSS@rail", x, track_mid("VSS@rail"), image_mid("VSS@rail"))
     for tag in ("2a", "2b", "2c", "1a", "1b", "1c"):
@@ -405,13 +413,14 @@ def half():
     for key in ("VSS@0a", "VSS@0b"):
         via4(x, track_mid(key))
         reach[key].append(x)
+    # VDD joiner, from the diodes' ntap up to the bias band
     x = JOIN["VDD"]
     via4(x, track_mid("VDD@0a"))
     via4(x, track_mid("VDD@0b"))
     reach["VDD@0a"].append(x)
     reach["VDD@0b"].append(x)
-    rect("M5", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 50.0)
-    note("M5", "VDD", x - 0.3, track_mid("VDD@0a") - 0.3, x + 0.3, YC + 50.0)
+    rect("M5", x - 0.3, Y_DIODE - 0.3, x + 0.3, YC + 50.0)
+    note("M5", "VDD", x - 0.3, Y_DIODE - 0.3, x + 0.3, YC + 50.0)
 
     # ------------------------------------------------------------ R_L (west end, under the channel)
     # one cell's loads, IOP on units 1 and 4, ION on 2 and 3, dummies on VDD

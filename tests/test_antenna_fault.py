@@ -23,7 +23,7 @@ def test_diodes_left_out_are_caught(tmp_path):
     copy.mkdir()
     tracked_copy(copy)
     subprocess.run(["git", "apply", str(PATCH)], cwd=copy, check=True)
-    assert 'place("dantenna"' not in (copy / "layout" / "psd_pair.py").read_text()
+    assert 'place("dpantenna"' not in (copy / "layout" / "psd_pair.py").read_text()
 
     env = dict(os.environ, PYTHON=sys.executable)
     make = ["make", "--no-print-directory", f"PYTHON={sys.executable}"]

@@ -595,3 +595,22 @@ one group's mismatch scaled to zero.
    the sizing checks did not, and the dantenna subcircuit would have been
    unknown there. Fix: the runner loads the diode library at the process's
    corner (70921a0); the pair's operating-point check runs with it.
+3. **The start-up bench stalled on the dantenna diodes** (`signoff sim
+   signoff/lockin.toml startup --corner tt` on 0469c14 ran over 26 minutes
+   without finishing, where release 0.4 took 3). The transient stalls near
+   0.627 us of the 1 us supply ramp, with VDD at about 0.75 V and the gates
+   at about 0.07 V. Our copies of that deck, stopped early, place it: 0.60
+   us ran in 20 s of CPU, 0.65 us had not finished after 600 s, and 0.65 us
+   with dpantenna in place of dantenna ran in 22 s. Cause, as far as the
+   runs show it: the darea card of the kit's dantenna (diodes.lib), whose
+   700 ns transit time sits behind a series resistance of 2.19e5 ohm over
+   the area (about 950 kohm for 0.23 um2). Diagnostic copies outside the
+   project ran 0.65 us in 21 s, as without any diode, with darea's tt or rs
+   set to 0, without darea, with dpantenna (gate as anode, VDD as cathode),
+   or with an off NMOS on each gate. Fix: the kit's dpantenna of the same
+   size on each gate in each pass. The two diodes of a pass share one NWell
+   with an ntap under the VDD joiner, which now runs down to it in both
+   passes. `make antenna` reads 0 errors, the net table stays within 2 % on
+   every pair (gp 79.82 fF, gn 91.53 fF), `signoff run
+   signoff/psd_pair.toml` passes (pair flatness 0.305 dB), and the start-up
+   bench finishes in 170 s of CPU with startup_gain 1.0004.
