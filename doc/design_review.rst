@@ -6,9 +6,11 @@ in it; their findings R1-R9 hold and the plan carries each fix. A second
 review of the plan gave cases C1-C3, and the review of release 0.1 gave
 findings D1-D10; the work on release 0.3 added D11 and D12. The review of
 releases 0.2 and 0.3 gave D13-D18 and that of the plan of release 0.4
-E1-E5; D17, E2 and E3 concern the LO generator of release 0.5. Each row names the test or run of this project that covers
-the finding; where that run is not built yet, the row says so and the item
-stands in ``signoff/pending``.
+E1-E5; D17, E2 and E3 concern the LO generator of release 0.5. The review
+of release 0.4 gave D19-D22, and that of the plan of releases 0.4.1 and 0.5
+E6-E8, which release 0.4.1 takes up. Each row names the test or run of this
+project that covers the finding; where that run is not built yet, the row
+says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -273,12 +275,11 @@ stands in ``signoff/pending``.
        net exchanged for its Q net, so the track order reverses under
        I<->Q and each device's image is its counterpart; nets in phase
        stand side by side in the tail and source channels, with a VSS
-       track between the RF pair's two sides. Every corresponding pair is within 0.03 % in total capacitance and 0.10 % in mapped coupling (``make extract`` on bc429b0).
+       track between the RF pair's two sides. Every corresponding pair is within 0.02 % in total capacitance and 0.10 % in mapped coupling (``make extract`` in the ``.ci/run`` on a clean clone of 8d46460).
      - Rows phase_var (every corner) and phase_var_mc (8 samples):
-       0.144-0.233 % over the corners and at most 0.642 % on the samples
-       (``.ci/run`` on a clean clone of bc429b0), of which about 0.12 % is
-       phase1g's step error with the smooth LO; the tt deck at 10 ps reads
-       0.020 % (doc/failures.md, CI time 5). ``make extract`` prints the
+       0.0126-0.0216 % over the corners and at most 0.637 % on the samples
+       (``.ci/run`` on a clean clone of 8d46460), each within 0.03 % of numerical error
+       (D20). ``make extract`` prints the
        corresponding-net table (``layout/net_table.py``, tested in
        ``tests/test_net_table.py``).
    * - D14
@@ -292,7 +293,7 @@ stands in ``signoff/pending``.
        them (doc/failures.md, CI time 3 and 4); the two configurations run
        side by side. No row's windows, phases, corners, samples or blocks
        changed.
-     - ``.ci/run`` on a clean clone of bc429b0: 195.2 core-minutes and 30.2 minutes of wall (81 % occupancy) against 293 and 48.0; 0.2 minutes over the aim and no room left for release 0.5, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6).
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy), against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3; the 150 core-minutes of release 0.4.1 are missed after three recorded attempts, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6, 8 and 9).
    * - D15
      - The I and Q channels' gain match under mismatch was never simulated
        past the detector: the whole channel's I/Q gain ratio read -0.89 to
@@ -304,7 +305,7 @@ stands in ``signoff/pending``.
        it, the pair under 0.1 % in that bench; every OTA and CMFB tail
        finger and both bias diodes went from 3.6/4 um to 7.2/8 um, four
        times the area at the same W/L.
-     - Row iq_gain_mc: 0.9918 to 1.0120 on the 8 samples (``.ci/run`` on a clean clone of bc429b0). The whole channel's ratio
+     - Row iq_gain_mc: 0.9918 to 1.0120 on the 8 samples (``.ci/run`` on a clean clone of 8d46460). The whole channel's ratio
        (channel deck at tt, phases 0, 90 and 180 on the 8 samples,
        ``sizing/iq_channel.py``, before the pair was redrawn) read -0.76 to
        +1.09 %.
@@ -314,7 +315,7 @@ stands in ``signoff/pending``.
      - moderate (margin)
      - None for the rows. Holding the gain over temperature changes the
        architecture and is scheduled after release 0.6 with its own review.
-     - Row mag_gain at every corner: 0.9275 at ff_hot to 1.0546 (``.ci/run`` on a clean clone of bc429b0).
+     - Row mag_gain at every corner: 0.9281 at ff_hot to 1.0525 (``.ci/run`` on a clean clone of 8d46460).
    * - D17
      - The phase-independent magnitude is shown only with an ideal bench LO;
        on a chip the LO is divided down on chip.
@@ -330,7 +331,7 @@ stands in ``signoff/pending``.
      - The bench is the whole channel with the I biquad's loops broken out:
        lockin_bias fed 10 uA at IBIAS with the process's gain code, the pair
        on IBPSD, both DACs at their codes and the Q biquad.
-     - Row stability at every corner: 68.27 deg worst, at ss_cold (``.ci/run`` on a clean clone of bc429b0); the fault reads 34.3 deg there; fault
+     - Row stability at every corner: 68.27 deg worst, at ss_cold (``.ci/run`` on a clean clone of 8d46460); the fault reads 34.3 deg there; fault
        ``cmfb_miller_small``.
    * - E1
      - The CPU target did not add up: 240 core-minutes at 76 % occupancy
@@ -338,7 +339,7 @@ stands in ``signoff/pending``.
      - serious (CI)
      - At most 200 core-minutes and 30 min of wall on 8 cores for the whole
        of ``.ci/run``, every row, sample and fault counted.
-     - ``.ci/run`` on a clean clone of bc429b0: 195.2 core-minutes and 30.2 minutes of wall (81 % occupancy) against 293 and 48.0; 0.2 minutes over the aim and no room left for release 0.5, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6).
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy), against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3; the 150 core-minutes of release 0.4.1 are missed after three recorded attempts, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6, 8 and 9).
    * - E2
      - The sync of lockin_lo held only from one hold state and outside a
        release race.
@@ -367,3 +368,77 @@ stands in ``signoff/pending``.
        net's coupling to the switching nets, the LO nets mapped I<->Q.
      - The corresponding-net table of ``make extract``; rows phase_var and
        phase_var_mc.
+   * - D19
+     - The drawn pair failed the kit's antenna rules: 240 Ant.b errors on
+       TopMetal1 and TopMetal2 on every finger of the RF pair (gates gp and
+       gn), a metal-to-gate ratio of 266 and 274 against 200, from the C_c
+       MIM plates on those gates; signoff's drc does not run antenna rules
+       on drawn analog cells.
+     - serious
+     - A protection diode on each gate in each pass of the drawing and in
+       the schematic: the kit's dpantenna (0.48 x 0.48 um, NWell to VDD).
+       The kit's dantenna, drawn first, stalled the start-up transient on
+       its model and was replaced (doc/failures.md, antenna item 3).
+       ``make antenna`` runs the kit's deck on every drawn cell in ``make
+       test``; ``psd_pair:drc:antenna`` in ``signoff/pending`` says that
+       signoff's drc leaves antennas out and that ``make antenna`` stands in.
+     - ``make antenna`` in CI: 0 errors on lockin_psd_pair. The planted fault
+       ``antenna_diodes_left_out`` (``tests/test_antenna_fault.py``) reads
+       240 errors in its patched copy. The corresponding-net table stays
+       within 0.02 % with gp 79.82 fF and gn 91.53 fF (``make extract``);
+       pair_flatness 0.30472 dB (``.ci/run`` on a clean clone of 8d46460).
+   * - D20
+     - phase1g measured its own time step: at 20 ps the ss_cold deck read
+       0.2326 % against 0.0253 % at 10 ps, with the 2phi shape of a
+       quadrature error.
+     - moderate
+     - A step of a twelfth of a quarter LO period (20.833 ps), so that every
+       I edge and its Q edge fall on the same places of the time grid, and
+       window, amplitude and phase sources without breakpoints
+       (doc/failures.md, CI time 7).
+     - ``make phase1g-steps`` on 0469c14 (every corner and samples 1 and 2
+       at each, at the step and at half of it): errors 0.0088-0.0279 %, all
+       within 0.03 %. CI's own eleven runs at half their step
+       (``make phase1g-steps STEP_RUNS=...``): errors 0.0074-0.0249 % on all eleven runs of the ``.ci/run`` on a clean clone of 8d46460, each within 0.03 % (``make phase1g-steps STEP_RUNS=...``).
+   * - D21
+     - CI's core-minutes moved by a fifth between machines (163.3 and 195.2
+       for one commit), so release 0.5's LO benches would not fit in 200.
+     - serious
+     - chgtol 1e-13 in the 200 MHz and offset decks, whose truncation test
+       had rejected a fifth of the steps at the LO edges, with steps chosen
+       by their error against a finer run (doc/failures.md, CI time 8); no
+       row's windows, phases, corners, samples or blocks changed.
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall; the wall is met, the 150 core-minutes are missed by 9 after three recorded attempts (doc/failures.md, CI time 6, 8 and 9), and ``ci_budget`` stands in ``signoff/pending`` with that figure. The README states the spread between machines.
+   * - D22
+     - The mag_gain margin at the hot end erodes with each release (0.9275
+       at ff_hot in release 0.4), and a die at -1.8 % would read about 0.911.
+     - moderate
+     - None in this release: a gain held over temperature needs a bias whose
+       gm tracks R_D, planned for a later release with its own review.
+     - Row mag_gain at every corner: 0.9281 at ff_hot, phase 135, to 1.0525 (0.9275 in release 0.4) (``.ci/run`` on a clean clone of 8d46460).
+   * - E6
+     - Brute-force accuracy would break the CPU target: all eleven phase1g
+       runs at 10 ps would cost about 126 core-minutes.
+     - serious
+     - The cure of D20 costs no more than the 20 ps step: phase1g's eleven
+       runs took 55.4 core-minutes in CI (57.2 in release 0.4), so the
+       datasheet's phase_var figures are CI's own, each with its error.
+     - errors 0.0074-0.0249 % on all eleven runs of the ``.ci/run`` on a clean clone of 8d46460, each within 0.03 % (``make phase1g-steps STEP_RUNS=...``); CI's core-minutes (README, CPU time of CI).
+   * - E7
+     - A scalar half-step comparison hides an error at right angles to the
+       true pattern, and f(h) - f(h/2) is 0.75 of an error in h^2.
+     - serious
+     - ``lockin/step_error.py`` takes the largest change of any of the eight
+       window magnitudes (normalised to their mean) and of the complex 2phi
+       component between h and h/2, times 4/3, and prints the common gain
+       change apart.
+     - ``tests/test_step_error.py`` (an error at right angles to a 0.64 %
+       pattern is seen in full); the printout of ``make phase1g-steps``.
+   * - E8
+     - phase1g_lo cannot inherit a cure built on the bench LO's edges.
+     - serious
+     - The cure places no source at the LO pins: the step alone fixes the
+       grid, and a clock at 2 f_LO has its edges every quarter LO period.
+       lockin_lo's edges come some hundred ps after the clock's, so
+       phase1g_lo measures its own error at half its step (release 0.5).
+     - Not built yet (``lo_benches`` in ``signoff/pending``).

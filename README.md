@@ -10,13 +10,16 @@ DACs trim the offsets and a bias mirror with a 4-bit gain trim hands out
 every current. The gain is a ratio of like devices (rppd R_L/R_D in the
 detector, Gm1/Gm3 in the biquad, the trim acting on Gm1 alone), so one trim
 at 1.2 V and 27 C holds over supply and temperature. sg13_lv devices only,
-VDD 1.08-1.32 V, -40..105 C. This is release 0.4: every binding row at
+VDD 1.08-1.32 V, -40..105 C. This is release 0.4.1: every binding row at
 the three corners and on the fixed-seed mismatch samples, the detector pair
-drawn I/Q-symmetric and simulated from its extraction in every bench, the
-I/Q gain match of the two channels under mismatch as a row of its own, a
-Python model of the channel checked against the transistors at every
-corner, the production trim procedure (`make trim`) and a datasheet
-([doc/datasheet.md](doc/datasheet.md)).
+drawn I/Q-symmetric with antenna diodes on its RF gates and simulated from
+its extraction in every bench, the I/Q gain match of the two channels under
+mismatch as a row of its own, a Python model of the channel checked against
+the transistors at every corner, the production trim procedure (`make
+trim`) and a datasheet ([doc/datasheet.md](doc/datasheet.md)). Release
+0.4.1 adds the kit's antenna rules on the drawn pair (`make antenna`),
+brings phase1g's numerical error within 0.03 % and measures it at half the
+step, and cuts CI's CPU time (design review D19-D22, E6-E8).
 
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
@@ -31,10 +34,10 @@ corner, the production trim procedure (`make trim`) and a datasheet
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit bc429b0 with an empty HOME,
-2026-12-23, 8 cores. `signoff run signoff/lockin.toml` ends `SIGNOFF PASS`,
+Run: `.ci/run` on a clean clone of commit 8d46460 with an empty HOME,
+2026-12-24, 8 cores. `signoff run signoff/lockin.toml` ends `SIGNOFF PASS`,
 `signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and CI exits 0 in
-1812 s. Every bench simulates the detector pair from its merged extraction,
+1430 s. Every bench simulates the detector pair from its merged extraction,
 and the other blocks are schematics with estimated wire loads, which is why
 signoff writes "met on the schematic". The model rows come from the model
 (bench `model`), whose parameters come from block runs at the same corner,
@@ -45,59 +48,90 @@ of the first, iq_gain_mc, is a row of the project's configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.0063 | V/V | tt phase=270 | 0.9953 | 1.0063 | met on the schematic |
-| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.9275 | V/V | ff_hot phase=135 | 0.9275 | 1.0546 | met on the schematic |
-| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0321 | mA | tt phase=45 | 2.032 | 2.0321 | met on the schematic |
-| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.23257 | % | ss_cold | 0.14432 | 0.23257 | met on the schematic |
-| the same under mismatch, fixed seeds, at typical | at most 3 | 0.64186 | % | tt sample 5 | 0.09536 | 0.64186 | met on the schematic |
-| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.2985 | dB | tt | 0.2985 | 0.2985 | met on the schematic |
-| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.5995 | mV | tt sample 1 | 0.10191 | 1.5995 | met on the schematic |
-| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.3918 | mV | tt sample 6 | 0.15198 | 1.3918 | met on the schematic |
-| I channel offset referred to input before trim (spread printed) | no limit | 3.8538 | mV | tt, sigma of 8 samples | 3.8538 | 3.8538 | measured on the schematic (stretch) |
-| Q channel offset referred to input before trim (spread printed) | no limit | 4.2402 | mV | tt, sigma of 8 samples | 4.2402 | 4.2402 | measured on the schematic (stretch) |
-| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 1.7169 | % | ss_cold | 1.273 | 1.7169 | met on the schematic |
-| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.60201 | us | ff_hot | 0.51104 | 0.60201 | met on the schematic |
+| whole channel recovers 20 mV at 200 MHz through 50 ohm, each of 8 input phases, at typical | at least 0.9, at most 1.1 | 1.0065 | V/V | tt phase=270 | 0.99689 | 1.0065 | met on the schematic |
+| magnitude gain sqrt(I2+Q2)/Vin at 200 MHz, after trim, 1 us after the carrier starts, 8 phases, extracted detector pair | at least 0.9, at most 1.1 | 0.92812 | V/V | ff_hot phase=135 | 0.92812 | 1.0525 | met on the schematic |
+| VDD current of the whole channel at 1.2 V, 27 C, running at 200 MHz | at most 3.5 | 2.0321 | mA | tt phase=0 | 2.0321 | 2.0321 | met on the schematic |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.021595 | % | ss_cold | 0.012595 | 0.021595 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 3 | 0.63694 | % | tt sample 5 | 0.1692 | 0.63694 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz (max over min), extracted detector pair | at most 1.5 | 0.30472 | dB | tt | 0.30472 | 0.30472 | met on the schematic |
+| I channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.5937 | mV | tt sample 1 | 0.10624 | 1.5937 | met on the schematic |
+| Q channel output offset referred to input, after the offset trim search at 27 C | at most 2 | 1.4001 | mV | tt sample 6 | 0.15227 | 1.4001 | met on the schematic |
+| I channel offset referred to input before trim (spread printed) | no limit | 3.8249 | mV | tt, sigma of 8 samples | 3.8249 | 3.8249 | measured on the schematic (stretch) |
+| Q channel offset referred to input before trim (spread printed) | no limit | 4.231 | mV | tt, sigma of 8 samples | 4.231 | 4.231 | measured on the schematic (stretch) |
+| magnitude gain at 25 mV differential peak against the gain at 2.5 mV, 200 MHz | at most 3 | 1.8535 | % | ss_cold | 0.49586 | 1.8535 | met on the schematic |
+| settling of the magnitude to 1% of the step after a 10 to 25 mV step on a 50 MHz carrier | at most 1 | 0.53559 | us | ff_hot | 0.47396 | 0.53559 | met on the schematic |
 | phase margin of every common-mode feedback loop | at least 60 | 68.273 | deg | ss_cold | 68.273 | 75.784 | met on the schematic |
-| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.93144 | V/V | ff_hot | 0.93144 | 1.0412 | met on the schematic |
-| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 | 3.9657 | % | ss_cold | 1.0837 | 3.9657 | met on the schematic |
-| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 | 0.27265 | dB | ss_cold | 0.14703 | 0.27265 | met on the schematic |
-| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 44.033 | nV/rtHz | tt | 44.033 | 44.033 | missed on the schematic (stretch) |
-| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 | 0.84557 | dB | ss_cold | 0.14703 | 0.84557 | met on the schematic (stretch) |
+| magnitude gain 2 us after a 1 us supply ramp, 20 mV at 200 MHz: the channel powers up into its working state | at least 0.9, at most 1.1 | 0.92554 | V/V | ff_hot | 0.92554 | 1.042 | met on the schematic |
+| model against transistors on magnitude gain at 200 MHz, both made at this corner | at most 5 | 4.0388 | % | ss_cold | 1.1638 | 4.0388 | met on the schematic |
+| magnitude gain flatness 50 MHz to 1 GHz from the model | at most 1.5 | 0.28033 | dB | ss_cold | 0.15319 | 0.28033 | met on the schematic |
+| input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 44.035 | nV/rtHz | tt | 44.035 | 44.035 | missed on the schematic (stretch) |
+| magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 | 0.87567 | dB | ss_cold | 0.15795 | 0.87567 | met on the schematic (stretch) |
 | I/Q ratio of the channels' gain from the detector outputs to the outputs at 100 kHz, process's gain code, fixed seeds, at typical | at least 0.98, at most 1.02 | 1.012 | V/V | tt sample 6 | 0.99177 | 1.012 | met on the schematic |
 
 The drawn pair alone (`signoff/psd_pair.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.2985 | dB | tt | 0.2985 | 0.2985 | met |
+| conversion gain flatness of the extracted detector pair alone, 50 MHz to 1 GHz (max over min), loaded by its offset DACs and biquad inputs, bias from the bench | at most 1.5 | 0.30472 | dB | tt | 0.30472 | 0.30472 | met |
 
-In the same run DRC, LVS and extraction of the pair pass, and the four
-planted faults are caught: `cmfb_miller_small` by stability (34.3 deg at
-ss_cold), `q_vcmref_grounded` by startup (0.608 at ff_hot),
-`cc_typed_small` by flatness_model (4.98 dB at ff_hot, 3.46 dB at ss_cold)
-and `layout_q_lo_swapped` by LVS. gain_error prints both phases: at 0 deg
-and 45 deg it reads 1.005 / 1.273 % at tt, 1.717 / 0.808 % at ss_cold and
-1.304 / 0.408 % at ff_hot, and the row takes the worse. The noise stretch
-row stays unmet at 44.03 nV/rtHz; it is marked out_of_reach in the locked
-limits with its three attempts, stays in `signoff/pending`, is printed and
-gates nothing.
+In the same run DRC, LVS and extraction of the pair pass, the kit's antenna
+rules find no error on it (`make antenna`: lockin_psd_pair 0 errors), and
+the four planted faults are caught: `cmfb_miller_small` by stability (34.3
+deg at ss_cold), `q_vcmref_grounded` by startup (0.596 at ff_hot),
+`cc_typed_small` by flatness_model (4.97 dB at ff_hot, 3.46 dB at ss_cold)
+and `layout_q_lo_swapped` by LVS. `make test` catches the fifth,
+`antenna_diodes_left_out`, in a patched copy (240 antenna errors,
+`tests/test_antenna_fault.py`). gain_error prints both phases: at 0 deg and
+45 deg it reads 1.465 / 1.667 % at tt, 1.853 / 0.937 % at ss_cold and
+0.403 / 0.496 % at ff_hot, and the row takes the worse; about 1 % of each is
+numerical error (the same deck at tt read 0.416 / 0.689 % on 0469c14,
+doc/failures.md, CI time 10). The noise stretch row stays unmet at 44.04
+nV/rtHz; it is marked out_of_reach in the locked limits with its three
+attempts, stays in `signoff/pending`, is printed and gates nothing.
 
-The magnitude variation at 1 GHz reads 0.144-0.233 % over the corners,
-against 0.73-1.00 % on the drawing of release 0.3. Of that reading about
-0.12 % is phase1g's own step error with the smooth LO at 20 ps: the tt deck
-of this run read 0.0196 % at 10 ps and 0.029 % with the former ramp LO
-(runs of the deck outside the sign-off, doc/failures.md, CI time 5), and the
-model's I/Q errors from the pair give 0.004-0.020 % (a gain error of at most
-0.026 % and a quadrature error of at most 0.018 deg). On the 8 samples the
-mismatch reads up to 0.642 % (sample 5). The I/Q gain ratio from the
-detector outputs to the outputs reads 0.9918-1.0120 on the samples, after
-the biquads' tails and bias diodes grew four times in area. The datasheet
+The magnitude variation at 1 GHz reads 0.0126-0.0216 % over the corners
+(0.144-0.233 % in release 0.4, of which about 0.12 % was phase1g's own step
+error). phase1g now steps at 20.833 ps, a twelfth of a quarter LO period, so
+that every I edge and its Q edge fall on the same places of the time grid,
+and its window, amplitude and phase sources have no breakpoints
+(doc/failures.md, CI time 7). Each of the run's eleven phase1g runs was run
+again at half its step (`make phase1g-steps STEP_RUNS=...`, below); the
+error is the largest change of any of the eight window magnitudes and of
+the complex 2phi component, times 4/3 (design review E7):
+
+| run | step, ps | phase_var at h, % | at h/2, % | error, % | window part | 2phi part | common gain h vs h/2, % | CPU at h/2, s | within 0.03 % |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 20.83 | 0.0126 | 0.0169 | 0.0116 | 0.0116 | 0.0034 | -0.0007 | 567 | yes |
+| ss_cold | 20.83 | 0.0216 | 0.0222 | 0.0179 | 0.0179 | 0.0005 | -0.0017 | 546 | yes |
+| tt | 20.83 | 0.0159 | 0.0177 | 0.0100 | 0.0100 | 0.0027 | -0.0099 | 548 | yes |
+| tt_sample_1 | 20.83 | 0.1983 | 0.1992 | 0.0086 | 0.0086 | 0.0040 | -0.0200 | 545 | yes |
+| tt_sample_2 | 20.83 | 0.2404 | 0.2479 | 0.0191 | 0.0191 | 0.0116 | +0.0152 | 536 | yes |
+| tt_sample_3 | 20.83 | 0.2265 | 0.2296 | 0.0217 | 0.0217 | 0.0052 | -0.0013 | 532 | yes |
+| tt_sample_4 | 20.83 | 0.1692 | 0.1675 | 0.0074 | 0.0074 | 0.0051 | -0.0175 | 541 | yes |
+| tt_sample_5 | 20.83 | 0.6369 | 0.6353 | 0.0139 | 0.0139 | 0.0077 | -0.0116 | 562 | yes |
+| tt_sample_6 | 20.83 | 0.2942 | 0.2961 | 0.0249 | 0.0249 | 0.0093 | +0.0023 | 545 | yes |
+| tt_sample_7 | 20.83 | 0.2174 | 0.2200 | 0.0157 | 0.0157 | 0.0036 | -0.0118 | 552 | yes |
+| tt_sample_8 | 20.83 | 0.5147 | 0.5166 | 0.0154 | 0.0154 | 0.0073 | -0.0159 | 573 | yes |
+
+Every run reads within 0.03 %, the largest error 0.0249 % (tt sample 6),
+so CI's figures are as accurate as the runs at half the step, and the
+datasheet prints CI's own. The runs at half the step took 532-573 s of CPU
+each (`python3 -m lockin.step_error --runs
+/tmp/ci041/gorse-lockin/build/signoff/lockin --jobs 8` in the work tree of
+8d46460, after the CI run, 2026-12-24). `make phase1g-steps` on 0469c14, with
+samples 1 and 2 at every corner, read 0.0088-0.0279 %.
+
+The model's I/Q errors, taken from a transient of the pair alone
+(benches/model/pair_tran.sp, whose step error was not measured), give
+0.020-0.055 % (a gain error of at most 0.027 % and a quadrature error of at
+most 0.061 deg). On the 8 samples the mismatch reads up to 0.637 % (sample
+5). The I/Q gain ratio from the detector outputs to the outputs reads
+0.9918-1.0120 on the samples. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) holds the same figures with min, typ
 and max, the model's parameters at each corner and the curves, written by
 `doc/plot_datasheet.py` from this run's build folder. After this run only
-the documents, `signoff/pending` and one comment each of benches/phase1g.sp
-and benches/iq_gain.sp
-changed; pytest was run after them, CI was not.
+the documents and the reasons in `signoff/pending` changed; pytest was run
+after them, CI was not.
 
 ## The drawn detector pair
 
@@ -123,6 +157,28 @@ rail. The cell is 151.0 x 197.0 um (`make layout`, which prints it, on
 the planted fault `layout_q_lo_swapped` (the Q cell's LO gates exchanged on
 one switch pair in both passes of the script) is caught by LVS.
 
+The C_c top plates sit on the RF gates gp and gn, whose metal-to-gate area
+ratio on TopMetal1 and TopMetal2 was 266 and 274 against the kit's 200
+without a protection diode (240 Ant.b errors in release 0.4). Each gate now
+carries a dpantenna (0.48 x 0.48 um, p+ in an NWell tied to VDD) in each
+pass, four in all, drawn below the lower VSS rail with an ntap under the VDD
+joiner; the limit with a diode is 20000. The kit's dantenna, drawn first,
+stalled the start-up transient on its model (doc/failures.md, antenna item
+3). At tt each diode adds 0.229 fF (0.161 fF at 1 GHz) and under 1 aA of
+leakage (`python3 sizing/check_psd_pair.py --corner tt --only op`).
+signoff's DRC leaves antennas out on drawn analog cells, so `make antenna`
+runs the kit's own KLayout deck (run_drc.py, antenna rules only, one thread)
+on every cell that `signoff/*.toml` draws and fails on any error, a missing
+report or an unread count; `make test` runs it. In the CI run:
+
+| drawn cell | antenna errors |
+|---|---|
+| lockin_psd_pair | 0 |
+
+`signoff/pending` keeps the row `psd_pair:drc:antenna` ('tool:'), which
+says that `make antenna` stands in; signoff notes that nothing fails under
+it.
+
 Magic extracts one device per finger. `make extract` runs `signoff extract`
 and `layout/merge_fingers.py`, which merges parallel fingers back into one
 instance and keeps every capacitor; both configurations simulate that
@@ -131,28 +187,30 @@ prints the corresponding nets of the two cells: each net's total
 capacitance and its coupling to the switching nets (LOIP, LOIN, LOQP, LOQN,
 gp, gn, RFP, RFN), where the coupling difference sums |C(I net, s) - C(Q net,
 s')| over the switching nets with the LO nets mapped I<->Q. From `make
-extract` on bc429b0:
+extract` in the CI run on 8d46460:
 
 | pair | total I, fF | total Q, fF | difference | to switching nets I, fF | Q, fF | mapped difference | within 2 % |
 |---|---|---|---|---|---|---|---|
 | LOIP/LOQP | 27.50 | 27.50 | 0.00 % | 7.442 | 7.442 | 0.00 % | yes |
 | LOIN/LOQN | 27.40 | 27.40 | 0.00 % | 12.685 | 12.685 | 0.00 % | yes |
-| IOP/QOP | 73.13 | 73.13 | 0.00 % | 5.796 | 5.797 | 0.01 % | yes |
-| ION/QON | 71.49 | 71.49 | 0.00 % | 5.666 | 5.666 | 0.00 % | yes |
+| IOP/QOP | 73.57 | 73.56 | 0.00 % | 5.670 | 5.670 | 0.01 % | yes |
+| ION/QON | 71.53 | 71.53 | 0.00 % | 5.666 | 5.666 | 0.00 % | yes |
 | ai/aq | 49.82 | 49.82 | 0.00 % | 2.755 | 2.755 | 0.00 % | yes |
 | bi/bq | 54.34 | 54.34 | 0.00 % | 2.739 | 2.739 | 0.00 % | yes |
 | si1/sq1 | 53.55 | 53.55 | 0.00 % | 10.647 | 10.647 | 0.00 % | yes |
-| si2/sq2 | 55.43 | 55.42 | 0.03 % | 14.056 | 14.042 | 0.10 % | yes |
+| si2/sq2 | 56.54 | 56.53 | 0.02 % | 14.056 | 14.042 | 0.10 % | yes |
 
 In release 0.3 LOIP carried 27.5 fF against 35.0-35.6 fF on the other LO
 nets and QON 66.1 against 72.6-73.6 fF. The gates gp and gn, shared by both
-cells, are not a corresponding pair and carry 79 and 91 fF.
+cells, are not a corresponding pair and carry 79.82 and 91.53 fF (79.42
+and 90.96 fF before the diodes; the VDD joiner's longer column added 0.4 fF
+to IOP/QOP and 1.1 fF to si2/sq2, alike on both sides).
 
-| netlist of the pair | nmos | pmos | rppd | cap_cmim | capacitors | ties of floating nets |
-|---|---|---|---|---|---|---|
-| schematic (cells/) | 20 | 2 | 25 | 8 | 0 | 0 |
-| signoff's extraction | 372 | 8 | 33 | 8 | 504 | 33 |
-| merged (simulated) | 20 | 2 | 33 | 8 | 504 | 33 |
+| netlist of the pair | nmos | pmos | rppd | cap_cmim | dpantenna | capacitors | ties of floating nets |
+|---|---|---|---|---|---|---|---|
+| schematic (cells/) | 20 | 2 | 25 | 8 | 4 | 0 | 0 |
+| signoff's extraction | 372 | 8 | 33 | 8 | 4 | 499 | 33 |
+| merged (simulated) | 20 | 2 | 33 | 8 | 4 | 499 | 33 |
 
 The eight more rppd are the dummies, tied to the rails.
 
@@ -218,7 +276,11 @@ pre-trim run, five search runs, four gain trials each with its zero-input
 run, and the two verification runs. The codes are those of release 0.3.
 An earlier `make trim` on the first symmetric drawing (93ad42e, whose pair
 flatness had risen to 0.67 dB, doc/failures.md) gave ff code 12 with the
-other codes the same; it was not recorded.
+other codes the same; it was not recorded. `make trim` was not run again
+for release 0.4.1: the pair's antenna diodes and the offset and channel
+decks' steps (chgtol 1e-13, doc/failures.md, CI time 8) changed since
+d0d1312, and the trimmed channel of the CI run reads 0.9969-1.0065 at tt
+with these codes.
 
 The nominal channel has almost no offset of its own (about 50 uV against a
 DAC step of about 1.8 mV), so every process keeps the zero code 15. The
@@ -246,6 +308,7 @@ the sign-off (schematics; each line names the command that made it, run on
 | detector pair | simulated / formula (4/pi)(R_L/R_D)x/(1+x), x from simulated gm (R1) | 1.005 (x = 3.81) | same |
 | detector pair | flatness 50 MHz - 1 GHz | 0.131 dB | same |
 | detector pair | supply current, LO at 200 MHz | 1.239 mA | same |
+| detector pair | one antenna diode (dpantenna 0.48 x 0.48 um) at the gates' bias: capacitance at 1 MHz / 1 GHz; leakage at tt / ff_hot | 0.229 / 0.161 fF; 0.08 aA / 1.16 fA | `python3 sizing/check_psd_pair.py --corner tt --only op` and `--corner ff_hot` on 0deb114 (benches/block/antenna_diode.sp) |
 | biquad | DC gain at gain code 8 / -3 dB frequency / Q | 2.764 / 2.017 MHz / 0.7276 | `python3 sizing/check_biquad.py tt` (its ac bench benches/block/biquad_ac.sp) on 7efa40e, with the tails and bias diodes at 7.2/8 um |
 | biquad | gain at codes 0 and 15 | -13.2 % / +10.7 % | same |
 | biquad, DAC, bias | I/Q gain ratio share of each device group, rms over 8 samples, tails and diodes at 3.6/4 um | bias diodes 0.82 %, OTA tails 0.41 %, lockin_bias 0.33 %, CMFB 0.21 %, pair sources and DACs under 0.1 % | `python3 sizing/iq_contributors.py` on 06792ec's parent cells |
@@ -270,62 +333,82 @@ run again for release 0.4.
 
 ## CPU time of CI
 
-From the same run: 1812 s (30.2 min) of wall time and 195.2 core-minutes
-(user 11657 s, system 53 s, the children of `.ci/run` as `times` prints
-them), an occupancy of 81 % (core-minutes over 8 x wall minutes). Release
-0.3 took 293 core-minutes in 48.0 minutes. The minutes of each bench are the
-spans of its run folders (`python3 lockin/run_times.py build/signoff/NAME`,
-printed by CI), with eight runs at once on the 8 cores:
+From the same run (clean clone of 8d46460, 8 cores, 2026-12-24): 1430 s
+(23.8 min) of wall time and 159.0 core-minutes (user 9487 s, system 51 s,
+the children of `.ci/run` as `times` prints them), an occupancy of 83 %
+(core-minutes over 8 x wall minutes). Release 0.4 took 195.2 core-minutes
+in 30.2 minutes and release 0.3 293 in 48.0. The minutes of each bench are
+the spans of its run folders (`python3 lockin/run_times.py
+build/signoff/NAME`, printed by CI), with eight runs at once on the 8 cores,
+so they include time spent waiting for a core; release 0.4's are beside
+them:
 
-| bench | runs | core-minutes | longest run, minutes |
-|---|---|---|---|
-| offset | 8 | 59.7 | 10.1 |
-| phase1g | 11 | 57.2 | 5.5 |
-| channel | 24 | 26.8 | 1.3 |
-| gain_error | 3 | 17.8 | 6.0 |
-| startup | 3 | 8.5 | 3.0 |
-| model | 3 | 5.9 | 2.0 |
-| settling | 3 | 3.2 | 1.1 |
-| flatness | 1 | 2.5 | 2.5 |
-| pair_flatness (psd_pair) | 1 | 2.6 | 2.6 |
-| iq_gain, stability, noise | 12 | 0.7 | 0.1 |
-| all benches | 69 | 184.8 | |
+| bench | runs | core-minutes | longest run, minutes | release 0.4 |
+|---|---|---|---|---|
+| phase1g | 11 | 55.4 | 5.5 | 57.2 |
+| offset | 8 | 35.8 | 6.4 | 59.7 |
+| channel | 24 | 27.6 | 1.3 | 26.8 |
+| gain_error | 3 | 11.3 | 3.9 | 17.8 |
+| startup | 3 | 6.1 | 2.3 | 8.5 |
+| model | 3 | 5.4 | 1.9 | 5.9 |
+| settling | 3 | 3.2 | 1.2 | 3.2 |
+| pair_flatness (psd_pair) | 1 | 3.2 | 3.2 | 2.6 |
+| flatness | 1 | 2.2 | 2.2 | 2.5 |
+| iq_gain, stability, noise | 12 | 0.7 | 0.1 | 0.7 |
+| all benches | 69 | 150.9 | | 184.8 |
 
-The spec check of lockin took 24.0 min and its three faults 5.6 min after
+The spec check of lockin took 19.0 min and its three faults 3.9 min after
 it (each reruns its row at that row's corners; `cc_typed_small` also redraws
-and extracts the pair); psd_pair (3.0 min, its checks' seconds summed) ran beside lockin. The cuts:
-the bench LO has smooth edges and no breakpoints, every transient deck
-uses KLU, the 1 GHz runs have step limits of 20 ps (phase1g) and 25 ps, and
-the two configurations run side by side; no row's windows, phases,
-corners, samples or blocks changed. CPU time fits the 200 core-minutes,
-but the wall is 0.2 minutes over the 30 minute aim, and nothing is left for
-the about 40 core-minutes of the LO generator's benches in release 0.5.
-This is the first recorded attempt (doc/failures.md, CI time 6), and
-`ci_budget` stands in `signoff/pending`.
+and extracts the pair); psd_pair (3.6 min, its checks' seconds summed) ran
+beside lockin; the tests, `make antenna` (4.3 s of CPU) and `make extract`
+ran before them. The cuts of this release (doc/failures.md, CI time 8):
+chgtol 1e-13 in the channel, gain_error, start-up and offset decks, where
+the default's truncation test had rejected a fifth of the steps at the LO
+edges, with steps chosen by their error against finer runs: the channel
+keeps 100 ps (within 0.20 % of 50 ps), gain_error and start-up take 150 ps,
+the offset decks 150 ps and 42 ps at 1 GHz (trimmed offsets within 6 uV).
+phase1g's accurate step costs no more than the old one. No row's windows,
+phases, corners, samples or blocks changed.
+
+The wall is met; the 150 core-minutes that release 0.4.1 aimed at are
+missed by 9. This is attempt 2; attempt 3 measured the next cuts bench by
+bench, and each costs accuracy: phase1g, 35 % of the run, is held by its
+0.03 % error, and the channel at 150 ps saves about 5 core-minutes at up to
+0.74 % of error (doc/failures.md, CI time 9). `ci_budget` stays in
+`signoff/pending` with 159.0 core-minutes. The same commit of release 0.4
+took 163.3 core-minutes on the review's machine and 195.2 on the project's,
+so a figure here may read about a fifth lower or higher on another machine
+(D21); 159 core-minutes are about 80 minutes on 2 cores at full occupancy,
+inside CI's 120. Release 0.5's LO benches (about 50 core-minutes) would
+bring the run to about 209, over the 200 of architecture section 5.
 
 ### What was run and what was not
 
-- Run: `.ci/run` on a clean clone of bc429b0 with an empty HOME, which
-  runs the tests, prints `signoff/pending`, runs `signoff run` on
-  `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on the 8
-  mismatch samples, the pair from its merged extraction, the model at each
-  corner, three faults) and on `signoff/psd_pair.toml` (DRC, LVS,
+- Run: `.ci/run` on a clean clone of 8d46460 with an empty HOME, which
+  runs the tests, `make antenna`, prints `signoff/pending`, runs `signoff
+  run` on `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on
+  the 8 mismatch samples, the pair from its merged extraction, the model at
+  each corner, three faults) and on `signoff/psd_pair.toml` (DRC, LVS,
   extraction, pair_flatness at tt, the layout fault), then `make
-  datasheet`. Outside CI: `make trim` in the work tree of d0d1312 (the
-  codes that every bench reads; the trim code and the cells have not
-  changed since), the phase1g deck of the CI run at tt with other steps and
-  LO (doc/failures.md, CI time 5), single-bench runs of the smooth LO's
-  steps on release 0.3's netlists (CI time 3 and 4), the I/Q gain studies
-  (`sizing/iq_contributors.py`, `sizing/iq_split.py`, `sizing/iq_channel.py`
-  on the biquad's branch before the pair was redrawn), the stability
-  bench's fault at every corner on a patched copy, and `python3
-  sizing/check_biquad.py tt`.
-- Not run for release 0.4: the crossing runs (`make crossings`), the R5 LO
-  crossing run (its script now edits the smooth LO), the other block sizing
-  checks, a layout of the biquad, DAC and bias (their schematics carry
-  estimated wire loads), antenna and density rules (signoff does not run
-  them on this cell), and the whole channel's I/Q gain ratio on the samples
-  with the redrawn pair.
+  datasheet`. After it, outside CI: the run's eleven phase1g runs at half
+  their step (`make phase1g-steps STEP_RUNS=...`, the table above).
+  Before it, outside CI: `make phase1g-steps` on 0469c14 (the pair with
+  dantenna; every corner and samples 1 and 2 of each at h and h/2, errors
+  0.0088-0.0279 %), the phase1g deck at other steps (doc/failures.md, CI
+  time 7), single-bench runs of the channel, gain_error, start-up and
+  offset decks at other steps and chgtol (CI time 8 and 9), diagnostic
+  copies of the start-up deck with the diode models changed (antenna item
+  3), `python3 sizing/check_psd_pair.py --only op` at tt and ff_hot, and
+  the pair's sign-off and the start-up and channel benches at tt on the
+  dpantenna drawing. `make trim` ran in the work tree of d0d1312 (release
+  0.4) and was not run again.
+- Not run for release 0.4.1: the crossing runs (`make crossings`, last run
+  on release 0.3's pair), the R5 LO crossing run (its script now edits the
+  smooth LO), the other block sizing checks, a layout of the biquad, DAC
+  and bias (their schematics carry estimated wire loads), density rules
+  (signoff does not run them on this cell), the step error of the model's
+  pair transient (benches/model/pair_tran.sp) and of the 200 MHz benches at
+  the other corners.
 - The redrawn pair keeps R_L, R_D and C_1 in one column per cell (I at the
   west, Q at the east) with dummies, no longer interleaved between the
   cells as in release 0.3; each cell's R_L and R_D stand side by side, so a
@@ -335,14 +418,16 @@ This is the first recorded attempt (doc/failures.md, CI time 6), and
   .noise with static switches (ngspice has no periodic noise analysis),
   referred as R8 says; the noise row is a stretch row and gates nothing.
   The per-bench minutes above are spans of run folders, not measured CPU
-  time.
-- The IP has no logic in releases 0.1-0.4: the trim codes are static
+  time. gain_error's figure carries about 1 % of numerical error
+  (doc/failures.md, CI time 10).
+- The IP has no logic in releases 0.1-0.4.1: the trim codes are static
   inputs from the host's trim register, so no logic fault and no logic flow
   apply.
 - Everything still open is in `signoff/pending`, which CI prints: the
-  noise stretch row, the CI budget (`ci_budget`), phase1g's step error
-  (`phase1g_step`) and the parts of release 0.5 (`lockin_lo`,
-  `lockin_top_lo`, `lo_benches`, `lo_faults`).
+  noise stretch row, the CI budget (`ci_budget`), the antenna rules that
+  `make antenna` runs in place of signoff (`psd_pair:drc:antenna`) and the
+  parts of release 0.5 (`lockin_lo`, `lockin_top_lo`, `lo_benches`,
+  `lo_faults`).
 
 ## Commands
 
@@ -352,7 +437,7 @@ This is the first recorded attempt (doc/failures.md, CI time 6), and
   needs and calls it): the project's own tests (pytest), the list of open
   items `signoff/pending`, `signoff run` on each configuration in
   `signoff/` (the two side by side, each log printed after both), then
-  `make datasheet`.
+  `make datasheet`. It runs `make antenna` after the tests.
 - `make datasheet` writes the datasheet's tables and curves
   (`doc/plot_datasheet.py`) from the last `signoff run` in build/signoff.
 - `make trim` trims every process on the extracted pair and records the
@@ -360,6 +445,14 @@ This is the first recorded attempt (doc/failures.md, CI time 6), and
   `trim/codes.inc` from `trim/codes.toml`.
 - `make tables` rebuilds the gm/ID tables; `make blocks` runs each block's
   sizing check at typical outside the sign-off.
+- `make antenna` runs the kit's antenna rules on every drawn cell and
+  prints the errors of each (any error, a missing report or an unread count
+  fails).
+- `make phase1g-steps` runs phase1g at every corner and on samples 1 and 2
+  of each, at its step and at half of it, and prints the numerical error of
+  each run (outside CI, `STEP_JOBS` runs at once, 8 by default; on
+  0469c14 about 45 core-minutes at the step and 83 at half of it); with `STEP_RUNS=build/signoff/lockin` it reruns that
+  sign-off's own phase1g runs at half their step instead.
 - `make layout` draws the detector pair, `make extract` extracts it,
   merges its fingers and prints the table of corresponding nets (the
   sign-off targets depend on it), and
@@ -372,7 +465,8 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict li
 failed is on the pending list `signoff/pending`, which CI prints. In this
 release both configurations end SIGNOFF PASS; the pending list holds the
 noise stretch row, which signoff prints and does not gate, the CI budget,
-phase1g's step error and the parts of release 0.5.
+the antenna rules that `make antenna` runs ('tool:') and the parts of
+release 0.5.
 
 ## Layout of the repository
 

@@ -356,6 +356,71 @@ trim/codes.inc.
    period, so the LO generator's I and Q edges, which come from alternate
    clock edges, keep the same places on the grid in phase1g_lo too.
 
+8. **Attempt 2 at the budget: the truncation test rejected a fifth of the
+   steps of the 200 MHz decks** (channel, gain_error, startup and offset at
+   tt, `signoff sim signoff/lockin.toml BENCH --corner tt` on 0469c14 with
+   the decks edited, outside the sign-off, 2026-12-24). At the default
+   chgtol (1e-14) the test on charges of a few fC cut the step at every LO
+   edge (the channel deck at tt, phase 0: 14,415 timepoints and 3,182
+   rejected in 56 s, against 10,551 and 2 in 46 s with chgtol 1e-13, both
+   at 100 ps), so the cost followed the edges and hardly the step limit: the
+   channel at 150 ps and 200 ps cost as much as at 100 ps. With chgtol 1e-13
+   the step stays at its limit, and the LO edges (30 ps, 20-80 %) are
+   resolved only as far as the limit allows. Channel at tt, the eight
+   phases against the default at 50 ps: the 0.4 deck (default, 100 ps)
+   within 0.32 %; chgtol 1e-13 at 100 ps within 0.20 %, at 150 ps 0.74 %
+   off, at 156.25 ps (a 32nd of the period, so every edge fell on the same
+   place of the grid) 1.27 % off. CPU of phases 0 and 90, the decks side by
+   side: 123 s at the default and 100 ps, 98 s with chgtol 1e-13 at 100 ps,
+   77 s at 150 ps. The channel keeps 100 ps with chgtol 1e-13. gain_error
+   is a difference of two gains: at tt it read 1.063 / 0.225 % (0 / 45 deg)
+   at the default and 50 ps, 0.416 / 0.689 % with chgtol 1e-13 at 150 ps
+   (181 s against 366 s of CPU), and 1.005 / 1.273 % in the CI run of
+   release 0.4 at 100 ps, so its figure carries about 1 % of numerical
+   error at any of these steps, against its 3 % row; it takes 150 ps. The
+   offset decks at zero input: chgtol 1e-13 with 150 ps and 42 ps at 1 GHz
+   read the trimmed figures of tt samples 1 and 2 within 6 uV and the
+   pre-trim ones within 29 uV of the 0.4 deck, in 402 s of CPU against
+   642 s; steps of a whole fraction of the LO period (156.25 ps, 41.7 ps)
+   moved the pre-trim figures by up to 0.33 mV, as the channel's 156.25 ps
+   did. The start-up deck takes 150 ps: its row asks whether both channels
+   come up (a dead one reads 0.71); at tt it read 0.99879 in 101 s of CPU
+   against 1.0004 in 170 s at the default and 100 ps (on the pair with
+   dpantenna, antenna item 3). Result: `.ci/run` on a clean clone of
+   8d46460 with an empty HOME, 8 cores, 2026-12-24, took 1430 s (23.8 min)
+   of wall and 159.0 core-minutes (user 9487 s, system 51 s), an occupancy
+   of 83 %: offset 35.8 (59.7 in attempt 1), gain_error 11.3 (17.8),
+   startup 6.1 (8.5), phase1g 55.4 (57.2), channel 27.6 (26.8) minutes of
+   run-folder spans; the wall is met, the 150 core-minutes are missed by 9.
+9. **Attempt 3: the next cuts, each measured on its bench, cost accuracy**
+   (single-bench runs outside the sign-off, 2026-12-24; no third CI run was
+   made). phase1g is 55.4 of the 159.0 core-minutes and is held by its
+   0.03 % accuracy (E6): the next step of the cure's family, 25 ps (ten to
+   a quarter period), read an error of 0.042 %, and 22.73 ps saved no CPU
+   (item 7). The channel with chgtol 1e-13 at 150 ps saves about a fifth
+   of its CPU, some 5 core-minutes, but reads up to 0.74 % off (item 8),
+   against the 2.75 % that the mag_gain row has left at ff_hot (D22).
+   The default chgtol with 150 ps or 200 ps saved nothing (item 8, and
+   item 4). Steps of a whole fraction of the LO period moved the channel by
+   1.27 % and the offsets by 0.33 mV. The remaining runs (model, settling,
+   flatness, the faults and psd_pair's checks, about 20 core-minutes
+   together) hold no cut of 9 core-minutes. Not fixed: the run stays at
+   159.0 core-minutes; `ci_budget` stays in `signoff/pending` with that
+   figure. With release 0.5's about 50 core-minutes the run would take
+   about 209 against 200, so release 0.5 needs a cheaper accurate phase1g
+   (or phase1g_lo) or a decision on the budget by the specification's owner.
+10. **gain_error's figure is mostly numerical error** (the runs of item 8
+   and the CI run of attempt 2). The same deck at tt (chgtol 1e-13, 150 ps)
+   read 0.416 / 0.689 % (0 / 45 deg) on 0469c14 and 1.465 / 1.667 % in the
+   CI run on 8d46460, whose pair differs only by its antenna diodes; the
+   default chgtol at 50 ps read 1.063 / 0.225 %. The figure is the
+   difference between the gains at 25 mV and at 2.5 mV, and at 2.5 mV an
+   error of some 25 uV in the averaged outputs is 1 %. The row (3 %) is
+   met with about 1 % of this error at every step tried. Not fixed in this
+   release: a measurement that holds the small-signal run's error under
+   0.1 % (for example both amplitudes in one run on one time grid) is left
+   for a later release.
+
 ## Offset trim (bench offset)
 
 1. **offset_i missed by 1 %: 2.026 mV against 2 mV, tt mismatch sample 6**
