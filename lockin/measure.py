@@ -83,9 +83,14 @@ def phase_harmonic_pct(mags, order=2):
         raise MeasureError(f"the {order}phi component needs more than {2 * order} finite magnitudes")
     if np.min(m) <= 0:
         raise MeasureError("a magnitude is zero or negative: a dead channel, not a variation")
+    return float(abs(phase_harmonic(m, order)))
+
+
+def phase_harmonic(mags, order=2):
+    """The magnitudes' complex component at order x the input phase, in % of their mean."""
+    m = np.asarray(mags, dtype=float)
     phi = 2.0 * np.pi * np.arange(m.size) / m.size
-    c = 2.0 / m.size * np.sum(m * np.exp(-1j * order * phi))
-    return float(100.0 * abs(c) / np.mean(m))
+    return complex(100.0 * 2.0 / m.size * np.sum(m * np.exp(-1j * order * phi)) / np.mean(m))
 
 
 def flatness_db(mags):

@@ -49,9 +49,7 @@ def pattern(mags):
     if x.ndim != 1 or x.size != 8 or not np.all(np.isfinite(x)) or np.min(x) <= 0:
         raise m.MeasureError("a step comparison needs eight positive finite magnitudes")
     mean = float(np.mean(x))
-    phi = 2.0 * np.pi * np.arange(x.size) / x.size
-    second = 100.0 * 2.0 / x.size * np.sum(x * np.exp(-2j * phi)) / mean
-    return 100.0 * (x / mean - 1.0), second, mean
+    return 100.0 * (x / mean - 1.0), m.phase_harmonic(x, 2), mean
 
 
 def compare(mags_h, mags_half):
@@ -100,7 +98,13 @@ def run_folders(signoff_dir):
     return runs, spiceinit
 
 
-def sweep(out, jobs, corners, samples, runs_of=None):
+def reused(target):
+    if not (target / "phase1g.txt").is_file():
+        raise StepError(f"{target} holds no run at half the step to reuse")
+    return spice_number(TRAN.findall((target / "run.sp").read_text())[0][0]) * 2, float("nan")
+
+
+def sweep(out, jobs, corners, samples, runs_of=None, reuse=False):
     out = Path(out)
     if runs_of is None:
         cmd = ["signoff", "sim", "signoff/lockin.toml", "phase1g", "--corner", corners,
@@ -110,26 +114,59 @@ def sweep(out, jobs, corners, samples, runs_of=None):
             raise StepError("signoff sim of phase1g failed")
         runs_of = out / "step"
     runs, spiceinit = run_folders(runs_of)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = list(pool.map(lambda r: run_half(r, out / "half" / r.name, spiceinit), runs))
+    if reuse:
+        done = [reused(out / "half" / r.name) for r in runs]
+    else:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            done = list(pool.map(lambda r: run_half(r, out / "half" / r.name, spiceinit), runs))
     rows = []
     for run, (step, cpu) in zip(runs, done):
         mags_h, var_h = figures(run)
         mags_2, var_2 = figures(out / "half" / run.name)
-        rows.append((run.name, step, var_h, var_2, compare(mags_h, mags_2), cpu))
+        rows.append((run.name, step, var_h, var_2, compare(mags_h, mags_2), cpu, mags_h, mags_2))
     return rows
 
 
-def report(rows):
-    print("| run | step, ps | phase_var at h, % | at h/2, % | error, % | window part | 2phi part | common gain h vs h/2, % | CPU at h/2, s | within 0.03 % |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
-    worst = 0.0
-    for name, step, var_h, var_2, err, cpu in rows:
-        worst = max(worst, err["error_pct"])
+def summary(rows):
+    lines = ["| run | step, ps | phase_var at h, % | at h/2, % | error, % | window part | 2phi part | common gain h vs h/2, % | CPU at h/2, s | within 0.03 % |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, step, var_h, var_2, err, cpu, _, _ in rows:
         ok = "yes" if err["error_pct"] <= LIMIT_PCT else "no"
-        print(f"| {name} | {step * 1e12:.4g} | {var_h:.4f} | {var_2:.4f} | {err['error_pct']:.4f} | "
-              f"{err['window_error_pct']:.4f} | {err['twophi_error_pct']:.4f} | {err['gain_change_pct']:+.4f} | {cpu:.0f} | {ok} |")
+        cpu_text = f"{cpu:.0f}" if np.isfinite(cpu) else "-"
+        lines.append(f"| {name} | {step * 1e12:.4g} | {var_h:.4f} | {var_2:.4f} | {err['error_pct']:.4f} | "
+                     f"{err['window_error_pct']:.4f} | {err['twophi_error_pct']:.4f} | {err['gain_change_pct']:+.4f} | "
+                     f"{cpu_text} | {ok} |")
+    return lines
+
+
+# EACH WINDOW'S MAGNITUDE AT h AND h/2
+def windows(rows):
+    lines = ["| run | | " + " | ".join(f"{45 * k} deg" for k in range(8)) + " |",
+             "|---|---|" + "---|" * 8]
+    for name, _, _, _, _, _, mags_h, mags_2 in rows:
+        dev_h, _, _ = pattern(mags_h)
+        dev_2, _, _ = pattern(mags_2)
+        lines.append(f"| {name} | at h, V/V | " + " | ".join(f"{v:.6f}" for v in mags_h) + " |")
+        lines.append(f"| | at h/2, V/V | " + " | ".join(f"{v:.6f}" for v in mags_2) + " |")
+        lines.append(f"| | change re mean, % | " + " | ".join(f"{a - b:+.4f}" for a, b in zip(dev_h, dev_2)) + " |")
+    return lines
+
+
+def report(rows, markdown=None, label=""):
+    table, per_window = summary(rows), windows(rows)
+    print("\n".join(table))
+    print()
+    print("\n".join(per_window))
+    worst = max(r[4]["error_pct"] for r in rows)
     print(f"step_error_pct = {worst:.6g}")
+    if markdown:
+        text = ["<!-- written by python3 -m lockin.step_error; do not edit -->",
+                "# phase1g at its step and at half of it", "",
+                f"Run: {label}. The error is the largest change of a window's magnitude re the",
+                "mean of the eight, or of their complex 2phi component, between h and h/2, times 4/3.", "",
+                *table, "", "Each window's magnitude (input phase 0 to 315 deg) at h and at h/2:", "",
+                *per_window, "", f"Largest error: {worst:.4f} %.", ""]
+        Path(markdown).write_text("\n".join(text))
     return worst
 
 
@@ -141,17 +178,21 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=2)
     ap.add_argument("--compare", nargs=2, metavar=("DIR_H", "DIR_HALF"))
     ap.add_argument("--runs", metavar="SIGNOFF_DIR", help="the phase1g runs of a sign-off folder, at half their step")
+    ap.add_argument("--reuse", action="store_true", help="read the runs at half the step already in OUT/half")
+    ap.add_argument("--markdown", metavar="FILE", help="both tables, for the documents")
+    ap.add_argument("--label", default="", help="the run that the tables name")
     a = ap.parse_args(argv)
     try:
         if a.compare:
             (mags_h, var_h), (mags_2, var_2) = figures(a.compare[0]), figures(a.compare[1])
-            rows = [(Path(a.compare[0]).name, float("nan"), var_h, var_2, compare(mags_h, mags_2), float("nan"))]
+            rows = [(Path(a.compare[0]).name, float("nan"), var_h, var_2, compare(mags_h, mags_2), float("nan"),
+                     mags_h, mags_2)]
         else:
-            rows = sweep(a.out, a.jobs, a.corners, a.samples, a.runs)
+            rows = sweep(a.out, a.jobs, a.corners, a.samples, a.runs, a.reuse)
     except (StepError, m.MeasureError, OSError) as exc:
         print(f"lockin.step_error: {exc}", file=sys.stderr)
         return 1
-    worst = report(rows)
+    worst = report(rows, a.markdown, a.label)
     return 0 if worst <= LIMIT_PCT else 3
 
 

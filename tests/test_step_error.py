@@ -92,3 +92,18 @@ def test_signoff_folder_without_runs_or_init_fails(tmp_path, leave_out):
         (tmp_path / "spice" / ".spiceinit").write_text("* init\n")
     with pytest.raises(se.StepError):
         se.run_folders(tmp_path)
+
+
+def test_each_window_printed_at_both_steps(tmp_path):
+    mags_h = two_phi(0.02)
+    mags_2 = mags_h.copy()
+    mags_2[3] *= 1.0003
+    row = ("tt", 20.8e-12, 0.02, 0.02, se.compare(mags_h, mags_2), 500.0, mags_h, mags_2)
+    lines = se.windows([row])
+    assert len(lines) == 2 + 3
+    change = lines[-1].split("|")[3:11]
+    assert max(abs(float(c)) for c in change) == pytest.approx(0.03 * 7 / 8, abs=2e-4)
+    worst = se.report([row], tmp_path / "steps.md", "a test run")
+    text = (tmp_path / "steps.md").read_text()
+    assert worst == pytest.approx(4 / 3 * 0.03 * 7 / 8, rel=1e-2)
+    assert "Run: a test run." in text and text.count("| tt |") == 2
