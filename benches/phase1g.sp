@@ -13,7 +13,9 @@
 * The window number, amplitude and phase change without breakpoints: a
 * breakpoint restarts the step and moves the time grid against the LO
 * edges, differently in each window. Phase and amplitude move as tanh steps
-* of 0.2 ns, well inside each window's 30 ns of settling.
+* of 0.2 ns, well inside each window's 30 ns of settling. Each step is centred
+* on a window's end, and the outputs' pole (R_L C_1, about 4 ns) keeps its
+* early tail out of the ending window's average (estimate: under 0.001 %).
 .param tr_win = 0.2n
 bwin win 0 v = min(floor(time/tw), 8)
 bamp amp 0 v = 12.5m*(1 + tanh((time - tw)/tr_win))

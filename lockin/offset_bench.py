@@ -81,8 +81,8 @@ def time_step(f_lo):
     # chgtol 1e-13 in the deck keeps the step at this limit on the LO edges. 150 ps, and
     # 42 ps at 1 GHz, fall unevenly on the LO period: steps of a whole fraction of it
     # (156.25 ps, 41.7 ps) moved the pre-trim figures by up to 0.33 mV. At tt samples 1 and 2
-    # the trimmed figures read within 6 uV, the pre-trim within 29 uV, of the default
-    # chgtol at 100 ps and 25 ps (doc/failures.md, CI time 8)
+    # the trimmed figures moved by at most 9 uV at half these steps, the pre-trim by 33 uV
+    # (doc/failures.md, CI time 8)
     return min(150e-12, 0.042 / f_lo)
 
 

@@ -119,7 +119,23 @@ datasheet prints CI's own. The runs at half the step took 532-573 s of CPU
 each (`python3 -m lockin.step_error --runs
 /tmp/ci041/gorse-lockin/build/signoff/lockin --jobs 8` in the work tree of
 8d46460, after the CI run, 2026-12-24). `make phase1g-steps` on 0469c14, with
-samples 1 and 2 at every corner, read 0.0088-0.0279 %.
+samples 1 and 2 at every corner, read 0.0088-0.0279 %. Each window's
+magnitude at h and at h/2 for every one of the eleven runs, with its change,
+is in [doc/phase1g_steps.md](doc/phase1g_steps.md), written by
+`python3 -m lockin.step_error --runs ... --reuse --markdown
+doc/phase1g_steps.md` from the same runs; the largest change of a window
+re the mean of the eight is 0.0187 % (tt sample 6, 180 deg), times 4/3 the
+0.0249 % above.
+
+The other 1 GHz transients state theirs against half their step as well
+(single-bench runs outside CI, 2026-12-24). The flatness decks step at
+25 ps: pair_flatness read 0.29787 dB at 12.5 ps against the run's 0.30472
+dB, an error of about 0.009 dB (`signoff sim signoff/psd_pair.toml
+pair_flatness --corner tt` on a copy of the tree of 060dd8b with the step
+halved, 250 s of CPU). The offset bench's 1 GHz check steps at 42 ps: at
+half its steps the trimmed offsets of tt samples 1 and 2 moved by at most
+8.8 uV, about 12 uV of error (doc/failures.md, CI time 8). The model's pair
+transient (benches/model/pair_tran.sp, 25 ps) was not measured again.
 
 The model's I/Q errors, taken from a transient of the pair alone
 (benches/model/pair_tran.sp, whose step error was not measured), give
@@ -340,22 +356,24 @@ the children of `.ci/run` as `times` prints them), an occupancy of 83 %
 in 30.2 minutes and release 0.3 293 in 48.0. The minutes of each bench are
 the spans of its run folders (`python3 lockin/run_times.py
 build/signoff/NAME`, printed by CI), with eight runs at once on the 8 cores,
-so they include time spent waiting for a core; release 0.4's are beside
-them:
+so they include time spent waiting for a core. A bench's span runs from its
+first run's start to its last run's end, and the cores it held on average
+are its core-minutes over that span (the benches overlap in time); release
+0.4's core-minutes are beside them:
 
-| bench | runs | core-minutes | longest run, minutes | release 0.4 |
-|---|---|---|---|---|
-| phase1g | 11 | 55.4 | 5.5 | 57.2 |
-| offset | 8 | 35.8 | 6.4 | 59.7 |
-| channel | 24 | 27.6 | 1.3 | 26.8 |
-| gain_error | 3 | 11.3 | 3.9 | 17.8 |
-| startup | 3 | 6.1 | 2.3 | 8.5 |
-| model | 3 | 5.4 | 1.9 | 5.9 |
-| settling | 3 | 3.2 | 1.2 | 3.2 |
-| pair_flatness (psd_pair) | 1 | 3.2 | 3.2 | 2.6 |
-| flatness | 1 | 2.2 | 2.2 | 2.5 |
-| iq_gain, stability, noise | 12 | 0.7 | 0.1 | 0.7 |
-| all benches | 69 | 150.9 | | 184.8 |
+| bench | runs | core-minutes | longest run, minutes | bench's span in the run, minutes | cores it held on average | release 0.4, core-minutes |
+|---|---|---|---|---|---|---|
+| phase1g | 11 | 55.4 | 5.5 | 9.9 | 5.6 | 57.2 |
+| offset | 8 | 35.8 | 6.4 | 9.9 | 3.6 | 59.7 |
+| channel | 24 | 27.6 | 1.3 | 3.6 | 7.7 | 26.8 |
+| gain_error | 3 | 11.3 | 3.9 | 4.4 | 2.6 | 17.8 |
+| startup | 3 | 6.1 | 2.3 | 2.4 | 2.5 | 8.5 |
+| model | 3 | 5.4 | 1.9 | 2.3 | 2.3 | 5.9 |
+| settling | 3 | 3.2 | 1.2 | 3.3 | 1.0 | 3.2 |
+| pair_flatness (psd_pair) | 1 | 3.2 | 3.2 | 3.2 | 1.0 | 2.6 |
+| flatness | 1 | 2.2 | 2.2 | 2.2 | 1.0 | 2.5 |
+| iq_gain, stability, noise | 12 | 0.7 | 0.1 | | | 0.7 |
+| all benches | 69 | 150.9 | | | | 184.8 |
 
 The spec check of lockin took 19.0 min and its three faults 3.9 min after
 it (each reruns its row at that row's corners; `cc_typed_small` also redraws
@@ -366,7 +384,9 @@ chgtol 1e-13 in the channel, gain_error, start-up and offset decks, where
 the default's truncation test had rejected a fifth of the steps at the LO
 edges, with steps chosen by their error against finer runs: the channel
 keeps 100 ps (within 0.20 % of 50 ps), gain_error and start-up take 150 ps,
-the offset decks 150 ps and 42 ps at 1 GHz (trimmed offsets within 6 uV).
+the offset decks 150 ps and 42 ps at 1 GHz (the trimmed offsets of tt
+samples 1 and 2 within 6 uV of the 0.4 deck and within 9 uV of half these
+steps).
 phase1g's accurate step costs no more than the old one. No row's windows,
 phases, corners, samples or blocks changed.
 
@@ -400,7 +420,9 @@ bring the run to about 209, over the 200 of architecture section 5.
   copies of the start-up deck with the diode models changed (antenna item
   3), `python3 sizing/check_psd_pair.py --only op` at tt and ff_hot, and
   the pair's sign-off and the start-up and channel benches at tt on the
-  dpantenna drawing. `make trim` ran in the work tree of d0d1312 (release
+  dpantenna drawing. After it: the offset bench at tt (samples 1 and 2) and
+  pair_flatness at tt at half their steps on copies of the tree of
+  060dd8b. `make trim` ran in the work tree of d0d1312 (release
   0.4) and was not run again.
 - Not run for release 0.4.1: the crossing runs (`make crossings`, last run
   on release 0.3's pair), the R5 LO crossing run (its script now edits the
@@ -474,10 +496,10 @@ release 0.5.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file, sizes' reasons beside the devices: `lockin_psd_pair`, `lockin_ota`, `lockin_cmfb`, `lockin_biquad` (parent), `lockin_dac`, `lockin_bias`, `lockin_top` (parent) |
 | `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings; `benches/model/` the model's block decks |
-| `layout/` | the detector pair's drawing script (`psd_pair.py`), the finger merge of its extraction (`merge_fingers.py`) and the table of corresponding nets (`net_table.py`) |
+| `layout/` | the detector pair's drawing script (`psd_pair.py`), the finger merge of its extraction (`merge_fingers.py`), the table of corresponding nets (`net_table.py`) and the kit's antenna rules on every drawn cell (`antenna.py`) |
 | `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`), the crossing runs (`run_crossings.py`) and the I/Q gain studies (`iq_contributors.py`, `iq_split.py`, `iq_channel.py`) |
-| `lockin/` | product code: the channel model and its bench (`model.py`), measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`) |
+| `lockin/` | product code: the channel model and its bench (`model.py`), measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`), phase1g's runs at half the step (`step_error.py`) |
 | `trim/` | gain and offset trim codes per process (`codes.toml`) and the generated `codes.inc` |
 | `signoff/` | `lockin.toml` (cells, benches, faults) and `psd_pair.toml` (the drawn pair), the locked `lockin.limits.toml` and `psd_pair.limits.toml`, `pending` |
-| `doc/` | `datasheet.md` with its generator `plot_datasheet.py` and its PNGs, `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, the layout picture |
-| `tests/` | tests of the project's own code; `tests/cases/` inputs it writes |
+| `doc/` | `datasheet.md` with its generator `plot_datasheet.py` and its PNGs, `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, `phase1g_steps.md` (written by `lockin/step_error.py`), the layout picture |
+| `tests/` | tests of the project's own code; `tests/cases/` inputs it writes; `tests/faults/` the planted faults' patches |

@@ -28,8 +28,10 @@ give both over the corners, with their run).
   an NMOS switch quad driven by a rail-to-rail square LO, rppd loads R_L and a
   MIM first pole. Its conversion gain is (4/pi)(R_L/R_D) x/(1+x) with
   x = gm R_D/2, a ratio of like resistors. Two antenna diodes (dpantenna,
-  NWell to VDD) sit on each RF gate, 0.23 fF each, for the kit's antenna
-  rules, which the drawn pair meets (`make antenna`: 0 errors).
+  NWell to VDD) sit on each RF gate, 0.23 fF each at tt (`python3
+  sizing/check_psd_pair.py --corner tt --only op` on 0deb114), for the
+  kit's antenna rules, which the drawn pair meets (`make antenna` in the
+  run below: 0 errors).
 - An offset DAC (lockin_dac) per channel sinks 5-bit binary currents on the
   detector outputs.
 - A Gm-C biquad (lockin_biquad) per channel is the 2 MHz, Q 0.707 low-pass.
@@ -135,6 +137,8 @@ Run: signoff run on commit 8d46460, 2026-12-24 (.ci/run on a clean clone). Min a
 The gain against carrier frequency is shown relative to 200 MHz: the model at
 each corner from 50 MHz to 2 GHz, and the transistors at tt at the flatness
 bench's five frequencies (the pair on its extraction with its real load).
+The bench steps at 25 ps; at half of it the pair's flatness read 0.29787 dB
+against 0.30472 dB, about 0.009 dB of numerical error (README, Results).
 
 ![magnitude against input phase](datasheet_phase_1g.png)
 
@@ -147,7 +151,7 @@ the pattern's rotation against the eight phases. The bench steps at
 edge fall on the same places of the time grid. Each run of this curve and
 of the phase_var rows was run again at half its step, and the largest
 change of any of the eight magnitudes or of their 2phi component, times
-4/3, is its numerical error: 0.0100 % at tt, 0.0179 % at ss_cold and 0.0116 % at ff_hot, and 0.0074-0.0249 % on the 8 samples, all within 0.03 % (README, Results).
+4/3, is its numerical error: 0.0100 % at tt, 0.0179 % at ss_cold and 0.0116 % at ff_hot, and 0.0074-0.0249 % on the 8 samples, all within 0.03 % (README, Results; each window at h and h/2 in doc/phase1g_steps.md).
 
 ![settling step](datasheet_settling.png)
 

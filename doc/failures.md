@@ -175,7 +175,7 @@ trim/codes.inc.
    against the schematic's 0.934. Cause: each code was found with its process's own
    passives, so a die whose resistors sit at the other corner keeps the R_D
    part of x = gm R_D/2, and at these ends the temperature slope of x adds to
-   it in the same direction. We stepped the channel from each trim point to
+   it in the same direction. The channel was stepped from each trim point to
    the case with one-off runs of the same decks through lockin/ngspice.py,
    outside the script:
 
@@ -381,7 +381,12 @@ trim/codes.inc.
    offset decks at zero input: chgtol 1e-13 with 150 ps and 42 ps at 1 GHz
    read the trimmed figures of tt samples 1 and 2 within 6 uV and the
    pre-trim ones within 29 uV of the 0.4 deck, in 402 s of CPU against
-   642 s; steps of a whole fraction of the LO period (156.25 ps, 41.7 ps)
+   642 s. Against half these steps (75 ps, 21 ps at 1 GHz; `signoff sim
+   signoff/lockin.toml offset --corner tt --samples 2` on 060dd8b's tree
+   and on a copy with the step halved) the trimmed figures moved by at
+   most 8.8 uV (sample 1: 1.5937 mV against 1.6025 mV) and the pre-trim
+   ones by 33 uV, in 487 s against 696 s of CPU for the two samples. Steps
+   of a whole fraction of the LO period (156.25 ps, 41.7 ps)
    moved the pre-trim figures by up to 0.33 mV, as the channel's 156.25 ps
    did. The start-up deck takes 150 ps: its row asks whether both channels
    come up (a dead one reads 0.71); at tt it read 0.99879 in 101 s of CPU
@@ -664,7 +669,7 @@ one group's mismatch scaled to zero.
    signoff/lockin.toml startup --corner tt` on 0469c14 ran over 26 minutes
    without finishing, where release 0.4 took 3). The transient stalls near
    0.627 us of the 1 us supply ramp, with VDD at about 0.75 V and the gates
-   at about 0.07 V. Our copies of that deck, stopped early, place it: 0.60
+   at about 0.07 V. Copies of that deck, stopped early, place it: 0.60
    us ran in 20 s of CPU, 0.65 us had not finished after 600 s, and 0.65 us
    with dpantenna in place of dantenna ran in 22 s. Cause, as far as the
    runs show it: the darea card of the kit's dantenna (diodes.lib), whose
