@@ -293,7 +293,7 @@ says so and the item stands in ``signoff/pending``.
        them (doc/failures.md, CI time 3 and 4); the two configurations run
        side by side. No row's windows, phases, corners, samples or blocks
        changed.
-     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy), against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3; the 150 core-minutes of release 0.4.1 are missed after three recorded attempts, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6, 8 and 9).
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy); on a clean clone of the final commit 2d31365, 149.4 and 22.6 (83 %), with the same tables; against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3. The 150 core-minutes of release 0.4.1 are met in one run and missed in the other, so ``ci_budget`` stands in ``signoff/pending`` with three recorded attempts (doc/failures.md, CI time 6, 8 and 9).
    * - D15
      - The I and Q channels' gain match under mismatch was never simulated
        past the detector: the whole channel's I/Q gain ratio read -0.89 to
@@ -339,7 +339,7 @@ says so and the item stands in ``signoff/pending``.
      - serious (CI)
      - At most 200 core-minutes and 30 min of wall on 8 cores for the whole
        of ``.ci/run``, every row, sample and fault counted.
-     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy), against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3; the 150 core-minutes of release 0.4.1 are missed after three recorded attempts, so ``ci_budget`` stands in ``signoff/pending`` (doc/failures.md, CI time 6, 8 and 9).
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy); on a clean clone of the final commit 2d31365, 149.4 and 22.6 (83 %), with the same tables; against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3. The 150 core-minutes of release 0.4.1 are met in one run and missed in the other, so ``ci_budget`` stands in ``signoff/pending`` with three recorded attempts (doc/failures.md, CI time 6, 8 and 9).
    * - E2
      - The sync of lockin_lo held only from one hold state and outside a
        release race.
@@ -408,7 +408,7 @@ says so and the item stands in ``signoff/pending``.
        had rejected a fifth of the steps at the LO edges, with steps chosen
        by their error against a finer run (doc/failures.md, CI time 8); no
        row's windows, phases, corners, samples or blocks changed.
-     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall; the wall is met, the 150 core-minutes are missed by 9 after three recorded attempts (doc/failures.md, CI time 6, 8 and 9), and ``ci_budget`` stands in ``signoff/pending`` with that figure. The README states the spread between machines.
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall; on a clean clone of the final commit 2d31365, with the same benches and tables, 149.4 and 22.6. The wall is met; the 150 core-minutes are met in the final run and missed in the other, a spread of 6 % between two runs on one machine, so ``ci_budget`` stands in ``signoff/pending`` with both figures and three recorded attempts (doc/failures.md, CI time 6, 8 and 9). The README states the spread between machines.
    * - D22
      - The mag_gain margin at the hot end erodes with each release (0.9275
        at ff_hot in release 0.4), and a die at -1.8 % would read about 0.911.

@@ -146,8 +146,11 @@ most 0.061 deg). On the 8 samples the mismatch reads up to 0.637 % (sample
 ([doc/datasheet.md](doc/datasheet.md)) holds the same figures with min, typ
 and max, the model's parameters at each corner and the curves, written by
 `doc/plot_datasheet.py` from this run's build folder. After this run only
-the documents and the reasons in `signoff/pending` changed; pytest was run
-after them, CI was not.
+the documents, comments, the reasons in `signoff/pending`, the antenna
+tests' reports (now written by the test) and the step-error script's
+per-window printout changed; pytest was run
+after them, and `.ci/run` on a clean clone of the final commit 2d31365
+gave the same tables (CPU time of CI).
 
 ## The drawn detector pair
 
@@ -349,62 +352,73 @@ run again for release 0.4.
 
 ## CPU time of CI
 
-From the same run (clean clone of 8d46460, 8 cores, 2026-12-24): 1430 s
-(23.8 min) of wall time and 159.0 core-minutes (user 9487 s, system 51 s,
-the children of `.ci/run` as `times` prints them), an occupancy of 83 %
-(core-minutes over 8 x wall minutes). Release 0.4 took 195.2 core-minutes
-in 30.2 minutes and release 0.3 293 in 48.0. The minutes of each bench are
-the spans of its run folders (`python3 lockin/run_times.py
-build/signoff/NAME`, printed by CI), with eight runs at once on the 8 cores,
-so they include time spent waiting for a core. A bench's span runs from its
-first run's start to its last run's end, and the cores it held on average
-are its core-minutes over that span (the benches overlap in time); release
-0.4's core-minutes are beside them:
+`.ci/run` ran twice on a clean clone with an empty HOME and 8 cores,
+2026-12-24: on 8d46460 (the run of the figures above) and on 2d31365, the
+final commit, whose changes since are documents, comments, tests and the
+step-error script; its tables are identical to the first's, row for row.
 
-| bench | runs | core-minutes | longest run, minutes | bench's span in the run, minutes | cores it held on average | release 0.4, core-minutes |
-|---|---|---|---|---|---|---|
-| phase1g | 11 | 55.4 | 5.5 | 9.9 | 5.6 | 57.2 |
-| offset | 8 | 35.8 | 6.4 | 9.9 | 3.6 | 59.7 |
-| channel | 24 | 27.6 | 1.3 | 3.6 | 7.7 | 26.8 |
-| gain_error | 3 | 11.3 | 3.9 | 4.4 | 2.6 | 17.8 |
-| startup | 3 | 6.1 | 2.3 | 2.4 | 2.5 | 8.5 |
-| model | 3 | 5.4 | 1.9 | 2.3 | 2.3 | 5.9 |
-| settling | 3 | 3.2 | 1.2 | 3.3 | 1.0 | 3.2 |
-| pair_flatness (psd_pair) | 1 | 3.2 | 3.2 | 3.2 | 1.0 | 2.6 |
-| flatness | 1 | 2.2 | 2.2 | 2.2 | 1.0 | 2.5 |
-| iq_gain, stability, noise | 12 | 0.7 | 0.1 | | | 0.7 |
-| all benches | 69 | 150.9 | | | | 184.8 |
+| run | wall | core-minutes (user + system of `.ci/run`'s children) | occupancy (core-minutes over 8 x wall) |
+|---|---|---|---|
+| clean clone of 2d31365 (final) | 1353 s (22.6 min) | 149.4 (8918.8 s + 47.9 s) | 83 % |
+| clean clone of 8d46460 | 1430 s (23.8 min) | 159.0 (9487.0 s + 50.6 s) | 83 % |
+| release 0.4, clean clone of bc429b0 | 1812 s (30.2 min) | 195.2 | 81 % |
+| release 0.3 | 48.0 min | 293 | 76 % |
 
-The spec check of lockin took 19.0 min and its three faults 3.9 min after
-it (each reruns its row at that row's corners; `cc_typed_small` also redraws
-and extracts the pair); psd_pair (3.6 min, its checks' seconds summed) ran
-beside lockin; the tests, `make antenna` (4.3 s of CPU) and `make extract`
-ran before them. The cuts of this release (doc/failures.md, CI time 8):
-chgtol 1e-13 in the channel, gain_error, start-up and offset decks, where
-the default's truncation test had rejected a fifth of the steps at the LO
-edges, with steps chosen by their error against finer runs: the channel
-keeps 100 ps (within 0.20 % of 50 ps), gain_error and start-up take 150 ps,
-the offset decks 150 ps and 42 ps at 1 GHz (the trimmed offsets of tt
-samples 1 and 2 within 6 uV of the 0.4 deck and within 9 uV of half these
-steps).
-phase1g's accurate step costs no more than the old one. No row's windows,
-phases, corners, samples or blocks changed.
+The minutes of each bench are the spans of its run folders (`python3
+lockin/run_times.py build/signoff/NAME`, printed by CI), with eight runs at
+once on the 8 cores, so they include time spent waiting for a core. A
+bench's span runs from its first run's start to its last run's end, and the
+cores it held on average are its run minutes over that span (the benches
+overlap in time). From the final run, with the run of 8d46460 and release
+0.4 beside:
 
-The wall is met; the 150 core-minutes that release 0.4.1 aimed at are
-missed by 9. This is attempt 2; attempt 3 measured the next cuts bench by
-bench, and each costs accuracy: phase1g, 35 % of the run, is held by its
-0.03 % error, and the channel at 150 ps saves about 5 core-minutes at up to
-0.74 % of error (doc/failures.md, CI time 9). `ci_budget` stays in
-`signoff/pending` with 159.0 core-minutes. The same commit of release 0.4
-took 163.3 core-minutes on the review's machine and 195.2 on the project's,
-so a figure here may read about a fifth lower or higher on another machine
-(D21); 159 core-minutes are about 80 minutes on 2 cores at full occupancy,
-inside CI's 120. Release 0.5's LO benches (about 50 core-minutes) would
-bring the run to about 209, over the 200 of architecture section 5.
+| bench | runs | run minutes | longest run, minutes | bench's span, minutes | cores it held on average | 8d46460 | release 0.4 |
+|---|---|---|---|---|---|---|---|
+| phase1g | 11 | 56.4 | 5.5 | 10.1 | 5.6 | 55.4 | 57.2 |
+| offset | 8 | 34.1 | 5.8 | 9.2 | 3.7 | 35.8 | 59.7 |
+| channel | 24 | 24.2 | 1.2 | 3.1 | 7.8 | 27.6 | 26.8 |
+| gain_error | 3 | 9.6 | 3.4 | 4.2 | 2.3 | 11.3 | 17.8 |
+| startup | 3 | 4.5 | 1.5 | 1.7 | 2.7 | 6.1 | 8.5 |
+| model | 3 | 4.7 | 1.7 | 1.9 | 2.4 | 5.4 | 5.9 |
+| settling | 3 | 2.6 | 0.9 | 2.6 | 1.0 | 3.2 | 3.2 |
+| pair_flatness (psd_pair) | 1 | 3.0 | 3.0 | 3.0 | 1.0 | 3.2 | 2.6 |
+| flatness | 1 | 2.2 | 2.2 | 2.2 | 1.0 | 2.2 | 2.5 |
+| iq_gain, stability, noise | 12 | 0.7 | 0.1 | | | 0.7 | 0.7 |
+| all benches | 69 | 141.8 | | | | 150.9 | 184.8 |
+
+In the final run the spec check of lockin took 17.9 min and its three
+faults 3.7 min after it (each reruns its row at that row's corners;
+`cc_typed_small` also redraws and extracts the pair); psd_pair (3.6 min,
+its checks' seconds summed) ran beside lockin; the tests, `make antenna`
+and `make extract` ran before them. The cuts of this release
+(doc/failures.md, CI time 8): chgtol 1e-13 in the channel, gain_error,
+start-up and offset decks, where the default's truncation test had rejected
+a fifth of the steps at the LO edges, with steps chosen by their error
+against finer runs: the channel keeps 100 ps (within 0.20 % of 50 ps),
+gain_error and start-up take 150 ps, the offset decks 150 ps and 42 ps at
+1 GHz (the trimmed offsets of tt samples 1 and 2 within 6 uV of the 0.4
+deck and within 9 uV of half these steps). phase1g's accurate step costs no
+more than the old one. No row's windows, phases, corners, samples or blocks
+changed.
+
+The wall is met in both runs. The 150 core-minutes are met in the final run
+(149.4) and missed in the run of 8d46460 (159.0), whose benches are the
+same: the two runs differ by 6 %, more than the margin. Attempt 3 measured
+the next cuts bench by bench, and each costs accuracy: phase1g, 38 % of the
+final run, is held by its 0.03 % error, and the channel at 150 ps saves
+about 5 core-minutes at up to 0.74 % of error (doc/failures.md, CI time 9).
+`ci_budget` stays in `signoff/pending` with both figures. The same commit
+of release 0.4 took 163.3 core-minutes on the review's machine and 195.2 on
+the project's, so a figure here may read about a fifth lower or higher on
+another machine (D21); 150 core-minutes are about 75 minutes on 2 cores at
+full occupancy, inside CI's 120. Release 0.5's LO benches (about 50
+core-minutes) would bring the run to about 200-209, at or over the 200 of
+architecture section 5.
 
 ### What was run and what was not
 
-- Run: `.ci/run` on a clean clone of 8d46460 with an empty HOME, which
+- Run: `.ci/run` on a clean clone of 8d46460 with an empty HOME (and
+  again on the final commit 2d31365, same tables), which
   runs the tests, `make antenna`, prints `signoff/pending`, runs `signoff
   run` on `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on
   the 8 mismatch samples, the pair from its merged extraction, the model at

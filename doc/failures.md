@@ -397,9 +397,13 @@ trim/codes.inc.
    of 83 %: offset 35.8 (59.7 in attempt 1), gain_error 11.3 (17.8),
    startup 6.1 (8.5), phase1g 55.4 (57.2), channel 27.6 (26.8) minutes of
    run-folder spans; the wall is met, the 150 core-minutes are missed by 9.
+   The final commit 2d31365, whose benches are the same (documents,
+   comments, tests and the step-error script changed), took 1353 s and
+   149.4 core-minutes on a clean clone an hour later, with identical
+   tables: the two runs differ by 6 %, more than the margin to 150.
 9. **Attempt 3: the next cuts, each measured on its bench, cost accuracy**
-   (single-bench runs outside the sign-off, 2026-12-24; no third CI run was
-   made). phase1g is 55.4 of the 159.0 core-minutes and is held by its
+   (single-bench runs outside the sign-off, 2026-12-24; no CI run was made
+   with further cuts). phase1g is 55.4 of the 159.0 core-minutes and is held by its
    0.03 % accuracy (E6): the next step of the cure's family, 25 ps (ten to
    a quarter period), read an error of 0.042 %, and 22.73 ps saved no CPU
    (item 7). The channel with chgtol 1e-13 at 150 ps saves about a fifth
@@ -410,9 +414,10 @@ trim/codes.inc.
    1.27 % and the offsets by 0.33 mV. The remaining runs (model, settling,
    flatness, the faults and psd_pair's checks, about 20 core-minutes
    together) hold no cut of 9 core-minutes. Not fixed: the run stays at
-   159.0 core-minutes; `ci_budget` stays in `signoff/pending` with that
-   figure. With release 0.5's about 50 core-minutes the run would take
-   about 209 against 200, so release 0.5 needs a cheaper accurate phase1g
+   159.0 core-minutes (149.4 in the final run of the same benches);
+   `ci_budget` stays in `signoff/pending` with both figures. With release
+   0.5's about 50 core-minutes the run would take about 200-209 against
+   200, so release 0.5 needs a cheaper accurate phase1g
    (or phase1g_lo) or a decision on the budget by the specification's owner.
 10. **gain_error's figure is mostly numerical error** (the runs of item 8
    and the CI run of attempt 2). The same deck at tt (chgtol 1e-13, 150 ps)
