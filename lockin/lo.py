@@ -161,7 +161,7 @@ def figures(folder):
         "quad_skew_n_deg": skew_n,
         "quad_skew_p_deg": skew_p,
         "quad_skew_deg": max(abs(skew_n), abs(skew_p)),
-        "quad_duty_deg": base_figures(folder / "lo_duty.txt")["quad_deg"],
+        "quad_duty_deg": base_figures(folder / "lo_duty.txt")["quad_deg"] - base["quad_deg"],
     }
 
 
