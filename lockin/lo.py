@@ -145,6 +145,31 @@ def sync_counts(path):
     return counts
 
 
+def crossing_times(path):
+    t, c = record(path)
+    period, t0, t1, _ = window(t, c)
+    out = []
+    for p, n in (("loip", "loin"), ("loqp", "loqn")):
+        for direction in (+1, -1):
+            x = crossings(t, c[p] - c[n], direction)
+            out.append(x[(x >= t0) & (x <= t1)])
+    return out, quadrature_deg(t, c, t0, t1, period)
+
+
+def step_shift(path_h, path_half):
+    # largest move of an LO crossing in the window, and of the quadrature, from h to h/2
+    times_h, quad_h = crossing_times(path_h)
+    times_2, quad_2 = crossing_times(path_half)
+    worst = 0.0
+    for a, b in zip(times_h, times_2):
+        if a.size == 0 or b.size == 0:
+            raise m.MeasureError("no LO crossing to compare")
+        k = np.clip(np.searchsorted(b, a), 1, b.size - 1)
+        near = np.where(np.abs(b[k] - a) < np.abs(b[k - 1] - a), b[k], b[k - 1])
+        worst = max(worst, float(np.max(np.abs(near - a))))
+    return worst, quad_h - quad_2
+
+
 def figures(folder):
     folder = Path(folder)
     if (folder / "lo_sync.txt").is_file():
