@@ -20,9 +20,10 @@ rrfn rfn_s rfn 50
 
 * WINDOW AND STEP
 * The step is fixed (chgtol 1e-13 keeps the truncation test off, as in channel.sp),
-* so it sets how lockin_lo's edges are resolved. At 200 MHz, 100 ps read 2.8 % off
-* at phase 0, since its grid falls on the clock edges alike every cycle; 70 ps
-* reads within 0.06 % of 35 ps. At 1 GHz, 50 ps (doc/failures.md, channel_lo).
+* so it sets how lockin_lo's edges are resolved. 100 ps, locked to the 400 MHz
+* clock, read 2.8 % off. 70 ps reads within 0.06 % of 35 ps at every corner, and
+* 50 ps at 1 GHz gives idd_ma within 0.08 % of 25 ps (doc/failures.md,
+* internal-LO variant 1).
 .param t_step = {f_lo > 500e6 ? 50p : 70p}
 .param t_mid = {t_lo0 + 1u}
 .csparam t_from = {t_mid - 10/f_lo}

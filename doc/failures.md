@@ -695,17 +695,19 @@ one group's mismatch scaled to zero.
 1. **channel_lo read its time step at 100 ps.** The first cut took the
    channel bench's fixed 100 ps step (chgtol 1e-13, so the truncation test
    never shortens it). `signoff sim signoff/lockin.toml channel_lo --corner
-   tt` on that deck read mag_gain 1.0288 at phase 0 and 1.0163 at 45, where
-   50 ps read 1.0013 and 1.0007, and at 1 GHz 0.832 and 1.055 at the two
-   phases, where 50 ps read 1.0020 at phase 0. Cause: in the bench LO the
-   edges are sources, exact at every timepoint, while in lockin_lo they are
-   solved by the integrator. At 100 ps the grid is locked to the 400 MHz
-   clock (25 steps a period), so every edge of every cycle is sampled at the
-   same points and the error repeats instead of averaging out. Short runs
-   (200 ns, tt, phase 0) against 25 ps show it: 100 ps is 2.8 % off, while
-   97 and 103 ps are within 0.01 % and 0.13 %. Fix: 70 ps at 200 MHz,
-   checked against 35 ps at each corner (0.055 % at tt, phase 0; 0.05 % at
-   ss_cold and 0.02 % at ff_hot, phase 45), and 50 ps at 1 GHz, where
-   supply_current_lo reads 0.07 % below its value at 25 ps. A variable step
-   (chgtol at its default or 3e-14, tmax 150 or 200 ps) read 0.2 to 1.1 % off
-   on the same short runs, for at most 15 % less CPU than 70 ps.
+   tt` on that first deck (not committed) read mag_gain 1.0288 at phase 0
+   and 1.0163 at 45, where 50 ps read 1.0013 and 1.0007, and at 1 GHz 0.832
+   and 1.055 at the two phases, where 50 ps read 1.0020 at phase 0. Cause:
+   in the bench LO the edges are sources, exact at every timepoint, while
+   in lockin_lo they are solved by the integrator. At 100 ps the grid is
+   locked to the 400 MHz clock (25 steps a period), so each edge is sampled
+   at the same two points in every cycle and the error of that coarse
+   sampling repeats instead of averaging out. Copies of the deck cut to
+   200 ns (tt, phase 0, run through lockin/ngspice.py) against 25 ps show
+   it: 100 ps is 2.8 % off, while 97 and 103 ps are within 0.01 % and
+   0.13 %. Fix: 70 ps at 200 MHz, checked against 35 ps at each corner
+   (0.055 % at tt, phase 0; 0.05 % at ss_cold and 0.02 % at ff_hot, phase
+   45), and 50 ps at 1 GHz, where supply_current_lo reads 0.07 % below its
+   value at 25 ps. A variable step (chgtol at its default or 3e-14, tmax 150
+   or 200 ps) read 0.2 to 1.1 % off on the same short runs, for at most 15 %
+   less CPU than 70 ps.
