@@ -17,7 +17,7 @@ LIMIT_PS = 0.1
 def run(out, corners, jobs):
     for f_ck, steps in STEPS.items():
         cmd = ["signoff", "sim", "signoff/lockin.toml", "lo", "--corner", corners, "--at", "mode=0",
-               "--at", f"f_ck={f_ck}", "--at", "h_lo=" + ",".join(steps), "-j", str(jobs),
+               "--at", f"f_ck={f_ck}", "--at", "h_lo=" + ",".join(steps), "--samples", "0", "-j", str(jobs),
                "--out", str(Path(out) / f_ck)]
         print("$", " ".join(cmd), flush=True)
         if subprocess.run(cmd, cwd=ROOT).returncode != 0:
@@ -25,7 +25,7 @@ def run(out, corners, jobs):
 
 
 def folder(out, f_ck, corner, step):
-    hits = glob.glob(str(Path(out) / f_ck / "spec" / "lo" / f"{corner}_*h_lo_{step}_*" / "lo_base.txt"))
+    hits = glob.glob(str(Path(out) / f_ck / "spec" / "lo" / f"{corner}_f_ck_*_h_lo_{step}_mode_0.0" / "lo_base.txt"))
     if len(hits) != 1:
         raise m.MeasureError(f"expected one run of {corner} at f_ck={f_ck}, h={step}; found {len(hits)}")
     return hits[0]
