@@ -6,8 +6,8 @@
 * complementary, so an edge of cp/cn follows the crossing of CKP and CKN. A skew
 * between the pins then moves both clock edges alike and leaves the quadrature.
 * P/N 2.75: rise and fall of rp/rn equally fast, so each pin weighs the same in both
-* clock edges (sizing/size_lo.py: 5 ps of skew moves the quadrature +0.19 deg at 2,
-* -0.17 deg at 4)
+* clock edges (sizing/size_lo.py: 5 ps of skew on either pin moves the quadrature
+* 0.06 deg at most at 2.75, 0.20 deg at 2, 0.24 deg at 4)
 XR1PN rp CKP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XR1PP rp CKP VDD VDD sg13_lv_pmos w=1.65u l=0.13u ng=1
 XR1NN rn CKN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -79,8 +79,8 @@ XF4N q2b VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * next to the output, so an opening clock finds the data device's node charged.
 * Each clock line sees two NMOS and two PMOS gates of the divider.
 * 2u/4u stacks: a latch output settles well before the other latch opens, so its
-* clock to q does not depend on the clock's duty. 5 ps of crossing spacing moves the
-* quadrature 1.64 deg (1.80 ideal) at 2u/4u, 1.39 deg at 1.5u/3u
+* clock to q hardly depends on the clock's duty (sizing/size_lo.py: 51 % duty moves
+* the quadrature 1.68 deg of the ideal 1.80 at 2u/4u, 1.39 deg at 1.5u/3u)
 XL1A1 q1 cp l1a VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XL1A2 l1a q2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XL1A3 q1 cn l1b VDD sg13_lv_pmos w=4u l=0.13u ng=1
@@ -112,7 +112,7 @@ XK2P2 q2b q2 VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1
 * risen, so the pins of a pair overlap high and cross near VDD. A pin's edge starts
 * from a falling latch output, an NMOS path clocked by cp for I and by cn for Q.
 * I pair
-* NAND 2u/2u: a light load on the latch outputs (3u/3u read 1.55 deg for 1.80)
+* NAND 2u/2u: a light load on the latch outputs (3u/3u: 1.52 deg of 1.80 at 51 % duty)
 XAI1 ai q1b ai1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XAI2 ai1 bi VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XAI3 ai q1b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -50,7 +50,12 @@ SOURCE = {
     "model_agreement": "model against transistors (extracted pair)",
     "flatness_model": "model",
     "flatness_2g": "model",
+    "phase_var_lo": "transistors: lockin_lo schematic, extracted pair with its schematic load",
+    "mag_gain_lo": "transistors: lockin_lo schematic, pair from its extraction, other blocks schematic",
+    "supply_current_lo": "transistors: lockin_lo schematic, pair from its extraction, other blocks schematic",
+    "supply_current_lo_200m": "transistors: lockin_lo schematic, pair from its extraction, other blocks schematic",
 }
+LO_SOURCE = "transistors: lockin_lo schematic driving the extracted pair, lockin_bias schematic"
 
 
 def figure(label, title):
@@ -211,6 +216,34 @@ def plot_iq(folder, label):
 
 
 # CHARACTERISTICS TABLE
+def source(name):
+    if name in SOURCE:
+        return SOURCE[name]
+    return LO_SOURCE if name.startswith("lo_") else EXTRACTED
+
+
+# THE FOUR LO PHASES AT THE PAIR'S PINS
+def plot_lo(folder, label):
+    from lockin import lo
+    runs = [p for p in (folder / "spec" / "lo").glob("ss_cold*f_ck_2000000000.0*mode_0.0") if "sample" not in p.name]
+    if len(runs) != 1:
+        raise m.MeasureError(f"expected one lo run at ss_cold with a 2 GHz clock, found {len(runs)}")
+    t, c = lo.record(runs[0] / "lo_base.txt")
+    period, _, t1, _ = lo.window(t, c)
+    sel = (t >= t1 - 2 * period) & (t <= t1)
+    x = (t[sel] - (t1 - 2 * period)) * 1e12
+    fig, ax = figure(label, "LO at the pair's pins, 1 GHz, ss_cold (1.08 V, -40 C)")
+    ax.plot(x, c["ckp"][sel], color="0.75", lw=0.8, label="CKP")
+    ax.plot(x, c["ckn"][sel], color="0.75", lw=0.8, ls="--", label="CKN")
+    for name, style in (("loip", "C0-"), ("loin", "C0--"), ("loqp", "C1-"), ("loqn", "C1--")):
+        ax.plot(x, c[name][sel], style, lw=1.2, label=name.upper())
+    ax.axhline(0.8 * c["vdd"][0], color="k", lw=0.5, ls=":")
+    ax.set_xlabel("time, ps")
+    ax.set_ylabel("V")
+    ax.legend(fontsize=6, ncol=3, loc="lower right")
+    save(fig, "datasheet_lo_phases.png")
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -251,7 +284,7 @@ def characteristics(folders, limits, label):
         typical = [v for where, v in found if where.split()[0].rstrip(",") == "tt"]
         typ = f"{np.mean(typical):.4g}" if typical else ""
         lines.append(f"| {spec['about']} | {min(numbers):.4g} | {typ} | {max(numbers):.4g} | "
-                     f"{spec.get('unit', '')} | {limit_text(spec)} | {SOURCE.get(name, EXTRACTED)} |")
+                     f"{spec.get('unit', '')} | {limit_text(spec)} | {source(name)} |")
     lines += ["", END]
     return "\n".join(lines)
 
@@ -301,6 +334,7 @@ def main():
         plot_settling(folder, label)
         plot_offset(folder, label)
         plot_iq(folder, label)
+        plot_lo(folder, label)
     except m.MeasureError as exc:
         print(f"plot_datasheet: {exc}", file=sys.stderr)
         return 1

@@ -1,8 +1,4 @@
-"""Figures of the lo bench from its records: quadrature error, crossing level,
-supply current, clock-to-LO delay, the skew and duty runs, and the sync count.
-
-  python3 -m lockin.lo [--dir RUN_FOLDER]
-"""
+"""Figures of the lo bench from its records (python3 -m lockin.lo [--dir RUN_FOLDER])."""
 import argparse
 import os
 import sys

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Sizing sweeps of lockin_lo behind the sizes in cells/lockin_lo.spice, outside CI:
-the receiver's first-stage P/N ratio against a 5 ps skew of either clock pin, and
-the latch and NAND widths against the known duty answer (1.80 deg for crossings
-255/245 ps). Each case is the lo bench in its skew mode (four transients at tt,
-2 GHz clock) on a copy of the cell with the case's widths.
+"""lockin_lo's receiver P/N ratio and latch and NAND widths against clock skew and duty.
 
   python3 sizing/size_lo.py [--jobs 3]
 """
