@@ -13,6 +13,11 @@
 #                 and the table of its corresponding I and Q nets
 #   make crossings  each block's shortest bench at the crossings outside CI (doc/crossings.md)
 #   make datasheet  doc/datasheet.md's tables and curves from the last signoff run (build/signoff)
+#   make lo-steps   the lo bench at tt and ss_cold at its step and at half of it, how far each LO
+#                 crossing moves (doc/lo_steps.md)
+#   make size-lo    lockin_lo's sizing sweeps (receiver P/N against clock skew, latch and NAND
+#                 widths against clock duty)
+#   make lo-static  lockin_top_lo with its clock stopped and with SYNCB held low, at tt
 #   make phase1g-steps  phase1g at every corner and on two samples at its step and at half of it,
 #                 with the numerical error of each (outside CI, STEP_JOBS runs at once); with
 #                 STEP_RUNS=build/signoff/lockin, the phase1g runs of that sign-off at half their step
@@ -23,7 +28,7 @@ STEP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps
+.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps lo-steps size-lo lo-static
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -79,3 +84,13 @@ phase1g-steps: extract
 
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/lockin "$(RUN_LABEL)"
+
+lo-steps: extract
+	$(PYTHON) -m lockin.lo_steps --markdown doc/lo_steps.md \
+	  --label "make lo-steps on commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)"
+
+size-lo: extract
+	$(PYTHON) sizing/size_lo.py
+
+lo-static: extract
+	$(PYTHON) sizing/run_lo_static.py

@@ -711,3 +711,81 @@ one group's mismatch scaled to zero.
    value at 25 ps. A variable step (chgtol at its default or 3e-14, tmax 150
    or 200 ps) read 0.2 to 1.1 % off on the same short runs, for at most 15 %
    less CPU than 70 ps.
+
+## LO generator (lockin_lo, bench lo)
+
+Runs are `signoff sim signoff/lockin.toml lo` at the corner and mode named,
+on copies of the cell with the change described, unless a commit is named.
+
+1. **Pin feedback in the overlap NANDs.** The first overlap stage fed each
+   NAND from the other pin's driver output. The loop ran through the 99 fF
+   pins, so the clock-to-LO delay was 435 ps with 47 ps edges and the pairs
+   crossed at 0.98 VDD, at tt and 2 GHz. Fix: cross-coupled NANDs on the
+   predriver inputs, whose outputs are small nodes.
+2. **Hold from gates on the latch data.** Holding the divider with NAND and
+   NOR gates on each latch's data, fed from separate q and qb paths, let both
+   outputs of a latch sit high after the release at ss_cold: the divider
+   stuck and gave no LO. A second try derived each latch's inverted data
+   through one more gate, which made the loop's data path 260 ps, more than
+   the 250 ps half period of a 2 GHz clock (quadrature -5.65 deg at tt, no
+   LO at ss_cold). Fix: no gates in the loop; force devices on the latch
+   nodes hold the state, and an off device of the other type on each node
+   keeps the four drain loads equal.
+3. **Release too slow at ss_cold (lo_sync 3).** With a 0.5u/1u slave in the
+   retiming flip-flop whose output hold and its inverter run also drove the
+   force devices' gates (8u in all), hold fell slowly and run hung at
+   0.55 V through a whole clock period at ss_cold. The Q latch's forces were
+   still on when cn rose after the retiming edge, so the divider lost a
+   cycle: mode 2 at ss_cold on 31f98c2 read 2, 3, 2, 2 for the four
+   releases. Buffering the force gates from run alone made it worse (3 for
+   all four), because the release then took one more stage. Fix: a 2u slave,
+   the NMOS forces straight on hold and the PMOS forces on a buffer of their
+   own (fr); mode 2 reads 2 for every release at ss_cold, ff_hot and tt.
+4. **Retimer's clock load on one line (quadrature -0.48 deg).** The 2u
+   slave put a 2u NMOS gate on cp and a 2u PMOS gate on cn, while its
+   keeper stayed at 0.5u and 1u. The two clock lines then differed in load,
+   the I and Q latches opened at different delays, and the quadrature at tt
+   and 2 GHz read -0.48 deg (mode 1). Fix: the keeper's clocked devices at
+   2u too, so each line sees one 2u NMOS and one 2u PMOS gate of the slave:
+   +0.03 deg.
+5. **Duty answer low (lo_duty_known 1.39 deg against 1.5 to 2.1).** With
+   1.5u/3u latch stacks driving 3u/3u NANDs, the force devices and the other
+   latch, a latch output took most of a half period at 2 GHz to settle, so
+   the next latch opened on data still moving and its clock to q depended on
+   how long the data had been there. A 51 % duty clock (crossings 255 and
+   245 ps apart) then moved the quadrature 1.39 deg instead of 1.80 (mode 1
+   at tt on 31f98c2); the delays of each stage (tt, 2 GHz, 50 and 51 % duty)
+   put the difference in the latches' clock to q, +0.45 ps for I and
+   -0.43 ps for Q. Fix: 2u/4u latch stacks and 2u/2u NANDs, 1.68 deg
+   (sizing/size_lo.py; 1.52 deg with 2u/4u latches and 3u NANDs).
+6. **Quadrature under mismatch (lo_quad_mc, open).** On the eight fixed-seed
+   samples at tt the quadrature error at a 1 GHz LO reads 0.47 to 3.33 deg
+   (sigma 2.05 deg, 5.7 ps), 7 of 8 over the 0.5 deg row; at 50 MHz it
+   reads 0.03 to 0.18 deg, the same 6 ps of timing (`signoff sim
+   signoff/lockin.toml lo --corner tt` on 2b41afa). Runs of the same deck
+   with mismatch left on in one section alone (the kit's mm_ok = 0 on every
+   other device, seeds 1-6, lockin/ngspice.py) give an rms of 1.21 deg from
+   the clock receiver, 0.60 from the NANDs, 0.49 from the drivers, 0.47
+   from the divider latches and 0.03 from the retimer and force devices,
+   against 2.02 with all. Cause: every I edge comes from cp and every Q
+   edge from cn through about ten transitions of minimum-length devices,
+   and the kit's mismatch model draws a length offset of 2 nm (1.5 % at
+   L = 0.13 um) per instance whatever its width, besides a threshold offset
+   of 3.9 mV um / sqrt(WL) for NMOS. The row asks for a timing match of
+   about 0.5 ps (sigma) over a 400 ps path, about 0.1 % of each stage's
+   delay. Attempts, each on the eight seeds 1-8 at tt and 2 GHz (with the
+   nominal run's current):
+   - attempt 1, as built: worst 3.33 deg, rms 2.0, 1.316 mA;
+   - attempt 2, every receiver device doubled as a second instance: worst
+     2.72 deg, rms 1.50, 1.435 mA, over the 1.4 mA row;
+   - attempt 3, as 2 with the latches, NANDs, predrivers and drivers split
+     into ng = 1 instances of the same total width (so that each finger
+     draws its own offsets): worst 1.07 deg, rms 0.67, 1.519 mA, the split
+     drains adding 0.08 mA.
+   Within the 1.4 mA of lo_supply none reaches 0.5 deg. Reaching it needs
+   the timing mismatch cut by about four from attempt 3, some sixteen times
+   the gate area of the timing path, which the current row does not allow;
+   a quadrature trim of the LO is the usual way out. The row stays open in
+   signoff/pending with attempt 1's figure, since attempts 2 and 3 break the
+   supply row; we note that it deserves out_of_reach, which only the
+   specification's owner can set.
