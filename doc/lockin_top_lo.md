@@ -22,6 +22,12 @@ and LOQP low). lockin_lo retimes SYNCB on the next CKP rise, and LOIP rises on
 the second CKP rise after that one, so the LO's phase against the clock, and
 the sign of both channels, is the same after every start.
 
+The runs of this note used the first cut of lockin_lo (commit adb076f).
+Its later changes (a stronger retimer, larger latches, smaller NANDs;
+doc/failures.md, LO generator 3-5) move the variant's figures a little: the
+README and the datasheet hold those of the final cell from the CI run, and
+the datasheet the bad-input figures of `make lo-static` on the final cell.
+
 ## Start from SYNCB
 
 `python3 sizing/plot_lo_start.py --corners tt,ss_cold,ff_hot` on commit
