@@ -9,6 +9,7 @@
 .param f_rf = {f_lo}
 .param vin = 20m
 .param ph = 0
+.include $ROOT/benches/include/lo.inc
 .include $ROOT/benches/include/pair.inc
 .include $ROOT/benches/include/rf.inc
 .option reltol=1e-3 klu

@@ -7,6 +7,7 @@
 .param f_lo = 1e9
 .param f_rf = 1e9
 .param tw = 230n
+.include $ROOT/benches/include/lo.inc
 .include $ROOT/benches/include/pair.inc
 
 * WINDOWS AND CARRIER

@@ -3,10 +3,12 @@
 * codes from trim/codes.inc, both biquads are present up to node 1
 * (lockin_biquad_input: Gm1, the damping GmQ, node 1's CMFB and capacitors),
 * and lockin_bias hands out every current and VCMREF from 10 uA sourced into
-* IBIAS. The bench gives only the supply, IBIAS, the trim-code levels, the
-* LO (lo.inc) and the carrier.
+* IBIAS. The fixture gives only the supply, IBIAS and the trim-code levels;
+* the deck gives the LO (lo.inc, or lockin_lo from a clock) and the carrier.
 * Detector outputs on nets iop, ion, qop, qon.
-* Needs in the deck: .param f_lo; a carrier source on nodes rfp and rfn.
+* Needs in the deck: the LO on nets loip, loin, loqp, loqn; a carrier source
+* on nodes rfp and rfn. Decks include lo.inc ahead of this file, which keeps
+* the order of nodes and elements that the benches had when it was included here.
 *
 * The cells are included here because psd_pair.toml lists the pair alone;
 * under lockin.toml, which lists them, signoff drops these copies.
@@ -16,7 +18,6 @@
 .include $ROOT/cells/lockin_bias.spice
 .include $ROOT/cells/lockin_biquad.spice
 .include $ROOT/trim/codes.inc
-.include $ROOT/benches/include/lo.inc
 
 * SUPPLY, BIAS AND TRIM LEVELS
 vsup vdd 0 {vdd}

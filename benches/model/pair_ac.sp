@@ -5,6 +5,7 @@
 .include @HEADER@
 .include @NETLIST@
 .param f_lo = 200e6
+.include $ROOT/benches/include/lo.inc
 .include $ROOT/benches/include/pair.inc
 
 * CARRIER SOURCE

@@ -7,6 +7,7 @@
 .param f_rf = @F@
 .param vin = @VIN@
 .param ph = @PHASE@
+.include $ROOT/benches/include/lo.inc
 .include $ROOT/benches/include/pair.inc
 .include $ROOT/benches/include/rf.inc
 .option reltol=1e-3 klu
