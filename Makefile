@@ -16,6 +16,7 @@
 #   make phase1g-steps  phase1g at every corner and on two samples at its step and at half of it,
 #                 with the numerical error of each (outside CI, STEP_JOBS runs at once); with
 #                 STEP_RUNS=build/signoff/lockin, the phase1g runs of that sign-off at half their step
+#   make phase1g-lo-steps  the same for phase1g_lo at tt and ss_cold, the corners of its row
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 TRIM_JOBS ?= 5
@@ -23,7 +24,8 @@ STEP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps
+.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps \
+	phase1g-lo-steps
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -76,6 +78,10 @@ crossings: extract
 
 phase1g-steps: extract
 	$(PYTHON) -m lockin.step_error --jobs $(STEP_JOBS) $(if $(STEP_RUNS),--runs $(STEP_RUNS))
+
+phase1g-lo-steps: extract
+	$(PYTHON) -m lockin.step_error --bench phase1g_lo --corners tt,ss_cold --samples 0 --jobs $(STEP_JOBS) \
+	  $(if $(STEP_RUNS),--runs $(STEP_RUNS))
 
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/lockin "$(RUN_LABEL)"

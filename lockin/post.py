@@ -2,7 +2,7 @@
 folder ($SIGNOFF_DIR, or --dir), printing `name = value` lines.
 
   python3 -m lockin.post settling --f-lo 50e6 --t-step 1e-6 --t-pre 0.2e-6
-  python3 -m lockin.post phase1g  --f-lo 1e9 --periods 200 --vin 25e-3
+  python3 -m lockin.post phase1g  --f-lo 1e9 --periods 200 --vin 25e-3 [--record phase1g_lo.txt]
   python3 -m lockin.post noise    --gain 1.0 --pair xdut.xpsd
   python3 -m lockin.post flatness --freqs 50e6,100e6,200e6,500e6,1e9 (as the deck names its files) --periods-max 200 --vin 20e-3
 
@@ -36,8 +36,8 @@ def settling(folder, f_lo, t_step, t_pre, t_final):
     return {"settle_us": ts * 1e6}
 
 
-def phase1g_magnitudes(folder, f_lo, periods, vin):
-    t, c = m.read_wrdata(folder / "phase1g.txt", ["win", "i", "q"])
+def phase1g_magnitudes(folder, f_lo, periods, vin, record="phase1g.txt"):
+    t, c = m.read_wrdata(folder / record, ["win", "i", "q"])
     spans = m.windows_from_index(t, c["win"])
     numbers = [s[0] for s in spans]
     if numbers != list(range(9)):
@@ -51,8 +51,8 @@ def phase1g_magnitudes(folder, f_lo, periods, vin):
     return [m.magnitude(i - i0, q - q0) / vin for i, q in iq[1:]]
 
 
-def phase1g(folder, f_lo, periods, vin):
-    mags = phase1g_magnitudes(folder, f_lo, periods, vin)
+def phase1g(folder, f_lo, periods, vin, record="phase1g.txt"):
+    mags = phase1g_magnitudes(folder, f_lo, periods, vin, record)
 
     # The spread of eight samples reads down to 0.71 of a 2phi pattern whose
     # peaks fall between them (a delayed LO rotates it), so the figure is the
@@ -111,13 +111,14 @@ def main(argv=None):
     ap.add_argument("--window", type=float, default=200e-9)
     ap.add_argument("--freqs", default="50e6,100e6,200e6,500e6,1e9")
     ap.add_argument("--vin", type=float, default=None)
+    ap.add_argument("--record", default="phase1g.txt", help="the phase1g reading's record (phase1g_lo.txt)")
     a = ap.parse_args(argv)
     folder = Path(a.dir)
     try:
         if a.bench == "settling":
             figs = settling(folder, a.f_lo or 50e6, a.t_step, a.t_pre, a.t_final)
         elif a.bench == "phase1g":
-            figs = phase1g(folder, a.f_lo or 1e9, a.periods, a.vin or 25e-3)
+            figs = phase1g(folder, a.f_lo or 1e9, a.periods, a.vin or 25e-3, a.record)
         elif a.bench == "noise":
             figs = noise_est(folder, a.gain, a.pair)
         else:

@@ -1,4 +1,4 @@
-"""phase1g's numerical error: its runs again at half the time step."""
+"""The numerical error of phase1g and phase1g_lo: their runs again at half the time step."""
 import argparse
 import os
 import re
@@ -65,9 +65,10 @@ def compare(mags_h, mags_half):
     }
 
 
-def figures(folder):
-    mags = post.phase1g_magnitudes(Path(folder), F_LO, PERIODS, VIN)
-    return mags, post.phase1g(Path(folder), F_LO, PERIODS, VIN)["phase_var_pct"]
+def figures(folder, bench="phase1g"):
+    record = f"{bench}.txt"
+    mags = post.phase1g_magnitudes(Path(folder), F_LO, PERIODS, VIN, record)
+    return mags, post.phase1g(Path(folder), F_LO, PERIODS, VIN, record)["phase_var_pct"]
 
 
 # RUNS
@@ -88,41 +89,42 @@ def run_half(source, target, spiceinit):
     return step, usage.ru_utime + usage.ru_stime
 
 
-def run_folders(signoff_dir):
-    runs = sorted(p for p in (Path(signoff_dir) / "spec" / "phase1g").iterdir() if p.is_dir())
+def run_folders(signoff_dir, bench="phase1g"):
+    folder = Path(signoff_dir) / "spec" / bench
+    runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
     if not runs:
-        raise StepError(f"{signoff_dir} holds no phase1g run folder")
+        raise StepError(f"{signoff_dir} holds no {bench} run folder")
     spiceinit = Path(signoff_dir) / "spice" / ".spiceinit"
     if not spiceinit.is_file():
         raise StepError(f"{spiceinit} is missing")
     return runs, spiceinit
 
 
-def reused(target):
-    if not (target / "phase1g.txt").is_file():
+def reused(target, bench="phase1g"):
+    if not (target / f"{bench}.txt").is_file():
         raise StepError(f"{target} holds no run at half the step to reuse")
     return spice_number(TRAN.findall((target / "run.sp").read_text())[0][0]) * 2, float("nan")
 
 
-def sweep(out, jobs, corners, samples, runs_of=None, reuse=False):
+def sweep(out, jobs, corners, samples, runs_of=None, reuse=False, bench="phase1g"):
     out = Path(out)
     if runs_of is None:
-        cmd = ["signoff", "sim", "signoff/lockin.toml", "phase1g", "--corner", corners,
+        cmd = ["signoff", "sim", "signoff/lockin.toml", bench, "--corner", corners,
                "--samples", str(samples), "--out", str(out / "step"), "-j", str(jobs)]
         print("$", " ".join(cmd), flush=True)
         if subprocess.run(cmd, cwd=ROOT).returncode != 0:
-            raise StepError("signoff sim of phase1g failed")
+            raise StepError(f"signoff sim of {bench} failed")
         runs_of = out / "step"
-    runs, spiceinit = run_folders(runs_of)
+    runs, spiceinit = run_folders(runs_of, bench)
     if reuse:
-        done = [reused(out / "half" / r.name) for r in runs]
+        done = [reused(out / "half" / r.name, bench) for r in runs]
     else:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             done = list(pool.map(lambda r: run_half(r, out / "half" / r.name, spiceinit), runs))
     rows = []
     for run, (step, cpu) in zip(runs, done):
-        mags_h, var_h = figures(run)
-        mags_2, var_2 = figures(out / "half" / run.name)
+        mags_h, var_h = figures(run, bench)
+        mags_2, var_2 = figures(out / "half" / run.name, bench)
         rows.append((run.name, step, var_h, var_2, compare(mags_h, mags_2), cpu, mags_h, mags_2))
     return rows
 
@@ -152,7 +154,7 @@ def windows(rows):
     return lines
 
 
-def report(rows, markdown=None, label=""):
+def report(rows, markdown=None, label="", bench="phase1g"):
     table, per_window = summary(rows), windows(rows)
     print("\n".join(table))
     print()
@@ -161,7 +163,7 @@ def report(rows, markdown=None, label=""):
     print(f"step_error_pct = {worst:.6g}")
     if markdown:
         text = ["<!-- written by python3 -m lockin.step_error; do not edit -->",
-                "# phase1g at its step and at half of it", "",
+                f"# {bench} at its step and at half of it", "",
                 f"Run: {label}. The error is the largest change of a window's magnitude re the",
                 "mean of the eight, or of their complex 2phi component, between h and h/2, times 4/3.", "",
                 *table, "", "Each window's magnitude (input phase 0 to 315 deg) at h and at h/2:", "",
@@ -172,27 +174,29 @@ def report(rows, markdown=None, label=""):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="lockin.step_error")
-    ap.add_argument("--out", default=str(ROOT / "build" / "phase1g_steps"))
+    ap.add_argument("--bench", choices=["phase1g", "phase1g_lo"], default="phase1g")
+    ap.add_argument("--out", help="default build/BENCH_steps")
     ap.add_argument("--jobs", type=int, default=8)
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
     ap.add_argument("--samples", type=int, default=2)
     ap.add_argument("--compare", nargs=2, metavar=("DIR_H", "DIR_HALF"))
-    ap.add_argument("--runs", metavar="SIGNOFF_DIR", help="the phase1g runs of a sign-off folder, at half their step")
+    ap.add_argument("--runs", metavar="SIGNOFF_DIR", help="the bench's runs of a sign-off folder, at half their step")
     ap.add_argument("--reuse", action="store_true", help="read the runs at half the step already in OUT/half")
     ap.add_argument("--markdown", metavar="FILE", help="both tables, for the documents")
     ap.add_argument("--label", default="", help="the run that the tables name")
     a = ap.parse_args(argv)
+    out = a.out or ROOT / "build" / f"{a.bench}_steps"
     try:
         if a.compare:
-            (mags_h, var_h), (mags_2, var_2) = figures(a.compare[0]), figures(a.compare[1])
+            (mags_h, var_h), (mags_2, var_2) = figures(a.compare[0], a.bench), figures(a.compare[1], a.bench)
             rows = [(Path(a.compare[0]).name, float("nan"), var_h, var_2, compare(mags_h, mags_2), float("nan"),
                      mags_h, mags_2)]
         else:
-            rows = sweep(a.out, a.jobs, a.corners, a.samples, a.runs, a.reuse)
+            rows = sweep(out, a.jobs, a.corners, a.samples, a.runs, a.reuse, a.bench)
     except (StepError, m.MeasureError, OSError) as exc:
         print(f"lockin.step_error: {exc}", file=sys.stderr)
         return 1
-    worst = report(rows, a.markdown, a.label)
+    worst = report(rows, a.markdown, a.label, a.bench)
     return 0 if worst <= LIMIT_PCT else 3
 
 

@@ -158,3 +158,13 @@ def test_settling_of_known_step(tmp_path):
 def test_cli_fails_without_record(tmp_path, capsys):
     assert post.main(["phase1g", "--dir", str(tmp_path)]) == 1
     assert "phase1g" in capsys.readouterr().err
+
+
+def test_cli_reads_the_named_record(tmp_path, capsys):
+    # phase1g_lo writes its own record; the same reading must find it and no other
+    phase1g_record(tmp_path / "phase1g_lo.txt", two_phi_gains(0.042, 22.5))
+    assert post.main(["phase1g", "--dir", str(tmp_path)]) == 1
+    capsys.readouterr()
+    assert post.main(["phase1g", "--dir", str(tmp_path), "--record", "phase1g_lo.txt"]) == 0
+    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figs["phase_var_pct"]) == pytest.approx(4.2, rel=1e-3)

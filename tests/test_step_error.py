@@ -81,6 +81,17 @@ def test_runs_of_a_signoff_folder(tmp_path):
     assert [r.name for r in runs] == ["tt", "tt_sample_1"] and init.is_file()
 
 
+def test_runs_of_another_bench(tmp_path):
+    (tmp_path / "spec" / "phase1g" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "phase1g_lo" / "ss_cold").mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("* init\n")
+    runs, _ = se.run_folders(tmp_path, "phase1g_lo")
+    assert [r.name for r in runs] == ["ss_cold"]
+    with pytest.raises(se.StepError):
+        se.run_folders(tmp_path / "spec", "phase1g_lo")
+
+
 @pytest.mark.parametrize("leave_out", ["runs", "init"])
 def test_signoff_folder_without_runs_or_init_fails(tmp_path, leave_out):
     if leave_out != "runs":
