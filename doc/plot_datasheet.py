@@ -42,6 +42,7 @@ EXTRACTED = "transistors: pair from its extraction, other blocks schematic"
 SOURCE = {
     "phase_var": "transistors: extracted pair with its schematic load",
     "phase_var_mc": "transistors: extracted pair with its schematic load",
+    "phase_var_lo": "transistors: extracted pair with its schematic load, LO from the lockin_lo schematic",
     "flatness": "transistors: extracted pair with its schematic load",
     "pair_flatness": "transistors: extracted pair with its schematic load",
     "stability": "transistors: biquad schematic in the channel, extracted pair",
