@@ -689,3 +689,24 @@ one group's mismatch scaled to zero.
    every pair (gp 79.82 fF, gn 91.53 fF), `signoff run
    signoff/psd_pair.toml` passes (pair flatness 0.305 dB), and the start-up
    bench finishes in 170 s of CPU with startup_gain 1.0004.
+
+## LO from lockin_lo in the 1 GHz fixture (bench phase1g_lo)
+
+1. **A 41.7 ps step read phase_var 0.54 % where 20.833 ps read 0.027 %**
+   (the tt deck of `signoff sim signoff/lockin.toml phase1g_lo --corner tt`
+   on 9e11998, its step edited, ngspice runs outside the sign-off,
+   2026-12-24). Cause: at six steps to a quarter LO period the
+   truncation-error control cut the step at nearly every edge inside
+   lockin_lo (32,775 of 53,557 steps below the limit), so the time grid
+   moved against the LO from edge to edge and the I and Q edges no longer
+   fell on the same places of it. The error took the 2phi shape of a
+   quadrature error (error 0.73 % against 20.833 ps, 2phi part 0.66 %). Fix:
+   25 ps, ten steps to a quarter period. The step then stays at its limit
+   after the LO's start (cut only between 10.5 and 15 ns at tt, never at
+   ss_cold), and the error against 12.5 ps is 0.0039 % at tt and 0.0053 %
+   at ss_cold, in 368 s and 382 s of CPU against 445 s and 441 s at
+   20.833 ps. A step of 31.25 ps (eight to a quarter period) read an error
+   of 0.0029 % at tt against 15.625 ps, with its cuts also inside the start
+   (3.2 to 16 ns), in 351 s. It was not taken because it saves about 5 %
+   and stands one step from the one at which the grid breaks; it was not
+   run at ss_cold.
