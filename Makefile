@@ -21,6 +21,7 @@
 #   make phase1g-steps  phase1g at every corner and on two samples at its step and at half of it,
 #                 with the numerical error of each (outside CI, STEP_JOBS runs at once); with
 #                 STEP_RUNS=build/signoff/lockin, the phase1g runs of that sign-off at half their step
+#   make phase1g-lo-steps  the same for phase1g_lo at tt and ss_cold, the corners of its row
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 TRIM_JOBS ?= 5
@@ -28,7 +29,9 @@ STEP_JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_LABEL ?= signoff run on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date -u +%Y-%m-%d)
 
-.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps lo-steps size-lo lo-static
+.PHONY: channel test unit antenna signoff tables trim codes blocks pending layout extract crossings datasheet phase1g-steps \
+	phase1g-lo-steps lo-steps size-lo lo-static
+
 channel: extract
 	signoff sim signoff/lockin.toml channel --corner tt
 
@@ -81,6 +84,10 @@ crossings: extract
 
 phase1g-steps: extract
 	$(PYTHON) -m lockin.step_error --jobs $(STEP_JOBS) $(if $(STEP_RUNS),--runs $(STEP_RUNS))
+
+phase1g-lo-steps: extract
+	$(PYTHON) -m lockin.step_error --bench phase1g_lo --corners tt,ss_cold --samples 0 --jobs $(STEP_JOBS) \
+	  $(if $(STEP_RUNS),--runs $(STEP_RUNS))
 
 datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/lockin "$(RUN_LABEL)"

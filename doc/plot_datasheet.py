@@ -52,6 +52,7 @@ EXTRACTED = "transistors: pair from its extraction, other blocks schematic"
 SOURCE = {
     "phase_var": "transistors: extracted pair with its schematic load",
     "phase_var_mc": "transistors: extracted pair with its schematic load",
+    "phase_var_lo": "transistors: extracted pair with its schematic load, LO from the lockin_lo schematic",
     "flatness": "transistors: extracted pair with its schematic load",
     "pair_flatness": "transistors: extracted pair with its schematic load",
     "stability": "transistors: biquad schematic in the channel, extracted pair",
@@ -60,7 +61,6 @@ SOURCE = {
     "model_agreement": "model against transistors (extracted pair)",
     "flatness_model": "model",
     "flatness_2g": "model",
-    "phase_var_lo": "transistors: lockin_lo schematic, extracted pair with its schematic load",
     "mag_gain_lo": "transistors: lockin_lo schematic, pair from its extraction, other blocks schematic",
     "supply_current_lo": "transistors: lockin_lo schematic, pair from its extraction, other blocks schematic",
     "supply_current_lo_200m": "transistors: lockin_lo schematic, pair from its extraction, other blocks schematic",
