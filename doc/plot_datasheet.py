@@ -10,6 +10,7 @@ that it writes into doc/datasheet.md, so that each figure names its run.
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -235,7 +236,8 @@ def source(name):
 # THE FOUR LO PHASES AT THE PAIR'S PINS
 def plot_lo(folder, label):
     from lockin import lo
-    runs = [p for p in (folder / "spec" / "lo").glob("ss_cold*f_ck_2000000000.0*mode_0.0") if "sample" not in p.name]
+    runs = [p for p in (folder / "spec" / "lo").iterdir()
+            if re.fullmatch(r"ss_cold_f_ck_2000000000(\.0)?_mode_0(\.0)?", p.name)]
     if len(runs) != 1:
         raise m.MeasureError(f"expected one lo run at ss_cold with a 2 GHz clock, found {len(runs)}")
     t, c = lo.record(runs[0] / "lo_base.txt")

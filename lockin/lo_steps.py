@@ -42,8 +42,7 @@ def table(out, corners):
             ca, cb = lo.base_figures(a)["cross_min"], lo.base_figures(b)["cross_min"]
             ok = "yes" if shift * 1e12 <= LIMIT_PS else "no"
             lines.append(f"| {corner} | {float(f_ck) / 1e6:g} MHz | {h} | {shift * 1e12:.4f} | {dq:+.5f} | {ca:.4f}, {cb:.4f} | {ok} |")
-            if f_ck == "2e9":
-                worst = max(worst, shift * 1e12)
+            worst = max(worst, shift * 1e12)
     return lines, worst
 
 
@@ -64,13 +63,13 @@ def main(argv=None):
         print(f"lockin.lo_steps: {exc}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    print(f"lo_step_shift_1g_ps = {worst:.6g}")
+    print(f"lo_step_shift_ps = {worst:.6g}")
     if a.markdown:
         Path(a.markdown).write_text("\n".join([
             "<!-- written by python3 -m lockin.lo_steps; do not edit -->",
             "# The lo bench at its step and at half of it", "",
             f"Run: {a.label}. Each LO crossing of both pairs in the measured window is compared",
-            "between the two runs; E10 asks for at most 0.1 ps at the 1 GHz LO.", "",
+            "between the two runs, at most 0.1 ps asked (design review E10).", "",
             *lines, ""]))
     return 0 if worst <= LIMIT_PS else 3
 

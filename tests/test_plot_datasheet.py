@@ -31,3 +31,15 @@ def test_row_without_values_reads_not_measured():
 def test_garbled_or_missing_values_fail(folder):
     with pytest.raises(SystemExit, match="cannot read"):
         plot.characteristics([CASES / folder], [CASES / "limits.toml"], "a test run")
+
+
+def test_lo_curve_from_a_signoff_run_folder(tmp_path, monkeypatch):
+    import numpy as np
+    from tests import test_lo
+    run = tmp_path / "lockin" / "spec" / "lo" / "ss_cold_f_ck_2000000000.0_mode_0"
+    run.mkdir(parents=True)
+    t = np.arange(0, 33e-9, 1e-12)
+    test_lo.write(run / "lo_base.txt", t, test_lo.running(t, 0.0))
+    monkeypatch.setattr(plot, "HERE", tmp_path)
+    plot.plot_lo(tmp_path / "lockin", "a test run")
+    assert (tmp_path / "datasheet_lo_phases.png").stat().st_size > 0
