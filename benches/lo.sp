@@ -1,7 +1,7 @@
 * lo: lockin_lo driving the extracted detector pair biased by lockin_bias
 .param mode = 0
 .param f_ck = {mode == 2 ? (process_id == 0 ? 100e6 : 2e9) : 2e9}
-.param h_lo = {f_ck > 1e9 ? 4p : f_ck > 200e6 ? 10p : 20p}
+.param h_lo = {f_ck > 1e9 ? 4p : 10p}
 .param duty_ck = 0.5
 .param skew_p = 0
 .param skew_n = 0

@@ -10,7 +10,7 @@ from lockin import measure as m
 
 ROOT = Path(__file__).resolve().parents[1]
 # clock frequency: the deck's step there and half of it
-STEPS = {"2e9": ("4p", "2p"), "100e6": ("20p", "10p")}
+STEPS = {"2e9": ("4p", "2p"), "100e6": ("10p", "5p")}
 LIMIT_PS = 0.1
 
 

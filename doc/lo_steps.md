@@ -1,12 +1,12 @@
 <!-- written by python3 -m lockin.lo_steps; do not edit -->
 # The lo bench at its step and at half of it
 
-Run: python3 -m lockin.lo_steps --jobs 2 on commit 5794f74, 2026-12-24, whose lockin_lo has the devices of the final commit. Each LO crossing of both pairs in the measured window is compared
+Run: python3 -m lockin.lo_steps, runs at 2 GHz on the tree of 5794f74 and at 100 MHz on that of f980ea6, 2026-12-24, whose lockin_lo has the devices of the final commit. Each LO crossing of both pairs in the measured window is compared
 between the two runs, at most 0.1 ps asked (design review E10).
 
 | corner | clock | step h | largest crossing move h to h/2, ps | quadrature change, deg | crossing level at h, h/2 | within 0.1 ps |
 |---|---|---|---|---|---|---|
 | tt | 2000 MHz | 4p | 0.0480 | -0.02334 | 0.9592, 0.9593 | yes |
-| tt | 100 MHz | 20p | 0.4145 | +0.00005 | 0.9513, 0.9594 | no |
+| tt | 100 MHz | 10p | 0.0464 | -0.00019 | 0.9594, 0.9597 | yes |
 | ss_cold | 2000 MHz | 4p | 0.0489 | +0.02816 | 0.9775, 0.9774 | yes |
-| ss_cold | 100 MHz | 20p | 0.0889 | +0.00025 | 0.9741, 0.9744 | yes |
+| ss_cold | 100 MHz | 10p | 0.0493 | +0.00064 | 0.9744, 0.9743 | yes |
