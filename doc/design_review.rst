@@ -8,7 +8,7 @@ findings D1-D10; the work on release 0.3 added D11 and D12. The review of
 releases 0.2 and 0.3 gave D13-D18 and that of the plan of release 0.4
 E1-E5; D17, E2 and E3 concern the LO generator of release 0.5. The review
 of release 0.4 gave D19-D22, and that of the plan of releases 0.4.1 and 0.5
-E6-E8, which release 0.4.1 takes up. Each row names the test or run of this
+E6-E10; release 0.4.1 took up E6-E8 and release 0.5 the LO generator's findings. Each row names the test or run of this
 project that covers the finding; where that run is not built yet, the row
 says so and the item stands in ``signoff/pending``.
 
@@ -293,7 +293,7 @@ says so and the item stands in ``signoff/pending``.
        them (doc/failures.md, CI time 3 and 4); the two configurations run
        side by side. No row's windows, phases, corners, samples or blocks
        changed.
-     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy); on a clean clone of the final commit 2d31365, 149.4 and 22.6 (83 %), with the same tables; against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3. The 150 core-minutes of release 0.4.1 are met in one run and missed in the other, so ``ci_budget`` stands in ``signoff/pending`` with three recorded attempts (doc/failures.md, CI time 6, 8 and 9).
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy); on a clean clone of the final commit 2d31365, 149.4 and 22.6 (83 %), with the same tables; against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3. The 150 core-minutes of release 0.4.1 are met in one run and missed in the other, so ``ci_budget`` stands in ``signoff/pending`` with three recorded attempts (doc/failures.md, CI time 6, 8 and 9). Release 0.5 with its LO benches: 147.5 and 25.8 on a clean clone of 8f1ae8a, against its 200 core-minutes and 30 min, and ``ci_budget`` left the list.
    * - D15
      - The I and Q channels' gain match under mismatch was never simulated
        past the detector: the whole channel's I/Q gain ratio read -0.89 to
@@ -320,10 +320,16 @@ says so and the item stands in ``signoff/pending``.
      - The phase-independent magnitude is shown only with an ideal bench LO;
        on a chip the LO is divided down on chip.
      - serious for the product
-     - The LO generator lockin_lo and the variant lockin_top_lo, scheduled
-       for release 0.5.
-     - Not built yet: ``lockin_lo``, ``lockin_top_lo``, ``lo_benches`` and
-       ``lo_faults`` stand in ``signoff/pending``.
+     - lockin_lo (a crossing receiver, a retimed SYNCB with one forced hold
+       state, a divide-by-two latch pair, overlapping NAND pairs and tapered
+       drivers) and the variant lockin_top_lo, with the rows of architecture
+       section 9 in the project's configuration (release 0.5).
+     - ``.ci/run`` on a clean clone of 8f1ae8a: lo_quad 0.046 deg at worst over
+       the corners at 1 GHz and 50 MHz, lo_cross 0.946 VDD at worst,
+       phase_var_lo 0.0315 (tt) and 0.0351 (ss_cold) %, mag_gain_lo 0.930 to 1.048, supply_current_lo
+       3.431 mA. Under mismatch lo_quad_mc reads 3.33 deg at 1 GHz
+       against 0.5 and stands in ``signoff/pending`` with three recorded
+       attempts (doc/failures.md, LO generator 6).
    * - D18
      - The stability bench biased the biquad from ideal sources in place of
        lockin_bias.
@@ -339,18 +345,36 @@ says so and the item stands in ``signoff/pending``.
      - serious (CI)
      - At most 200 core-minutes and 30 min of wall on 8 cores for the whole
        of ``.ci/run``, every row, sample and fault counted.
-     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall (83 % occupancy); on a clean clone of the final commit 2d31365, 149.4 and 22.6 (83 %), with the same tables; against 195.2 and 30.2 in release 0.4 and 293 and 48.0 in release 0.3. The 150 core-minutes of release 0.4.1 are met in one run and missed in the other, so ``ci_budget`` stands in ``signoff/pending`` with three recorded attempts (doc/failures.md, CI time 6, 8 and 9).
+     - ``.ci/run`` on a clean clone of 8f1ae8a (release 0.5, with the LO
+       benches): 147.5 core-minutes and 25.8 minutes of wall (71 %
+       occupancy), within 200 and 30; release 0.4.1 took 149.4 and 22.6
+       (2d31365), 0.4 195.2 and 30.2, 0.3 293 and 48.0. At the speed of
+       0.4.1's own run the same benches would take about 209 core-minutes
+       (README, CPU time of CI, D21).
    * - E2
      - The sync of lockin_lo held only from one hold state and outside a
        release race.
      - serious
-     - SYNCB synchronous, retimed inside, one hold state (release 0.5).
-     - Not built yet (``lo_benches``, ``lo_faults`` in ``signoff/pending``).
+     - SYNCB is retimed inside by a master-slave stage on CKP rising; while
+       it is low force devices hold the I latch at 1 and the Q latch at 0,
+       and the Q latch's forces are off before cn rises after the retiming
+       edge at every corner (doc/failures.md, LO generator 3).
+     - Row lo_sync: 2 for each of four releases (40 ps after and before each
+       CKP edge) at ss_cold and ff_hot with a 2 GHz clock and at tt with
+       100 MHz; the planted fault ``lo_hold_state_wrong`` (Q latch held at 1)
+       reads 1 at every corner and is caught (``.ci/run`` on a clean clone of
+       8f1ae8a).
    * - E3
      - A CKN skew moves both clock crossings alike; the duty was never varied.
      - moderate
-     - Rows lo_quad_skew and lo_duty_known (release 0.5).
-     - Not built yet (``lo_benches`` in ``signoff/pending``).
+     - A receiver that switches where CKP and CKN cross; rows lo_quad_skew
+       and lo_duty_known; the datasheet states the spacing the host must
+       hold (within 1.5 ps of half a period at a 1 GHz LO for 0.25 deg).
+     - lo_quad_skew 0.057 deg, lo_duty_known 1.677 deg (1.80 ideal;
+       the latches' clock to q takes up 0.12 deg, doc/failures.md, LO
+       generator 5); the planted fault ``lo_receiver_per_pin`` reads
+       lo_quad_skew 0.870 deg and is caught (``.ci/run`` on a clean
+       clone of 8f1ae8a).
    * - E4
      - (max-min)/(max+min) of eight samples of cos(2phi - psi) reads as low
        as 0.71 of its amplitude when the pattern is turned.
@@ -408,7 +432,7 @@ says so and the item stands in ``signoff/pending``.
        had rejected a fifth of the steps at the LO edges, with steps chosen
        by their error against a finer run (doc/failures.md, CI time 8); no
        row's windows, phases, corners, samples or blocks changed.
-     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall; on a clean clone of the final commit 2d31365, with the same benches and tables, 149.4 and 22.6. The wall is met; the 150 core-minutes are met in the final run and missed in the other, a spread of 6 % between two runs on one machine, so ``ci_budget`` stands in ``signoff/pending`` with both figures and three recorded attempts (doc/failures.md, CI time 6, 8 and 9). The README states the spread between machines.
+     - ``.ci/run`` on a clean clone of 8d46460: 159.0 core-minutes and 23.8 minutes of wall; on a clean clone of the final commit 2d31365, with the same benches and tables, 149.4 and 22.6. The wall is met; the 150 core-minutes are met in the final run and missed in the other, a spread of 6 % between two runs on one machine, so ``ci_budget`` stands in ``signoff/pending`` with both figures and three recorded attempts (doc/failures.md, CI time 6, 8 and 9). The README states the spread between machines. Release 0.5 with its LO benches: 147.5 core-minutes and 25.8 min on a clean clone of 8f1ae8a; at the speed of 0.4.1's own run it would be about 209 (README).
    * - D22
      - The mag_gain margin at the hot end erodes with each release (0.9275
        at ff_hot in release 0.4), and a die at -1.8 % would read about 0.911.
@@ -437,8 +461,26 @@ says so and the item stands in ``signoff/pending``.
    * - E8
      - phase1g_lo cannot inherit a cure built on the bench LO's edges.
      - serious
-     - The cure places no source at the LO pins: the step alone fixes the
-       grid, and a clock at 2 f_LO has its edges every quarter LO period.
-       lockin_lo's edges come some hundred ps after the clock's, so
-       phase1g_lo measures its own error at half its step (release 0.5).
-     - Not built yet (``lo_benches`` in ``signoff/pending``).
+     - No source at the LO pins: phase1g_lo steps at 25 ps, ten steps to a
+       quarter LO period, where the step stays at its limit once the LO
+       runs; 41.7 ps broke the grid at lockin_lo's edges (doc/failures.md).
+       Its error is measured as phase1g's, at half the step.
+     - Errors against half the step 0.0030 % at tt and 0.0054 % at ss_cold on the two runs of the ``.ci/run`` on a clean clone of 8f1ae8a (doc/phase1g_lo_steps.md); phase1g_lo took 11.4 core-minutes in CI.
+   * - E9
+     - supply_current_lo judged at 200 MHz hides the variant's worst case at
+       1 GHz, where lockin_lo draws most.
+     - serious
+     - supply_current_lo at tt with a 1 GHz LO (200 MHz printed), and
+       lockin_lo's own current at most 1.4 mA at 1 GHz with its receiver,
+       latches and crossover (row lo_supply).
+     - supply_current_lo 3.431 mA at 1 GHz (2.311 mA at 200 MHz),
+       lo_supply 1.316 mA (``.ci/run`` on a clean clone of 8f1ae8a).
+   * - E10
+     - The lo bench's rows are picosecond differences that its own time step
+       could decide.
+     - moderate
+     - 4 ps with the 2 GHz clock and 10 ps with 100 MHz (20 ps moved a
+       crossing by 0.41 ps at tt, doc/failures.md, LO generator 7).
+     - doc/lo_steps.md (``python3 -m lockin.lo_steps``): every LO crossing
+       of the window within 0.049 ps of the run at half the step, at tt and
+       ss_cold, at both clocks.

@@ -10,16 +10,19 @@ DACs trim the offsets and a bias mirror with a 4-bit gain trim hands out
 every current. The gain is a ratio of like devices (rppd R_L/R_D in the
 detector, Gm1/Gm3 in the biquad, the trim acting on Gm1 alone), so one trim
 at 1.2 V and 27 C holds over supply and temperature. sg13_lv devices only,
-VDD 1.08-1.32 V, -40..105 C. This is release 0.4.1: every binding row at
+VDD 1.08-1.32 V, -40..105 C. This is release 0.5: every binding row at
 the three corners and on the fixed-seed mismatch samples, the detector pair
 drawn I/Q-symmetric with antenna diodes on its RF gates and simulated from
 its extraction in every bench, the I/Q gain match of the two channels under
 mismatch as a row of its own, a Python model of the channel checked against
 the transistors at every corner, the production trim procedure (`make
-trim`) and a datasheet ([doc/datasheet.md](doc/datasheet.md)). Release
-0.4.1 adds the kit's antenna rules on the drawn pair (`make antenna`),
-brings phase1g's numerical error within 0.03 % and measures it at half the
-step, and cuts CI's CPU time (design review D19-D22, E6-E8).
+trim`) and a datasheet ([doc/datasheet.md](doc/datasheet.md)). Release 0.5
+adds the on-chip LO generator lockin_lo on transistors, which divides a
+clock at twice the LO frequency into the four LO phases and starts them at
+a fixed phase after SYNCB, and the internal-LO variant lockin_top_lo, with
+the benches lo, phase1g_lo and channel_lo (design review D17, E2, E3 and
+E8-E10). Release 0.4.1 brought the kit's antenna rules on the drawn pair
+(`make antenna`) and phase1g's numerical error within 0.03 %.
 
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
@@ -30,21 +33,27 @@ step, and cuts CI's CPU time (design review D19-D22, E6-E8).
  (rail-to-rail square,       rppd R_D, MIM C1)
   pairs overlap high)
  IBIAS 10 uA --> [bias: mirrors, 4-bit gain trim on Gm1, VCMREF = VDD - I*R]
+
+ lockin_top_lo: the same channel with lockin_lo on its LO pins
+ CKP/CKN (2 f_LO) --> [lockin_lo: crossing receiver, retimed SYNCB, divide-by-2,
+ SYNCB ------------->  overlapping NAND pairs, tapered drivers] --> LOIP/LOIN, LOQP/LOQN
 ```
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 8d46460 with an empty HOME,
-2026-12-24, 8 cores. `signoff run signoff/lockin.toml` ends `SIGNOFF PASS`,
-`signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, and CI exits 0 in
-1430 s. Every bench simulates the detector pair from its merged extraction,
-and the other blocks are schematics with estimated wire loads, which is why
-signoff writes "met on the schematic". The model rows come from the model
-(bench `model`), whose parameters come from block runs at the same corner,
-and the noise row is an estimate from .noise with static switches. Values
-are the worst over the corners and samples each row names. The tables are
-signoff's own (build/signoff/NAME/spec/table.md of that run); the last row
-of the first, iq_gain_mc, is a row of the project's configuration.
+Run: `.ci/run` on a clean clone of commit 8f1ae8a with an empty HOME,
+2026-12-24, 8 cores. `signoff run signoff/lockin.toml` ends `SIGNOFF OPEN`
+on one row, lo_quad_mc, which stands in `signoff/pending` with three
+recorded attempts (below); `signoff run signoff/psd_pair.toml` ends
+`SIGNOFF PASS`, and CI exits 0 in 1548 s. Every bench simulates the
+detector pair from its merged extraction, and the other blocks, lockin_lo
+among them, are schematics with estimated wire loads, which is why signoff
+writes "met on the schematic". The model rows come from the model (bench
+`model`), whose parameters come from block runs at the same corner, and
+the noise row is an estimate from .noise with static switches. Values are
+the worst over the corners and samples each row names. The tables are
+signoff's own (build/signoff/NAME/spec/table.md of that run); from
+iq_gain_mc on, the rows are the project's configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,6 +76,19 @@ of the first, iq_gain_mc, is a row of the project's configuration.
 | input-referred noise at 100 kHz baseband, an estimate from .noise with static switches | at most 30 | 44.035 | nV/rtHz | tt | 44.035 | 44.035 | missed on the schematic (stretch) |
 | magnitude gain flatness 50 MHz to 2 GHz from the model | at most 1.5 | 0.87567 | dB | ss_cold | 0.15795 | 0.87567 | met on the schematic (stretch) |
 | I/Q ratio of the channels' gain from the detector outputs to the outputs at 100 kHz, process's gain code, fixed seeds, at typical | at least 0.98, at most 1.02 | 1.012 | V/V | tt sample 6 | 0.99177 | 1.012 | met on the schematic |
+| quadrature error of lockin_lo at the pair's pins, LO at 1 GHz and 50 MHz (clock 2 GHz and 100 MHz) | at most 0.5 | 0.045993 | deg | ss_cold f_ck=2000000000.0 mode=0 | 0.00051162 | 0.045993 | met on the schematic |
+| the same under mismatch, fixed seeds, at typical | at most 0.5 | 3.3323 | deg | tt f_ck=2000000000.0 mode=0 sample 6 | 0.026006 | 3.3323 | missed on the schematic |
+| crossing level of each LO pair at the pair's pins, the lower of the two, LO at 1 GHz and 50 MHz | at least 0.8 | 0.94618 | VDD | ff_hot f_ck=100000000.0 mode=0 | 0.94618 | 0.97745 | met on the schematic |
+| change of the quadrature error with CKN 5 ps late and with CKP 5 ps late, the larger, LO at 1 GHz | at most 0.25 | 0.057357 | deg | tt mode=1 | 0.057357 | 0.057357 | met on the schematic |
+| known answer: change of the quadrature error with the clock's crossings 255 and 245 ps apart (51 % duty), LO at 1 GHz | at least 1.5, at most 2.1 | 1.677 | deg | tt mode=1 | 1.677 | 1.677 | met on the schematic |
+| CKP rise after the retiming edge on which LOIP first rises, SYNCB released 40 ps after and 40 ps before each clock edge (2 GHz clock; 100 MHz at tt) | at least 2, at most 2 | 2 | edges | tt mode=2 | 2 | 2 | met on the schematic |
+| VDD current of lockin_lo at 1.2 V, 27 C, LO at 1 GHz driving the pair | at most 1.4 | 1.3164 | mA | tt f_ck=2000000000.0 mode=0 | 1.3164 | 1.3164 | met on the schematic |
+| VDD current of lockin_lo, LO at 1 GHz and at 200 MHz (printed) | no limit | 1.3164 | mA | tt f_ck=2000000000.0 mode=0 | 0.23072 | 1.5282 | measured on the schematic (stretch) |
+| clock-to-LO delay: CKP/CKN crossing to the LOIP/LOIN crossing it launches, LO at 1 GHz (printed) | no limit | 405.3 | ps | tt f_ck=2000000000.0 mode=0 | 300.16 | 630.92 | measured on the schematic (stretch) |
+| magnitude gain of the internal-LO variant at 200 MHz, 20 mV, 2 phases, process's gain code, 1 us after the carrier starts | at least 0.9, at most 1.1 | 0.93015 | V/V | ff_hot phase=45 | 0.93015 | 1.0475 | met on the schematic |
+| VDD current of the whole internal-LO variant at 1.2 V, 27 C, running at a 1 GHz LO (2 GHz clock), where lockin_lo draws most | at most 3.5 | 3.4307 | mA | tt f_lo=1000000000.0 phase=0 | 3.4307 | 3.4307 | met on the schematic |
+| VDD current of the whole internal-LO variant at 1.2 V, 27 C, running at 200 MHz (printed beside the 1 GHz row) | no limit | 2.3113 | mA | tt phase=0 | 2.3113 | 2.3113 | measured on the schematic (stretch) |
+| magnitude variation over 8 input phases at 1 GHz, 25 mV, LO from lockin_lo clocked at 2 GHz, detector outputs averaged over 200 LO cycles, zero-input outputs subtracted, +-% | at most 3 | 0.035084 | % | ss_cold | 0.031525 | 0.035084 | met on the schematic |
 
 The drawn pair alone (`signoff/psd_pair.toml`):
 
@@ -76,20 +98,26 @@ The drawn pair alone (`signoff/psd_pair.toml`):
 
 In the same run DRC, LVS and extraction of the pair pass, the kit's antenna
 rules find no error on it (`make antenna`: lockin_psd_pair 0 errors), and
-the four planted faults are caught: `cmfb_miller_small` by stability (34.3
+the six planted faults are caught: `cmfb_miller_small` by stability (34.3
 deg at ss_cold), `q_vcmref_grounded` by startup (0.596 at ff_hot),
-`cc_typed_small` by flatness_model (4.97 dB at ff_hot, 3.46 dB at ss_cold)
-and `layout_q_lo_swapped` by LVS. `make test` catches the fifth,
-`antenna_diodes_left_out`, in a patched copy (240 antenna errors,
-`tests/test_antenna_fault.py`). gain_error prints both phases: at 0 deg and
-45 deg it reads 1.465 / 1.667 % at tt, 1.853 / 0.937 % at ss_cold and
-0.403 / 0.496 % at ff_hot, and the row takes the worse; about 1 % of each is
-numerical error (the same deck at tt read 0.416 / 0.689 % on 0469c14,
-doc/failures.md, CI time 10). The noise stretch row stays unmet at 44.04
-nV/rtHz; it is marked out_of_reach in the locked limits with its three
-attempts, stays in `signoff/pending`, is printed and gates nothing.
+`cc_typed_small` by flatness_model (4.97 dB at ff_hot, 3.46 dB at ss_cold),
+`lo_hold_state_wrong` by lo_sync (1 at every corner), `lo_receiver_per_pin`
+by lo_quad_skew (0.870 deg) and `layout_q_lo_swapped` by LVS. `make test`
+catches the seventh, `antenna_diodes_left_out`, in a patched copy (240
+antenna errors, `tests/test_antenna_fault.py`). gain_error prints both
+phases: at 0 deg and 45 deg it reads 1.465 / 1.667 % at tt, 1.853 / 0.937 %
+at ss_cold and 0.403 / 0.496 % at ff_hot, and the row takes the worse;
+about 1 % of each is numerical error (the same deck at tt read 0.416 /
+0.689 % on 0469c14, doc/failures.md, CI time 10). The noise stretch row
+stays unmet at 44.04 nV/rtHz; it is marked out_of_reach in the locked
+limits with its three attempts, stays in `signoff/pending`, is printed and
+gates nothing.
 
-The magnitude variation at 1 GHz reads 0.0126-0.0216 % over the corners
+The rows of release 0.4.1 read as in its CI run (8d46460), value for value:
+no cell, deck or code of theirs changed, pair.inc only lost its include of
+the bench LO, which the decks now include themselves (the flattened decks of
+phase1g and flatness differ by that move alone). The magnitude variation at
+1 GHz reads 0.0126-0.0216 % over the corners
 (0.144-0.233 % in release 0.4, of which about 0.12 % was phase1g's own step
 error). phase1g now steps at 20.833 ps, a twelfth of a quarter LO period, so
 that every I edge and its Q edge fall on the same places of the time grid,
@@ -113,6 +141,8 @@ the complex 2phi component, times 4/3 (design review E7):
 | tt_sample_7 | 20.83 | 0.2174 | 0.2200 | 0.0157 | 0.0157 | 0.0036 | -0.0118 | 552 | yes |
 | tt_sample_8 | 20.83 | 0.5147 | 0.5166 | 0.0154 | 0.0154 | 0.0073 | -0.0159 | 573 | yes |
 
+The table is that of the eleven phase1g runs of 8d46460's CI run; the CI
+run of this release gave the same phase_var figures to the last digit.
 Every run reads within 0.03 %, the largest error 0.0249 % (tt sample 6),
 so CI's figures are as accurate as the runs at half the step, and the
 datasheet prints CI's own. The runs at half the step took 532-573 s of CPU
@@ -146,11 +176,99 @@ most 0.061 deg). On the 8 samples the mismatch reads up to 0.637 % (sample
 ([doc/datasheet.md](doc/datasheet.md)) holds the same figures with min, typ
 and max, the model's parameters at each corner and the curves, written by
 `doc/plot_datasheet.py` from this run's build folder. After this run only
-the documents, comments, the reasons in `signoff/pending`, the antenna
-tests' reports (now written by the test) and the step-error script's
-per-window printout changed; pytest was run
-after them, and `.ci/run` on a clean clone of the final commit 2d31365
-gave the same tables (CPU time of CI).
+documents changed: the datasheet's generated tables and curves copied from
+the run, the reasons in `signoff/pending`, doc/phase1g_lo_steps.md (the
+run's phase1g_lo runs at half their step) and the notes; pytest was run
+after them.
+
+## The LO generator and the internal-LO variant (release 0.5)
+
+lockin_lo (`cells/lockin_lo.spice`, 102 devices, static CMOS) divides a
+complementary clock at 2 f_LO into the four LO phases at the pair's pins.
+A receiver of cross-coupled inverter pairs switches where CKP and CKN
+cross, so a skew between the pins moves both clock edges alike. A
+master-slave retimer takes SYNCB on the rising edge of CKP, and while it
+is low force devices hold the I latch at 1 and the Q latch at 0 (no gate
+sits in the divider's loop). Two latches, the I latch transparent on cp and
+the Q latch on cn, divide by two; cross-coupled NANDs make each pair
+overlap high, and tapered inverters (3u/6u, then 8u/16u) drive each pin's
+99 fF. lockin_top_lo (`cells/lockin_top_lo.spice`) instantiates lockin_top
+and lockin_lo with 10 fF of estimated wire on each LO line. The sizes come
+from `make size-lo` (receiver P/N against a 5 ps skew of either pin, latch
+and NAND widths against a 51 % duty clock; their figures stand beside the
+devices) and from the failures in doc/failures.md (LO generator 1-5).
+
+```
+ CKP, CKN (2 f_LO) --> [receiver: crossing] --cp/cn--> [I latch]<->[Q latch] --> [NAND pairs] --> [drivers] --> LOIP/LOIN, LOQP/LOQN
+ SYNCB -------------> [retimer on CKP rising] --hold--> force devices on the latch nodes
+```
+
+Three benches of the project's configuration measure it (architecture
+section 9). `lo` runs lockin_lo on the extracted pair biased by lockin_bias:
+30 LO periods after SYNCB's release at a 2 GHz and a 100 MHz clock, the
+figures over the last 20 (lockin/lo.py: the quadrature error from the
+first harmonics of the two pairs' differential waveforms, the lower
+crossing level, lockin_lo's current and the delay from a CKP/CKN crossing
+to the LO crossing it launches); in its mode 1 the run again with CKN and
+with CKP 5 ps late and at 51 % duty; in its mode 2 four SYNCB releases, 40
+ps after and before each clock edge. `phase1g_lo` is phase1g with lockin_lo
+clocked at 2 GHz on the pair's LO pins, and `channel_lo` the channel bench
+on lockin_top_lo.
+
+From the CI run of 8f1ae8a (nominal devices at each corner; the rows'
+worst values are in the table above):
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| quadrature error, LO 1 GHz / 50 MHz | 0.0035 / 0.0011 | 0.0460 / 0.0029 | 0.0041 / 0.0005 | deg |
+| crossing level of the lower pair, LO 1 GHz / 50 MHz | 0.959 / 0.959 | 0.977 / 0.974 | 0.950 / 0.946 | VDD |
+| change of quadrature with CKN / CKP 5 ps late | -0.007 / +0.057 | | | deg |
+| change of quadrature at 51 % clock duty (1.80 ideal) | 1.677 | | | deg |
+| CKP rise of LOIP's first rise after the retiming edge (four releases) | 2 (100 MHz) | 2 (2 GHz) | 2 (2 GHz) | |
+| lockin_lo current, LO 1 GHz / 200 MHz | 1.316 / 0.265 | 1.137 / 0.231 | 1.528 / 0.308 | mA |
+| clock-to-LO delay, LO 1 GHz | 405 | 631 | 300 | ps |
+| phase_var_lo (phase1g with lockin_lo) | 0.0315 | 0.0351 | not a row | % |
+| mag_gain_lo, phases 0 and 45 (200 MHz) | 1.0002, 1.0011 | 1.0420, 1.0475 | 0.9323, 0.9302 | V/V |
+| supply current of lockin_top_lo, LO 1 GHz / 200 MHz | 3.431 / 2.311 | | | mA |
+
+The LO pins' 20-80 % edges are 35/33 ps (rise/fall) at tt, 50/48 ps at
+ss_cold and 28/27 ps at ff_hot with a 2 GHz clock (`signoff sim
+signoff/lockin.toml lo` on a copy of the cell with the final devices, 2 ps
+step, before 5794f74). The variant's supply row keeps 69 uA of margin at
+1 GHz: lockin_lo adds 1.40 mA to the channel's 2.03 mA there and 0.28 mA at
+200 MHz. mag_gain_lo's low end at ff_hot is the channel's own temperature
+slope (review D16, D22), as with the bench LO (mag_gain 0.928).
+
+The quadrature error under mismatch is the one row that is not met: on the
+eight samples at a 1 GHz LO it reads 0.47 to 3.33 deg against 0.5 deg (at
+50 MHz at most 0.19 deg). Section runs put 60 % of it in the clock
+receiver, the rest in the NANDs, drivers and latches. Three recorded
+attempts (doc/failures.md, LO generator 6) reach 1.07 deg only at
+1.519 mA, over the 1.4 mA row, so `lockin:spec:lo_quad_mc` stands in
+`signoff/pending` and signoff ends OPEN on it. We note that the row
+deserves out_of_reach; a quadrature trim of the LO is the usual cure.
+
+Numerical error. The lo bench steps at 4 ps with the 2 GHz clock and 10 ps
+with 100 MHz. Against half the step every LO crossing of the window moves
+by at most 0.049 ps at tt and ss_cold, at both clocks, within E10's 0.1 ps
+(`python3 -m lockin.lo_steps`, doc/lo_steps.md). phase1g_lo steps at 25 ps,
+ten steps to a quarter LO period, and measures its error as phase1g does
+(the largest change of a window magnitude or of the complex 2phi component
+between h and h/2, times 4/3): in the CI run's two runs again at half their step, 0.0030 % at tt and
+0.0054 % at ss_cold, within phase1g's 0.03 % (doc/phase1g_lo_steps.md;
+the common gain moved 0.15-0.18 % between the two steps, which phase_var
+does not see). channel_lo steps at 70 ps at
+200 MHz and 50 ps at 1 GHz; against half the step the first cut's figures
+moved by at most 0.055 % (mag_gain) and 0.074 % (the 1 GHz supply
+current), doc/lockin_top_lo.md.
+
+The two planted faults of lockin_lo are caught in the CI run:
+`lo_hold_state_wrong` (the Q latch forced to 1 while SYNCB is low) reads
+lo_sync 1 at every corner, and `lo_receiver_per_pin` (the receiver's
+cross-coupled pairs left out) reads lo_quad_skew 0.870 deg. With the clock
+stopped the LO pins rest at the rails, lockin_lo draws no current and the
+outputs read within 5 uV of zero; with SYNCB held low and the clock
+running the pins sit in the hold state (`make lo-static`, datasheet).
 
 ## The drawn detector pair
 
@@ -206,7 +324,7 @@ prints the corresponding nets of the two cells: each net's total
 capacitance and its coupling to the switching nets (LOIP, LOIN, LOQP, LOQN,
 gp, gn, RFP, RFN), where the coupling difference sums |C(I net, s) - C(Q net,
 s')| over the switching nets with the LO nets mapped I<->Q. From `make
-extract` in the CI run on 8d46460:
+extract` in the CI run on 8f1ae8a (the same table as in release 0.4.1):
 
 | pair | total I, fF | total Q, fF | difference | to switching nets I, fF | Q, fF | mapped difference | within 2 % |
 |---|---|---|---|---|---|---|---|
@@ -352,118 +470,108 @@ run again for release 0.4.
 
 ## CPU time of CI
 
-`.ci/run` ran twice on a clean clone with an empty HOME and 8 cores,
-2026-12-24: on 8d46460 (the run of the figures above) and on 2d31365, the
-final commit, whose changes since are documents, comments, tests and the
-step-error script; its tables are identical to the first's, row for row.
+`.ci/run` ran on a clean clone of 8f1ae8a with an empty HOME and 8 cores,
+2026-12-24 (the run of the tables above). An earlier clean-clone run of
+7c5f1d4 passed both sign-offs and then stopped in `make datasheet`
+(doc/failures.md, LO generator 8); it took 148.4 core-minutes in 25.8 min
+with the lo bench's 100 MHz runs at 20 ps.
 
 | run | wall | core-minutes (user + system of `.ci/run`'s children) | occupancy (core-minutes over 8 x wall) |
 |---|---|---|---|
-| clean clone of 2d31365 (final) | 1353 s (22.6 min) | 149.4 (8918.8 s + 47.9 s) | 83 % |
-| clean clone of 8d46460 | 1430 s (23.8 min) | 159.0 (9487.0 s + 50.6 s) | 83 % |
+| release 0.5, clean clone of 8f1ae8a | 1548 s (25.8 min) | 147.5 (8801.6 s + 46.1 s) | 71 % |
+| release 0.4.1, clean clone of 2d31365 | 1353 s (22.6 min) | 149.4 | 83 % |
 | release 0.4, clean clone of bc429b0 | 1812 s (30.2 min) | 195.2 | 81 % |
 | release 0.3 | 48.0 min | 293 | 76 % |
+
+Both limits of architecture section 5 hold: 147.5 of 200 core-minutes and
+25.8 of 30 minutes of wall. The LO generator's benches took 41.4 run
+minutes against the 51 budgeted (lo 19.8 against about 10, phase1g_lo 11.4
+against 32, channel_lo 10.2 against 9). The benches of release 0.4.1 took
+98.7 run minutes here against 141.8 in that release's own run, with no
+change to them, so this machine ran about 30 % faster than that run's
+(D21: the same commit of 0.4 read 163.3 and 195.2 core-minutes on two
+machines). At that run's speed this run would take about 209
+core-minutes, over the 200, and about 105 minutes on 2 cores at full
+occupancy; the margin rests on the machine. The occupancy fell to 71 % because the two phase1g_lo runs
+(5.8 min each) and the offset bench's eight runs end the spec check with
+few runs left to fill the cores.
 
 The minutes of each bench are the spans of its run folders (`python3
 lockin/run_times.py build/signoff/NAME`, printed by CI), with eight runs at
 once on the 8 cores, so they include time spent waiting for a core. A
-bench's span runs from its first run's start to its last run's end, and the
-cores it held on average are its run minutes over that span (the benches
-overlap in time). From the final run, with the run of 8d46460 and release
-0.4 beside:
+bench's span runs from its first run's start to its last run's end, and
+the cores it held on average are its run minutes over that span:
 
-| bench | runs | run minutes | longest run, minutes | bench's span, minutes | cores it held on average | 8d46460 | release 0.4 |
-|---|---|---|---|---|---|---|---|
-| phase1g | 11 | 56.4 | 5.5 | 10.1 | 5.6 | 55.4 | 57.2 |
-| offset | 8 | 34.1 | 5.8 | 9.2 | 3.7 | 35.8 | 59.7 |
-| channel | 24 | 24.2 | 1.2 | 3.1 | 7.8 | 27.6 | 26.8 |
-| gain_error | 3 | 9.6 | 3.4 | 4.2 | 2.3 | 11.3 | 17.8 |
-| startup | 3 | 4.5 | 1.5 | 1.7 | 2.7 | 6.1 | 8.5 |
-| model | 3 | 4.7 | 1.7 | 1.9 | 2.4 | 5.4 | 5.9 |
-| settling | 3 | 2.6 | 0.9 | 2.6 | 1.0 | 3.2 | 3.2 |
-| pair_flatness (psd_pair) | 1 | 3.0 | 3.0 | 3.0 | 1.0 | 3.2 | 2.6 |
-| flatness | 1 | 2.2 | 2.2 | 2.2 | 1.0 | 2.2 | 2.5 |
-| iq_gain, stability, noise | 12 | 0.7 | 0.1 | | | 0.7 | 0.7 |
-| all benches | 69 | 141.8 | | | | 150.9 | 184.8 |
+| bench | runs | run minutes | longest run, minutes | bench's span, minutes | cores it held on average | release 0.4.1 (2d31365) |
+|---|---|---|---|---|---|---|
+| phase1g | 11 | 39.6 | 3.8 | 7.1 | 5.6 | 56.4 |
+| offset | 8 | 23.1 | 3.7 | 6.1 | 3.8 | 34.1 |
+| lo | 29 | 19.8 | 1.3 | 3.0 | 6.7 | |
+| channel | 24 | 18.1 | 0.8 | 2.3 | 7.8 | 24.2 |
+| phase1g_lo | 2 | 11.4 | 5.8 | 6.4 | 1.8 | |
+| channel_lo | 7 | 10.2 | 2.2 | 2.5 | 4.1 | |
+| gain_error | 3 | 6.1 | 2.1 | 2.7 | 2.3 | 9.6 |
+| model | 3 | 3.0 | 1.0 | 1.1 | 2.7 | 4.7 |
+| startup | 3 | 2.9 | 1.0 | 1.2 | 2.4 | 4.5 |
+| pair_flatness (psd_pair) | 1 | 2.1 | 2.1 | 2.1 | 1.0 | 3.0 |
+| flatness | 1 | 1.7 | 1.7 | 1.7 | 1.0 | 2.2 |
+| settling | 3 | 1.7 | 0.6 | 1.7 | 1.0 | 2.6 |
+| iq_gain, stability, noise | 12 | 0.4 | 0.1 | | | 0.7 |
+| all benches | 107 | 140.1 | | | | 141.8 |
 
-In the final run the spec check of lockin took 17.9 min and its three
-faults 3.7 min after it (each reruns its row at that row's corners;
-`cc_typed_small` also redraws and extracts the pair); psd_pair (3.6 min,
+In this run the spec check of lockin took 21.3 min and its five faults
+3.7 min after it (each reruns its row at that row's corners;
+`cc_typed_small` also redraws and extracts the pair); psd_pair (2.2 min,
 its checks' seconds summed) ran beside lockin; the tests, `make antenna`
-and `make extract` ran before them. The cuts of this release
-(doc/failures.md, CI time 8): chgtol 1e-13 in the channel, gain_error,
-start-up and offset decks, where the default's truncation test had rejected
-a fifth of the steps at the LO edges, with steps chosen by their error
-against finer runs: the channel keeps 100 ps (within 0.20 % of 50 ps),
-gain_error and start-up take 150 ps, the offset decks 150 ps and 42 ps at
-1 GHz (the trimmed offsets of tt samples 1 and 2 within 6 uV of the 0.4
-deck and within 9 uV of half these steps). phase1g's accurate step costs no
-more than the old one. No row's windows, phases, corners, samples or blocks
-changed.
-
-The wall is met in both runs. The 150 core-minutes are met in the final run
-(149.4) and missed in the run of 8d46460 (159.0), whose benches are the
-same: the two runs differ by 6 %, more than the margin. Attempt 3 measured
-the next cuts bench by bench, and each costs accuracy: phase1g, 38 % of the
-final run, is held by its 0.03 % error, and the channel at 150 ps saves
-about 5 core-minutes at up to 0.74 % of error (doc/failures.md, CI time 9).
-`ci_budget` stays in `signoff/pending` with both figures. The same commit
-of release 0.4 took 163.3 core-minutes on the review's machine and 195.2 on
-the project's, so a figure here may read about a fifth lower or higher on
-another machine (D21); 150 core-minutes are about 75 minutes on 2 cores at
-full occupancy, inside CI's 120. Release 0.5's LO benches (about 50
-core-minutes) would bring the run to about 200-209, at or over the 200 of
-architecture section 5.
+and `make extract` ran before them. The lo bench's cost is its 16
+mismatch runs (two clocks on eight samples) and the 100 MHz runs at 10 ps,
+which E10's 0.1 ps needs; no row's windows, phases, corners, samples or
+blocks were cut.
 
 ### What was run and what was not
 
-- Run: `.ci/run` on a clean clone of 8d46460 with an empty HOME (and
-  again on the final commit 2d31365, same tables), which
-  runs the tests, `make antenna`, prints `signoff/pending`, runs `signoff
-  run` on `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on
-  the 8 mismatch samples, the pair from its merged extraction, the model at
-  each corner, three faults) and on `signoff/psd_pair.toml` (DRC, LVS,
-  extraction, pair_flatness at tt, the layout fault), then `make
-  datasheet`. After it, outside CI: the run's eleven phase1g runs at half
-  their step (`make phase1g-steps STEP_RUNS=...`, the table above).
-  Before it, outside CI: `make phase1g-steps` on 0469c14 (the pair with
-  dantenna; every corner and samples 1 and 2 of each at h and h/2, errors
-  0.0088-0.0279 %), the phase1g deck at other steps (doc/failures.md, CI
-  time 7), single-bench runs of the channel, gain_error, start-up and
-  offset decks at other steps and chgtol (CI time 8 and 9), diagnostic
-  copies of the start-up deck with the diode models changed (antenna item
-  3), `python3 sizing/check_psd_pair.py --only op` at tt and ff_hot, and
-  the pair's sign-off and the start-up and channel benches at tt on the
-  dpantenna drawing. After it: the offset bench at tt (samples 1 and 2) and
-  pair_flatness at tt at half their steps on copies of the tree of
-  060dd8b. `make trim` ran in the work tree of d0d1312 (release
-  0.4) and was not run again.
-- Not run for release 0.4.1: the crossing runs (`make crossings`, last run
-  on release 0.3's pair), the R5 LO crossing run (its script now edits the
-  smooth LO), the other block sizing checks, a layout of the biquad, DAC
-  and bias (their schematics carry estimated wire loads), density rules
-  (signoff does not run them on this cell), the step error of the model's
-  pair transient (benches/model/pair_tran.sp) and of the 200 MHz benches at
-  the other corners.
+- Run: `.ci/run` on a clean clone of 8f1ae8a with an empty HOME, which runs
+  the tests, `make antenna`, prints `signoff/pending`, runs `signoff run`
+  on `signoff/lockin.toml` (every row at tt, ss_cold and ff_hot and on the
+  8 mismatch samples, the pair from its merged extraction, the model at
+  each corner, the LO benches, five faults) and on `signoff/psd_pair.toml`
+  (DRC, LVS, extraction, pair_flatness at tt, the layout fault), then
+  `make datasheet`. After it, outside CI: the run's two phase1g_lo runs at
+  half their step (doc/phase1g_lo_steps.md). Before it, outside CI: the lo
+  bench at its step and half of it (`python3 -m lockin.lo_steps`,
+  doc/lo_steps.md), `make size-lo`, `make lo-static` at tt, the section
+  and attempt runs of the mismatch study (doc/failures.md, LO generator 6),
+  single-bench runs of lo, phase1g_lo and channel_lo on the cell's
+  earlier versions (doc/failures.md, doc/lockin_top_lo.md) and
+  `sizing/plot_lo_start.py` on the first cut of lockin_lo.
+- Not run for release 0.5: `make phase1g-steps` (phase1g is unchanged, and
+  its CI figures equal those of 8d46460, whose eleven runs were run at half
+  their step), `make lo-static` and the LO start at ss_cold and ff_hot,
+  lo_quad_skew and lo_duty_known at corners other than tt (their rows are
+  at tt), the channel_lo step errors on the final cell (they were measured
+  on the first cut), skews larger than 5 ps and clock frequencies between
+  100 MHz and 2 GHz other than 400 MHz, the crossing runs (`make
+  crossings`, last run on release 0.3's pair), a layout of lockin_lo
+  (release 0.6) and of the biquad, DAC and bias (their schematics carry
+  estimated wire loads), density rules, and the step error of the model's
+  pair transient (benches/model/pair_tran.sp).
 - The redrawn pair keeps R_L, R_D and C_1 in one column per cell (I at the
-  west, Q at the east) with dummies, no longer interleaved between the
-  cells as in release 0.3; each cell's R_L and R_D stand side by side, so a
-  gradient largely cancels in each cell's R_L/R_D, but a gradient across
-  the cell is not simulated (mismatch samples are random draws).
+  west, Q at the east) with dummies; a gradient across the cell is not
+  simulated (mismatch samples are random draws).
 - Estimates: the noise row and the model's noise figure are estimates from
   .noise with static switches (ngspice has no periodic noise analysis),
   referred as R8 says; the noise row is a stretch row and gates nothing.
   The per-bench minutes above are spans of run folders, not measured CPU
   time. gain_error's figure carries about 1 % of numerical error
-  (doc/failures.md, CI time 10).
-- The IP has no logic in releases 0.1-0.4.1: the trim codes are static
-  inputs from the host's trim register, so no logic fault and no logic flow
-  apply.
+  (doc/failures.md, CI time 10). The mismatch of lockin_lo's multi-finger
+  devices is one draw per instance, as the kit's model gives it.
+- The trim codes are static inputs from the host's trim register, and
+  lockin_lo's logic is a hand-written transistor netlist, so no RTL and no
+  logic flow apply.
 - Everything still open is in `signoff/pending`, which CI prints: the
-  noise stretch row, the CI budget (`ci_budget`), the antenna rules that
-  `make antenna` runs in place of signoff (`psd_pair:drc:antenna`) and the
-  parts of release 0.5 (`lockin_lo`, `lockin_top_lo`, `lo_benches`,
-  `lo_faults`).
+  noise stretch row, the antenna rules that `make antenna` runs in place
+  of signoff (`psd_pair:drc:antenna`) and lockin_lo's quadrature under
+  mismatch (`lockin:spec:lo_quad_mc`).
 
 ## Commands
 
@@ -489,6 +597,12 @@ architecture section 5.
   each run (outside CI, `STEP_JOBS` runs at once, 8 by default; on
   0469c14 about 45 core-minutes at the step and 83 at half of it); with `STEP_RUNS=build/signoff/lockin` it reruns that
   sign-off's own phase1g runs at half their step instead.
+- `make lo-steps` runs the lo bench at tt and ss_cold at its step and at
+  half of it, at both clocks, and writes doc/lo_steps.md; `make
+  phase1g-lo-steps` does for phase1g_lo what `make phase1g-steps` does for
+  phase1g (with `STEP_RUNS=...`, a sign-off's own runs).
+- `make size-lo` runs lockin_lo's sizing sweeps, `make lo-static` the
+  variant with its clock stopped and with SYNCB held low (tt).
 - `make layout` draws the detector pair, `make extract` extracts it,
   merges its fingers and prints the table of corresponding nets (the
   sign-off targets depend on it), and
@@ -499,21 +613,21 @@ not part of this repository), ngspice 45, KLayout with its Python module
 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list `signoff/pending`, which CI prints. In this
-release both configurations end SIGNOFF PASS; the pending list holds the
-noise stretch row, which signoff prints and does not gate, the CI budget,
-the antenna rules that `make antenna` runs ('tool:') and the parts of
-release 0.5.
+release `signoff/psd_pair.toml` ends SIGNOFF PASS and `signoff/lockin.toml`
+SIGNOFF OPEN on lo_quad_mc alone; the pending list also holds the noise
+stretch row, which signoff prints and does not gate, and the antenna rules
+that `make antenna` runs ('tool:').
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a file, sizes' reasons beside the devices: `lockin_psd_pair`, `lockin_ota`, `lockin_cmfb`, `lockin_biquad` (parent), `lockin_dac`, `lockin_bias`, `lockin_top` (parent) |
-| `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), carrier, channel and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings; `benches/model/` the model's block decks |
+| `cells/` | one hand-written SPICE subcircuit a file, sizes' reasons beside the devices: `lockin_psd_pair`, `lockin_ota`, `lockin_cmfb`, `lockin_biquad` (parent), `lockin_dac`, `lockin_bias`, `lockin_top` (parent), `lockin_lo`, `lockin_top_lo` (parent) |
+| `benches/` | plain ngspice decks of the sign-off's rows; `benches/include/` the LO (R5), the bench clock, carrier, channel, variant and detector-pair fixtures; `benches/block/` block benches used by the sizing checks and the crossings; `benches/model/` the model's block decks |
 | `layout/` | the detector pair's drawing script (`psd_pair.py`), the finger merge of its extraction (`merge_fingers.py`), the table of corresponding nets (`net_table.py`) and the kit's antenna rules on every drawn cell (`antenna.py`) |
-| `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`), the crossing runs (`run_crossings.py`) and the I/Q gain studies (`iq_contributors.py`, `iq_split.py`, `iq_channel.py`) |
-| `lockin/` | product code: the channel model and its bench (`model.py`), measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`), phase1g's runs at half the step (`step_error.py`) |
+| `sizing/` | gm/ID tables from ngspice sweeps (`gmid_tables.py`, generated `tables/`), look-up (`gmid.py`), per-block sizing (`size_*.py`), checks (`check_*.py`), the crossing runs (`run_crossings.py`) and the I/Q gain studies (`iq_contributors.py`, `iq_split.py`, `iq_channel.py`), lockin_lo's sweeps (`size_lo.py`), the variant's bad inputs and start (`run_lo_static.py`, `plot_lo_start.py`) |
+| `lockin/` | product code: the channel model and its bench (`model.py`), measurement (`measure.py`, `post.py`), offset trim search (`trim.py`, `offset_bench.py`), production trim (`production_trim.py`, `trim_codes.py`), noise referral (`noise.py`), a plain ngspice runner (`ngspice.py`), bench minutes from the sign-off's run folders (`run_times.py`), phase1g's and phase1g_lo's runs at half the step (`step_error.py`), the lo bench's figures (`lo.py`) and its runs at half the step (`lo_steps.py`) |
 | `trim/` | gain and offset trim codes per process (`codes.toml`) and the generated `codes.inc` |
 | `signoff/` | `lockin.toml` (cells, benches, faults) and `psd_pair.toml` (the drawn pair), the locked `lockin.limits.toml` and `psd_pair.limits.toml`, `pending` |
-| `doc/` | `datasheet.md` with its generator `plot_datasheet.py` and its PNGs, `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, `phase1g_steps.md` (written by `lockin/step_error.py`), the layout picture |
+| `doc/` | `datasheet.md` with its generator `plot_datasheet.py` and its PNGs, `design_review.rst` (review findings and the run covering each), `failures.md`, `crossings.md`, `phase1g_steps.md` and `phase1g_lo_steps.md` (written by `lockin/step_error.py`), `lo_steps.md` (by `lockin/lo_steps.py`), `lockin_top_lo.md` (the variant's notes), the layout picture |
 | `tests/` | tests of the project's own code; `tests/cases/` inputs it writes; `tests/faults/` the planted faults' patches |

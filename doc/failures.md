@@ -419,6 +419,10 @@ trim/codes.inc.
    0.5's about 50 core-minutes the run would take about 200-209 against
    200, so release 0.5 needs a cheaper accurate phase1g
    (or phase1g_lo) or a decision on the budget by the specification's owner.
+   Release 0.5 ran at 147.5 core-minutes and 25.8 min with its LO benches
+   (clean clone of 8f1ae8a) on a machine about 30 % faster than 0.4.1's run
+   for the same benches, so `ci_budget` left the pending list; phase1g_lo
+   costs 11.4 core-minutes at 25 ps, not 32 (LO from lockin_lo, item 1).
 10. **gain_error's figure is mostly numerical error** (the runs of item 8
    and the CI run of attempt 2). The same deck at tt (chgtol 1e-13, 150 ps)
    read 0.416 / 0.689 % (0 / 45 deg) on 0469c14 and 1.465 / 1.667 % in the
@@ -762,7 +766,9 @@ on copies of the cell with the change described, unless a commit is named.
    samples at tt the quadrature error at a 1 GHz LO reads 0.47 to 3.33 deg
    (sigma 2.05 deg, 5.7 ps), 7 of 8 over the 0.5 deg row; at 50 MHz it
    reads 0.03 to 0.18 deg, the same 6 ps of timing (`signoff sim
-   signoff/lockin.toml lo --corner tt` on 2b41afa). Runs of the same deck
+   signoff/lockin.toml lo --corner tt` on 2b41afa; the CI run of 8f1ae8a,
+   with the 50 MHz runs at 10 ps, reads the same at 1 GHz and 0.03 to
+   0.19 deg at 50 MHz). Runs of the same deck
    with mismatch left on in one section alone (the kit's mm_ok = 0 on every
    other device, seeds 1-6, lockin/ngspice.py) give an rms of 1.21 deg from
    the clock receiver, 0.60 from the NANDs, 0.49 from the drivers, 0.47
@@ -789,6 +795,21 @@ on copies of the cell with the change described, unless a commit is named.
    signoff/pending with attempt 1's figure, since attempts 2 and 3 break the
    supply row; we note that it deserves out_of_reach, which only the
    specification's owner can set.
+
+7. **The lo bench's 50 MHz runs moved with their step.** At 20 ps with the
+   100 MHz clock the LO crossings moved by up to 0.41 ps against 10 ps at tt
+   (0.09 ps at ss_cold), and the crossing level read 0.951 against 0.959;
+   E10 asks for 0.1 ps. The 2 GHz runs at 4 ps moved 0.05 ps against 2 ps.
+   Cause: between the sparse edges of a 100 MHz clock the step grows to its
+   limit, and the truncation test does not shorten it enough at each edge.
+   Fix: 10 ps at 100 MHz, 0.046 ps at tt and 0.049 ps at ss_cold against
+   5 ps (doc/lo_steps.md), for about 8 core-minutes more in CI.
+8. **CI stopped at the datasheet.** The clean-clone run of 7c5f1d4 passed
+   its sign-off (lockin OPEN on lo_quad_mc alone, psd_pair PASS) and then
+   failed in `make datasheet`: the LO curve looked for the run folder by
+   the name that `signoff sim` gives (mode_0.0), and `signoff run` names
+   it mode_0. Fix: the folder is matched by a pattern that takes both, with
+   a test that builds a folder of the sign-off's naming.
 
 ## LO from lockin_lo in the 1 GHz fixture (bench phase1g_lo)
 
