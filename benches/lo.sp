@@ -21,9 +21,9 @@ vgt2 gt2 0 {gt2_v}
 vgt3 gt3 0 {gt3_v}
 
 * SYNC SWEEP
-* Four releases, each launched by the host on a CKP falling edge plus or minus
-* 40 ps from a clock edge: early and late in the low phase of CKP, then early and
-* late in its high phase. SYNCB falls again 6.5 clock periods after each release.
+* Four releases, 40 ps after and 40 ps before a clock edge: early and late in the
+* low phase of CKP, then early and late in its high phase. SYNCB falls again
+* 6.5 clock periods after each release.
 .param t_seg = {12/f_ck}
 .param r0 = {4.5/f_ck + 40p}
 .param r1 = {t_seg + 5/f_ck - 40p}

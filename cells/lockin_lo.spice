@@ -5,9 +5,8 @@
 * Each side inverts its own pin and the cross-coupled pairs hold the two sides
 * complementary, so an edge of cp/cn follows the crossing of CKP and CKN. A skew
 * between the pins then moves both clock edges alike and leaves the quadrature.
-* P/N 2.75: rise and fall of rp/rn equally fast, so each pin weighs the same in both
-* clock edges (sizing/size_lo.py: 5 ps of skew on either pin moves the quadrature
-* 0.06 deg at most at 2.75, 0.20 deg at 2, 0.24 deg at 4)
+* P/N 2.75, between 2.5 and 3, where 5 ps of skew on either pin moves the quadrature
+* least (sizing/size_lo.py: 0.04 deg at 2.5, 0.06 at 2.75, 0.10 at 3, 0.20 at 2, 0.24 at 4)
 XR1PN rp CKP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XR1PP rp CKP VDD VDD sg13_lv_pmos w=1.65u l=0.13u ng=1
 XR1NN rn CKN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -17,7 +16,7 @@ XX1PN rp rn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XX1PP rp rn VDD VDD sg13_lv_pmos w=0.825u l=0.13u ng=1
 XX1NN rn rp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XX1NP rn rp VDD VDD sg13_lv_pmos w=0.825u l=0.13u ng=1
-* drives each clock line's ~25 fF (divider, retiming latches)
+* drives each clock line's gates: 12u of divider, 5.5u of retimer
 XR2PN cp rp VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XR2PP cp rp VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XR2NN cn rn VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
@@ -64,7 +63,9 @@ XSS10 sse run VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * latch's forces are off before cn rises after the retiming edge at every corner
 XBF1 fr hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XBF2 fr hold VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-* force devices outdrive the clocked stacks (two 2u or 4u in series) at every corner
+* force devices hold the latch nodes against the clocked stacks (two 2u or 4u in
+* series): in a transparent half period the forced Q node rises to 0.45 V at tt, under
+* the NAND's threshold (make lo-static), and lo_sync holds at every corner
 XF1P q1 fr VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XF1N q1 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XF2N q1b hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -89,7 +90,7 @@ XL1B1 q1b cp l1c VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XL1B2 l1c q2b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XL1B3 q1b cn l1d VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XL1B4 l1d q2b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-* keeper: L 0.26 and a fifth of the stack's drive, so the clocked stage wins at ss_cold
+* keeper: L 0.26 and under a sixth of the stack's drive, so the clocked stage wins at ss_cold
 XK1N1 q1 q1b VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=1
 XK1P1 q1 q1b VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1
 XK1N2 q1b q1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=1
@@ -121,7 +122,7 @@ XBI1 bi q1 bi1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBI2 bi1 ai VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XBI3 bi q1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XBI4 bi ai VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* taper about 3 per stage into the pin (99 fF effective): 20-80 % edges of 35 ps at tt,
+* taper of 2 to 3 per stage into the pin (99 fF effective): 20-80 % edges of 35 ps at tt,
 * 50 ps at ss_cold, 28 ps at ff_hot, within 1.4 mA with everything at 1 GHz
 XDIP1 dip ai VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XDIP2 dip ai VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2

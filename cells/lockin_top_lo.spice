@@ -1,6 +1,5 @@
-* lockin_top_lo: the gorse-lockin channel with its own LO generator (a parent cell).
-* The host gives a complementary clock at 2 f_LO and the synchronous SYNCB in
-* place of the four LO phases. Decks .include this file after lockin_top.spice.
+* lockin_top_lo: the gorse-lockin channel with its own LO generator (a parent cell)
+* Decks .include this file after lockin_top.spice.
 .subckt lockin_top_lo VDD VSS RFP RFN CKP CKN SYNCB IBIAS OIP OIN OQP OQN
 + OSI0 OSI1 OSI2 OSI3 OSI4 OSQ0 OSQ1 OSQ2 OSQ3 OSQ4 GT0 GT1 GT2 GT3
 XLO VDD VSS CKP CKN SYNCB LOIP LOIN LOQP LOQN lockin_lo

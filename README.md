@@ -195,8 +195,8 @@ overlap high, and tapered inverters (3u/6u, then 8u/16u) drive each pin's
 99 fF. lockin_top_lo (`cells/lockin_top_lo.spice`) instantiates lockin_top
 and lockin_lo with 10 fF of estimated wire on each LO line. The sizes come
 from `make size-lo` (receiver P/N against a 5 ps skew of either pin, latch
-and NAND widths against a 51 % duty clock; their figures stand beside the
-devices) and from the failures in doc/failures.md (LO generator 1-5).
+and NAND widths against a 51 % duty clock; run on 53ade9d, 2026-12-24, its
+figures stand beside the devices) and from the failures in doc/failures.md (LO generator 1-5).
 
 ```
  CKP, CKN (2 f_LO) --> [receiver: crossing] --cp/cn--> [I latch]<->[Q latch] --> [NAND pairs] --> [drivers] --> LOIP/LOIN, LOQP/LOQN
@@ -233,8 +233,8 @@ worst values are in the table above):
 
 The LO pins' 20-80 % edges are 35/33 ps (rise/fall) at tt, 50/48 ps at
 ss_cold and 28/27 ps at ff_hot with a 2 GHz clock (`signoff sim
-signoff/lockin.toml lo` on a copy of the cell with the final devices, 2 ps
-step, before 5794f74). The variant's supply row keeps 69 uA of margin at
+signoff/lockin.toml lo` at each corner in a work tree of 31f98c2 whose cell
+had the final devices, 2 ps step, 2026-12-24). The variant's supply row keeps 69 uA of margin at
 1 GHz: lockin_lo adds 1.40 mA to the channel's 2.03 mA there and 0.28 mA at
 200 MHz. mag_gain_lo's low end at ff_hot is the channel's own temperature
 slope (review D16, D22), as with the bench LO (mag_gain 0.928).
@@ -484,7 +484,10 @@ with the lo bench's 100 MHz runs at 20 ps.
 | release 0.3 | 48.0 min | 293 | 76 % |
 
 Both limits of architecture section 5 hold: 147.5 of 200 core-minutes and
-25.8 of 30 minutes of wall. The LO generator's benches took 41.4 run
+25.8 of 30 minutes of wall. Without the LO generator's three benches (41.4
+run minutes) and its two faults (lo_sync at three corners and lo_quad_skew
+at tt, about 3 run minutes) the run comes to about 103 core-minutes, within
+the 150 of release 0.4.1. The LO generator's benches took 41.4 run
 minutes against the 51 budgeted (lo 19.8 against about 10, phase1g_lo 11.4
 against 32, channel_lo 10.2 against 9). The benches of release 0.4.1 took
 98.7 run minutes here against 141.8 in that release's own run, with no

@@ -114,12 +114,12 @@ The clock must meet these conditions:
 - The two crossings of CKP and CKN spaced by half a clock period. A
   difference dT between the high and the low time of the clock moves the
   quadrature by 0.93 x 180 deg x f_LO x dT (1.68 deg for dT = 10 ps at a
-  1 GHz LO, lo_duty_known). For a quadrature error of 0.25 deg or less from
+  1 GHz LO, lo_duty_known in the characteristics below). For a quadrature error of 0.25 deg or less from
   the clock, dT must stay within 1.5 ps at a 1 GHz LO, and within
   1.5 ps x (1 GHz / f_LO) below it.
 - A skew between CKP and CKN moves both crossings alike and is largely
   ignored: 5 ps on either pin moves the quadrature by 0.06 deg or less at
-  tt (lo_quad_skew). Larger skews were not simulated.
+  tt (lo_quad_skew in the characteristics below). Larger skews were not simulated.
 
 SYNCB is launched by the host on a falling edge of CKP and is retimed
 inside on the rising edge of CKP. LOIP then rises on the second rising edge
@@ -158,6 +158,16 @@ Run: signoff run on commit 8f1ae8a, 2026-12-24, bench lo at each corner (nominal
 | CKP rise of LOIP's first rise after the retiming edge | 2 | 2 | 2 | edges |
 
 <!-- end of lo per corner -->
+
+The 1 GHz figures of the internal LO carry these numerical errors, each
+against a run at half the step. The lo bench's LO crossings move by at most
+0.049 ps at tt and ss_cold (doc/lo_steps.md). phase_var_lo's error is
+0.0030 % at tt and 0.0054 % at ss_cold, the largest change of a window's
+magnitude or of the 2phi component times 4/3, from the two phase1g_lo runs
+of the CI run named above; each window's magnitude at both steps is in
+doc/phase1g_lo_steps.md. supply_current_lo moved 0.074 % between 50 and
+25 ps on the first cut of lockin_lo (doc/lockin_top_lo.md); it was not
+measured again on the final cell.
 
 ![the four LO phases at the pair's pins, 1 GHz, ss_cold](datasheet_lo_phases.png)
 

@@ -724,7 +724,8 @@ on copies of the cell with the change described, unless a commit is named.
 1. **Pin feedback in the overlap NANDs.** The first overlap stage fed each
    NAND from the other pin's driver output. The loop ran through the 99 fF
    pins, so the clock-to-LO delay was 435 ps with 47 ps edges and the pairs
-   crossed at 0.98 VDD, at tt and 2 GHz. Fix: cross-coupled NANDs on the
+   crossed at 0.98 VDD, at tt and 2 GHz (copies of the first cut in a
+   scratch work tree, not committed). Fix: cross-coupled NANDs on the
    predriver inputs, whose outputs are small nodes.
 2. **Hold from gates on the latch data.** Holding the divider with NAND and
    NOR gates on each latch's data, fed from separate q and qb paths, let both
