@@ -812,6 +812,23 @@ on copies of the cell with the change described, unless a commit is named.
    it mode_0. Fix: the folder is matched by a pattern that takes both, with
    a test that builds a folder of the sign-off's naming.
 
+9. **A narrow footer stops the divider at ss_cold** (the quadrature loop's
+   actuator, `python3 sizing/size_lo_loop.py` on a8025ef, 2026-12-24). A
+   footer under each latch's NMOS data stacks moves that latch's LO edges
+   with its gate voltage. At 2u the divider gave no steady LO at ss_cold at
+   any gate voltage up to VDD, and at 4u and 8u it lost the LO below 0.8 V
+   and 0.7 V, while tt ran down to 0.5 V. Cause: at 1.08 V and -40 C the
+   footer in series with the 2u/2u stack leaves the latch too weak to flip
+   against its keeper within half a 2 GHz clock period. Fix for the loop's
+   design: 8u footers with the control's common mode held well above the
+   NMOS threshold, or a fixed footer part in parallel (doc/lo_loop.md).
+10. **A loop pump of fixed current cannot cover 100 MHz to 2 GHz** (an
+   analysis of the loop's plan, doc/lo_loop.md). The pump's ripple on the
+   integrator is I T / (4 C) and its gain per LO period 8 I K / C, so a gain
+   of 0.3 per period at 1 GHz with K = 150 ps/V leaves 1.25 V of ripple at a
+   50 MHz LO. Fix in the plan: the pump current taken from the clock through
+   a switched capacitor, so the charge per period stays fixed.
+
 ## LO from lockin_lo in the 1 GHz fixture (bench phase1g_lo)
 
 1. **A 41.7 ps step read phase_var 0.54 % where 20.833 ps read 0.027 %**
