@@ -484,3 +484,68 @@ says so and the item stands in ``signoff/pending``.
      - doc/lo_steps.md (``python3 -m lockin.lo_steps``): every LO crossing
        of the window within 0.049 ps of the run at half the step, at tt and
        ss_cold, at both clocks.
+   * - D23
+     - lockin_lo fails under mismatch: 0.47-3.33 deg at tt, 0.52-9.72 deg
+       at ss_cold, 0.55-2.18 deg at ff_hot on the 8 samples at 1 GHz.
+     - serious
+     - Open. A quadrature loop in lockin_lo with its detector on the LO
+       pins; the actuator (footers under the latch stacks) is sized and
+       the plan stands in doc/lo_loop.md, the loop is not built.
+     - lo_quad_mc (pending with three attempts); lo_quad_mc_corners and
+       the loop in ``signoff/pending`` as not built.
+   * - D24
+     - CI's cost varies 1.55 times between machines, so 200 core-minutes
+       on the project's machine do not protect landing.
+     - serious
+     - Open. The target is 130 core-minutes in the final clean-clone run;
+       no cut has landed yet.
+     - ci_budget in ``signoff/pending``; CI's core-minutes in the README.
+   * - D25
+     - channel_lo and phase1g_lo reach their operating points only through
+       ngspice's transient fallback, because the bench clock starts at
+       mid-rail.
+     - minor
+     - Open: the clock to start at a rail.
+     - lo_clock_start in ``signoff/pending``.
+   * - D26
+     - The hold state is kept by contention, and its margin to the NAND's
+       threshold is shown at tt only.
+     - moderate
+     - Open: the forced nodes' peak against the threshold at every corner
+       and on the samples (make lo-static).
+     - lo_hold_margin in ``signoff/pending``.
+   * - E11
+     - A loop given 1 us to acquire cannot be judged by benches that read
+       10-30 LO periods after the release.
+     - serious
+     - Acquisition within 20 LO periods at every clock from 100 MHz to
+       2 GHz. The plan's pump takes its current from the clock, so its gain
+       per period in degrees and its ripple stay fixed over the clock range
+       (doc/lo_loop.md); not built.
+     - lo_start in ``signoff/pending``.
+   * - E12
+     - A correction drawing current at one end of its range could break the
+       variant's 3.5 mA where no row looks.
+     - serious
+     - The planned actuator is a footer on the latch stacks, which adds no
+       switched capacitance: 1.313-1.317 mA at tt over its whole control
+       range (sizing/size_lo_loop.py, doc/lo_loop.md).
+     - lo_supply_actuator_ends in ``signoff/pending``.
+   * - E13
+     - A one-time trim scaled by one factor leaves at least 0.87 deg at
+       ss_cold.
+     - serious
+     - A loop with its detector on the LO pins, no tester step.
+     - lo_quad_mc_corners in ``signoff/pending``.
+   * - E14
+     - 130 core-minutes cannot hold on the draft's terms.
+     - serious
+     - Open: the lo bench's step error to be stated in degrees (0.036 deg
+       at each clock), which allows a coarser step at 100 MHz.
+     - ci_budget in ``signoff/pending``.
+   * - E15
+     - No bench starts the loop after a real hold.
+     - serious
+     - The plan resets the control to the centre while hold is high, and
+       the clocked pump current stops with the clock (doc/lo_loop.md).
+     - lo_start in ``signoff/pending``.

@@ -24,6 +24,16 @@ the benches lo, phase1g_lo and channel_lo (design review D17, E2, E3 and
 E8-E10). Release 0.4.1 brought the kit's antenna rules on the drawn pair
 (`make antenna`) and phase1g's numerical error within 0.03 %.
 
+Release 0.6 is under way: lockin_lo is to get an on-chip quadrature loop,
+so that the internal LO holds 0.5 deg on every mismatch sample at every
+corner. Its actuator is sized (a footer under each latch's NMOS stacks,
+`python3 sizing/size_lo_loop.py`) and its detector, pump and hold are
+planned in [doc/lo_loop.md](doc/lo_loop.md). The loop itself, its rows,
+its fault, the hold margin at every corner, the bench clock's start at a
+rail and the 130 core-minute CI budget are not built yet and stand in
+`signoff/pending`, which CI prints. The cells, benches and rows below are
+those of release 0.5.
+
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
  RFN --Cc--+  Rb to VCMRF |  psd_pair       |   Gm1..Gm3,GmQ, CMFB per node
