@@ -829,6 +829,25 @@ on copies of the cell with the change described, unless a commit is named.
    50 MHz LO. Fix in the plan: the pump current taken from the clock through
    a switched capacitor, so the charge per period stays fixed.
 
+11. **Operating point only through the transient fallback (D25).** The
+   bench clock tanh(k sin wt) starts at mid-rail, which leaves the receiver
+   and the latches at their trip points, and at ss_cold gmin and source
+   stepping failed for channel_lo and phase1g_lo. A clock started at its
+   rails alone still left the retimer's slave (opaque while CKP is low) and
+   the I latch metastable, and a .nodeset was lost in gmin stepping. Fix on
+   commit 4315a5d (in the history, not yet in the tree): the clock held at
+   its rails until the first CKP rise, and .ic on hold and run in every deck
+   with lockin_lo; every corner then converges through dynamic gmin
+   stepping, with the same figures after the release at tt and ss_cold.
+12. **The hold's Q latch node crosses its NAND's threshold at ff_hot (D26).**
+   make lo-static on commit 4315a5d: with SYNCB low and a 400 MHz clock,
+   q2 settles at 0.663 V against the NAND threshold of 0.641 V, because the
+   forces fight the transparent Q latch's 4u/4u PMOS stack for a whole half
+   period (0.465 V at tt). No LO pin moves, since the NAND's other input
+   (aq) is low through the hold and q2b keeps 0.150 V of margin or more.
+   Not fixed: a hold without contention (the divider's clock held in hold)
+   or a stronger q2 force would restore q2's own margin.
+
 ## LO from lockin_lo in the 1 GHz fixture (bench phase1g_lo)
 
 1. **A 41.7 ps step read phase_var 0.54 % where 20.833 ps read 0.027 %**
