@@ -17,7 +17,8 @@
 #                 crossing moves (doc/lo_steps.md)
 #   make size-lo    lockin_lo's sizing sweeps (receiver P/N against clock skew, latch and NAND
 #                 widths against clock duty)
-#   make lo-static  lockin_top_lo with its clock stopped and with SYNCB held low, at tt
+#   make lo-static  lockin_top_lo with its clock stopped and with SYNCB held low, at tt; the hold's
+#                 forced latch nodes against their NAND thresholds at every corner and on 8 samples
 #   make phase1g-steps  phase1g at every corner and on two samples at its step and at half of it,
 #                 with the numerical error of each (outside CI, STEP_JOBS runs at once); with
 #                 STEP_RUNS=build/signoff/lockin, the phase1g runs of that sign-off at half their step

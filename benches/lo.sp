@@ -39,6 +39,9 @@ bsel syncsel 0 v = mode == 2 ? v(sweep) : v(syncb)
 
 * BLOCKS
 xlo vddlo 0 ckp ckn syncsel loip loin loqp loqn lockin_lo
+* start in hold: the retimer's slave is opaque while CKP is low, so the deck
+* states its state; the forces then set the divider
+.ic v(xlo.hold)={vdd} v(xlo.run)=0
 xpsd vdd 0 rfp rfn loip loin loqp loqn iop ion qop qon ibpsd lockin_psd_pair
 xbias vdd 0 ibias gt0 gt1 gt2 gt3 ibpsd ibui ibuq ibfi ibfq ibgi ibgq vcmref lockin_bias
 rrfp rfp 0 50

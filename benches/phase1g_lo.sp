@@ -8,9 +8,9 @@
 .param tw = 230n
 
 * CLOCK AND SYNC
-* SYNCB is launched on the fifth falling edge of CKP, as a host flip-flop clocked
-* on that edge would, so the LO runs from about 4 ns on, 26 ns before window 0's
-* average starts.
+* SYNCB is launched on the CKP fall at 4.5 clock periods, as a host flip-flop
+* clocked on that edge would, so the LO runs from about 4 ns on, 26 ns before
+* window 0's average starts.
 .param f_ck = {2*f_lo}
 .param duty_ck = 0.5
 .param skew_p = 0
@@ -19,6 +19,9 @@
 .include $ROOT/benches/include/ck.inc
 .include $ROOT/benches/include/pair.inc
 xlo vdd 0 ckp ckn syncb loip loin loqp loqn lockin_lo
+* start in hold: the retimer's slave is opaque while CKP is low, so the deck
+* states its state; the forces then set the divider
+.ic v(xlo.hold)={vdd} v(xlo.run)=0
 
 * WINDOWS AND CARRIER
 * As in phase1g: smooth sources with no breakpoints, steps of 0.2 ns centred on

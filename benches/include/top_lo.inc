@@ -47,3 +47,6 @@ cloip oip 0 0.5p
 cloin oin 0 0.5p
 cloqp oqp 0 0.5p
 cloqn oqn 0 0.5p
+* start in hold: the retimer's slave is opaque while CKP is low, so the deck
+* states its state; the forces then set the divider
+.ic v(xdut.xlo.hold)={vdd} v(xdut.xlo.run)=0

@@ -57,6 +57,13 @@ variant, lockin_lo included, are averaged over the 20 LO periods centred on
 in channel. The LO frequency is the parameter f_lo (200 MHz unless a row sets
 it).
 
+The clock starts at its rails (CKP low, CKN high) and the deck states the
+retimer's slave in hold with .ic, so the operating point is found without
+ngspice's transient fallback at every corner (review D25). With the old
+clock, which started at mid-rail, the runs at ss_cold reached it only
+through that fallback; every figure after SYNCB's release reads the same
+with either start.
+
 The step is fixed at 70 ps at 200 MHz and 50 ps at 1 GHz. lockin_lo's edges
 are solved by the integrator rather than given by sources, and the step sets
 how they are resolved. A grid locked to the clock repeats its error every
@@ -161,4 +168,39 @@ nodes while the clock runs, toggling. No gate is left between the rails.
   static state suits both latches of a running divider. q2 rises to 0.26 V
   and q2b dips by 0.28 V each time, the NAND pair behind them moves by 14 mV
   at most, and the held LO costs 0.331 mA, 47 uA more than the running LO
-  at 200 MHz. The other corners were not run.
+  at 200 MHz. The corners and samples follow below.
+
+### The hold with the clock running (review D26)
+
+`python3 sizing/run_lo_static.py --part hold` holds SYNCB low with the
+clock at 2 GHz and at 400 MHz, at tt, ss_cold and ff_hot and on the eight
+fixed-seed samples at tt (seeds 1-8, which draw lockin_lo's devices exactly
+as the sign-off's samples of the lo bench do), on the final cell. Each run
+reads the farthest excursion of every latch node over 20 clock periods, and
+then, in the same run, the threshold of the NAND input the node drives: a DC
+sweep of that node with the NAND's other input at VDD, where the output
+equals the input. The I latch's data agree with its forced state, so q1 and
+q1b move by under 0.1 V and keep 0.52 V of margin or more. The Q latch is
+the one forced against its data:
+
+| condition | clock | q2 highest, V | q2b lowest, V | threshold, V | margin q2 / q2b, V |
+|---|---|---|---|---|---|
+| tt | 2 GHz | 0.403 | 0.797 | 0.583 | 0.180 / 0.214 |
+| tt | 400 MHz | 0.465 | 0.767 | 0.583 | 0.118 / 0.184 |
+| ss_cold | 2 GHz | 0.282 | 0.806 | 0.527 | 0.246 / 0.279 |
+| ss_cold | 400 MHz | 0.410 | 0.736 | 0.527 | 0.118 / 0.209 |
+| ff_hot | 2 GHz | 0.624 | 0.909 | 0.641 | 0.017 / 0.269 |
+| ff_hot | 400 MHz | 0.663 | 0.895 | 0.641 | -0.022 / 0.254 |
+| tt, 8 samples, least | 2 GHz | | | 0.574-0.594 | 0.165 / 0.193 |
+| tt, 8 samples, least | 400 MHz | | | 0.574-0.594 | 0.093 / 0.150 |
+
+The LO pins stay static in the hold state in all 22 runs. At ff_hot with a
+400 MHz clock q2 passes the threshold of NAND bq by 22 mV, but that NAND's
+other input, aq, sits at VSS through the hold, so bq stays high whatever q2
+does; aq in turn stays low while q2b stays above its own threshold, by
+0.15 V or more everywhere. The hold thus rests on q2b's margin at every
+corner, and on q2's only at tt and ss_cold. The slower clock is the worse:
+its transparent half period is long enough for the contention to settle at
+its DC level (q2 sits at 0.46 V at tt in the operating point). Halving the
+step (2 ps and 5 ps) moved every peak by at most 1.8 mV (q2b at ff_hot,
+400 MHz).
