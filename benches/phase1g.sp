@@ -27,16 +27,18 @@ brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + (v(ph)-1)*pi/4)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* KLU, and a step of a twelfth of a quarter LO period. Every I edge and its
-* Q edge a quarter period later then fall on the same place of the time
-* grid, so the step's error is alike in both cells; at 20 ps the Q edges
-* fell half a step off the I edges' places, and phase_var read a 2phi
-* error of about 0.12 % (doc/failures.md, CI time 5 and 7)
-.option reltol=2e-3 klu
+* KLU, a step of an eighth of a quarter LO period, and chgtol 1e-13. Every I
+* edge and its Q edge a quarter period later then fall on the same place of the
+* time grid, so the step's error is alike in both cells; at 20 ps the Q edges
+* fell half a step off the I edges' places, and phase_var read a 2phi error of
+* about 0.12 % (doc/failures.md, CI time 5 and 7). Keep chgtol at 1e-13: at the
+* default the truncation test cut steps of 25 ps and moved the grid, and with
+* it the step stays at its limit on the whole run.
+.option reltol=2e-3 klu chgtol=1e-13
 .control
 set num_threads=1
 save v(win) v(iop) v(ion) v(qop) v(qon)
-tran 20.833333333p 2.07u 0 20.833333333p
+tran 31.25p 2.07u 0 31.25p
 wrdata phase1g.txt v(win) v(iop,ion) v(qop,qon)
 .endc
 .end
