@@ -36,16 +36,17 @@ brfn rfn_s 0 v = -v(amp)/2*sin(2*pi*f_rf*time + (v(ph)-1)*pi/4)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* KLU, and a step of a tenth of a quarter LO period. The clock's edges come every
-* quarter LO period, so each LO edge, I or Q, falls on the same place of the time
-* grid as long as the step stays at its limit. It does from about 15 ns on at tt
-* and throughout at ss_cold. At 41.7 ps the step control cut the step at nearly
-* every LO edge and phase_var read 0.54 % (doc/failures.md).
-.option reltol=2e-3 klu
+* KLU, a step of an eighth of a quarter LO period, and chgtol 1e-13. The clock's
+* edges come every quarter LO period, so each LO edge, I or Q, falls on the same
+* place of the time grid as long as the step stays at its limit; with chgtol
+* 1e-13 the step control rejects at most two steps a run at tt and ss_cold. At
+* 41.7 ps and the default chgtol it cut the step at nearly every LO edge, and
+* phase_var read 0.54 % (doc/failures.md).
+.option reltol=2e-3 klu chgtol=1e-13
 .control
 set num_threads=1
 save v(win) v(iop) v(ion) v(qop) v(qon)
-tran 25p 2.07u 0 25p
+tran 31.25p 2.07u 0 31.25p
 wrdata phase1g_lo.txt v(win) v(iop,ion) v(qop,qon)
 .endc
 .end
