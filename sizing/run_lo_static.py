@@ -3,7 +3,7 @@
 
 Exits non-zero when a run fails, an LO pin is not static at a rail (or, with
 SYNCB low, not in the hold state), or a forced latch node reaches the
-threshold of the NAND input it drives while that NAND's other input is not at VSS.
+threshold of the NAND input it drives.
 
   python3 sizing/run_lo_static.py [--part all|cases|hold] [--corner tt] [--samples 8] [--jobs 3]
 """
@@ -210,7 +210,7 @@ def report_hold(results):
               + f"  {'moving' if pins else 'static':8} {figs['idd_ma']:7.4f}")
 
     for what in blocked_notes:
-        print(f"{what}: the NAND's other input is at VSS in the hold, so its output stays high")
+        print(f"{what}: the NAND's other input is at VSS in the hold, so no pin moves, but the margin is lost")
     print()
     least = {}
     for n in LATCH:
@@ -222,7 +222,7 @@ def report_hold(results):
     print(f"hold_pins_static = {0 if moving else 1}")
     if not moving:
         print(f"The LO pins stay static in the hold state in all {len(results)} hold runs.")
-    return moving + crossed
+    return moving + crossed + blocked_notes
 
 
 def main():
