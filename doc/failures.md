@@ -435,6 +435,38 @@ trim/codes.inc.
    0.1 % (for example both amplitudes in one run on one time grid) is left
    for a later release.
 
+11. **Release 0.6 budget: which cuts hold their figures** (single runs of the
+   sign-off's decks with the step or option edited, and `python3 -m
+   lockin.step_error` at the step and half of it, 2026-12-24). Taken:
+   phase1g at 31.25 ps with chgtol 1e-13 (an eighth of a quarter LO period;
+   with chgtol 1e-13 no step is cut, 66,248 timepoints, 224,802 Newton
+   iterations against 302,713 at 20.833 ps), E7 errors 0.0072-0.0266 % on
+   the eleven runs, so within 0.03 %, about 8.5 core-minutes less a CI run;
+   phase1g_lo at 31.25 ps with chgtol 1e-13, errors 0.0156 % at tt and
+   0.0116 % at ss_cold (0.0030 % and 0.0054 % at 25 ps), about 1.3
+   core-minutes less. The earlier refusal of 31.25 ps for phase1g_lo (LO
+   from lockin_lo 1) stood on the default chgtol, where the step was cut.
+   Not taken, each for the reason given:
+   - the channel at 125 ps: within 0.17 % of 62.5 ps where 100 ps holds
+     0.08 %, and ff_hot at 135 deg, the thinnest point of mag_gain, moves
+     0.92812 to 0.92602, for about 2.7 core-minutes;
+   - the offset checks read at 0.3 us with the pre-trim lag taken off:
+     up to 0.12 mV from the settled check at 1 GHz (sample 1), since the
+     lag depends on the LO frequency and on the die;
+   - the offset bench's 1 GHz check at 60 ps: 43 uV from 30 ps (sample 3);
+   - looser reltol, abstol, vntol or bypass in the channel: 4.0 Newton
+     iterations a timepoint in every case, and reltol 2e-3 moved mag_gain
+     by 0.63 %;
+   - gear in phase1g: as costly a timepoint as trap at a held step and
+     twice the error;
+   - phase1g at 41.67 ps: 0.0112 % at tt but a common gain shift of
+     0.19 %, and sample 5 already reads 0.0266 % at 31.25 ps;
+   - channel_lo at 97 ps (ss_cold -0.3 %, idd +0.5 %), startup at 190 ps
+     (ff_hot +1.4 %), settling with chgtol 1e-13 (settle_us +3.4 % at
+     ff_hot): each past its accuracy.
+   CPU time here varied by about 30 % with the other work on the machine,
+   so the savings come from Newton iteration counts and runs side by side.
+
 ## Offset trim (bench offset)
 
 1. **offset_i missed by 1 %: 2.026 mV against 2 mV, tt mismatch sample 6**
@@ -834,8 +866,8 @@ on copies of the cell with the change described, unless a commit is named.
    and the latches at their trip points, and at ss_cold gmin and source
    stepping failed for channel_lo and phase1g_lo. A clock started at its
    rails alone still left the retimer's slave (opaque while CKP is low) and
-   the I latch metastable, and a .nodeset was lost in gmin stepping. Fix on
-   commit 4315a5d (in the history, not yet in the tree): the clock held at
+   the I latch metastable, and a .nodeset was lost in gmin stepping. Fix (commit
+   4315a5d): the clock held at
    its rails until the first CKP rise, and .ic on hold and run in every deck
    with lockin_lo; every corner then converges through dynamic gmin
    stepping, with the same figures after the release at tt and ss_cold.
@@ -847,6 +879,34 @@ on copies of the cell with the change described, unless a commit is named.
    (aq) is low through the hold and q2b keeps 0.150 V of margin or more.
    Not fixed: a hold without contention (the divider's clock held in hold)
    or a stronger q2 force would restore q2's own margin.
+
+13. **First cut of the quadrature loop: too little actuator gain, too much
+   current, and a detector gate that fails at ss_cold** (copies of lockin_lo
+   with the loop added, in a scratch folder, not committed; the lo bench
+   run 40 LO periods after the release, 2 GHz clock, 2026-12-24). The cut
+   had the XOR/XNOR detector on the four pins, a pump of 2.7 uA from a 6 fF
+   clocked capacitor, sink devices on vx and vy for the common mode, a
+   reset switch between vx and vy in hold, and a fixed 4u footer beside a
+   16u footer on the control. Three faults showed:
+   - The detector works at tt: its high-time difference reads 38 ps a
+     period for 3.5 deg on sample 6 and -20 ps for -1.8 deg on sample 2.
+     But with the fixed footer beside the controlled one the actuator
+     gives only about 3 deg/V at a 0.7 V common mode, so in 40 periods
+     sample 6 moved from 3.76 to 3.55 deg.
+   - The control's common mode starts at 0 V after the operating point
+     and takes about 20 ns to reach 0.7 V at tt, since the pump must charge
+     the footer gates; without the fixed footer the divider would stop
+     until then.
+   - At ss_cold the XNOR's series PMOS pull-up reaches only 0.55 V in the
+     narrow pulses that a 13 deg error leaves, the common mode collapses
+     (vy 0.08 V) and the loop does nothing (12.8 deg).
+   - lockin_lo drew 1.391 mA at tt against 1.316 mA, 75 uA more, mostly
+     the detector gates on the pins and their crossover, which leaves no
+     room in the variant's 3.5 mA.
+   Not fixed. The next cut needs a footer without a fixed part and a
+   common mode that cannot collapse (reset to VDD in hold, and a pump
+   current that stops with the clock on both sides), faster and lighter
+   detector gates, and a current budget of about 60 uA for the whole loop.
 
 ## LO from lockin_lo in the 1 GHz fixture (bench phase1g_lo)
 

@@ -80,6 +80,14 @@ from the clock also stops with it, which holds the integrator while the
 clock is stopped. While hold is high, a switch between vx and vy resets
 the control to the centre, where the loop reads as the open-loop LO.
 
+## First cut
+
+A first cut with this detector and pump, and a fixed 4u footer beside a
+16u controlled one, did not acquire (doc/failures.md, LO generator 13).
+The detector read the quadrature with the right sign at tt, but the fixed
+footer left the actuator with about 3 deg/V, the control's common mode
+collapsed at ss_cold, and the loop added 75 uA to lockin_lo.
+
 ## Not built yet
 
 The detector gates, the pump and its switched-capacitor current, the
