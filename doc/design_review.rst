@@ -361,9 +361,10 @@ says so and the item stands in ``signoff/pending``.
        edge at every corner (doc/failures.md, LO generator 3).
      - Row lo_sync: 2 for each of four releases (40 ps after and before each
        CKP edge) at ss_cold and ff_hot with a 2 GHz clock and at tt with
-       100 MHz; the planted fault ``lo_hold_state_wrong`` (Q latch held at 1)
-       reads 1 at every corner and is caught (``.ci/run`` on a clean clone of
-       8f1ae8a).
+       100 MHz, counted from the CKP rise on which SYNCB was retimed, so the
+       row does not show which edge that was; the planted fault
+       ``lo_hold_state_wrong`` (Q latch held at 1) reads 1 at every corner
+       and is caught (``.ci/run`` on a clean clone of 8f1ae8a).
    * - E3
      - A CKN skew moves both clock crossings alike; the duty was never varied.
      - moderate

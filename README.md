@@ -19,9 +19,9 @@ the transistors at every corner, the production trim procedure (`make
 trim`) and a datasheet ([doc/datasheet.md](doc/datasheet.md)). Release 0.5
 adds the on-chip LO generator lockin_lo on transistors, which divides a
 clock at twice the LO frequency into the four LO phases and starts them at
-a fixed phase after SYNCB, and the internal-LO variant lockin_top_lo, with
-the benches lo, phase1g_lo and channel_lo (design review D17, E2, E3 and
-E8-E10). Release 0.4.1 brought the kit's antenna rules on the drawn pair
+a fixed phase after a SYNCB launched on a falling edge of the clock (CKP),
+and the internal-LO variant lockin_top_lo, with the benches lo, phase1g_lo
+and channel_lo (design review D17, E2, E3 and E8-E10). Release 0.4.1 brought the kit's antenna rules on the drawn pair
 (`make antenna`) and phase1g's numerical error within 0.03 %.
 
 Release 0.6 is under way: lockin_lo is to get an on-chip quadrature loop,
@@ -221,9 +221,11 @@ first harmonics of the two pairs' differential waveforms, the lower
 crossing level, lockin_lo's current and the delay from a CKP/CKN crossing
 to the LO crossing it launches); in its mode 1 the run again with CKN and
 with CKP 5 ps late and at 51 % duty; in its mode 2 four SYNCB releases, 40
-ps after and before each clock edge. `phase1g_lo` is phase1g with lockin_lo
-clocked at 2 GHz on the pair's LO pins, and `channel_lo` the channel bench
-on lockin_top_lo.
+ps after and before each clock edge, and lo_sync counts the CKP rises from
+the one on which SYNCB was retimed to the one that launches LOIP's first
+rise, so it does not show which edge retimed SYNCB. `phase1g_lo` is phase1g
+with lockin_lo clocked at 2 GHz on the pair's LO pins, and `channel_lo` the
+channel bench on lockin_top_lo.
 
 From the CI run of 8f1ae8a (nominal devices at each corner; the rows'
 worst values are in the table above):

@@ -94,14 +94,15 @@ switches where CKP and CKN cross, two latches in a loop divide by two (the
 I latch on the rising edge of CKP, the Q latch on its falling edge), and
 cross-coupled NANDs with tapered inverters drive each pair of LO pins so
 that the two phases overlap high. While SYNCB is low the divider is held in
-one state, and after SYNCB rises the LO starts at a fixed phase against the
-clock, so the sign of both channels is the same after every start.
+one state, and after SYNCB rises, launched on a falling edge of CKP as
+below, the LO starts at a fixed phase against the clock, so the sign of both
+channels is the same after every start.
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | as the channel |
 | CKP, CKN | input | complementary rail-to-rail clock at 2 f_LO, 100 MHz to 2 GHz |
-| SYNCB | input | low: LO held (LOIP and LOQN high, LOIN and LOQP low); rising: LO starts, synchronous to CKP |
+| SYNCB | input | low: LO held (LOIP and LOQN high, LOIN and LOQP low); rising, launched on a falling edge of CKP: LO starts |
 | LOIP, LOIN, LOQP, LOQN | output | the LO of the pair (inside lockin_top_lo, where they are not pins) |
 
 lockin_top_lo has the pins of the channel, with CKP, CKN and SYNCB in place
@@ -121,15 +122,20 @@ The clock must meet these conditions:
   ignored: 5 ps on either pin moves the quadrature by 0.06 deg or less at
   tt (lo_quad_skew in the characteristics below). Larger skews were not simulated.
 
-SYNCB is launched by the host on a falling edge of CKP and is retimed
-inside on the rising edge of CKP. LOIP then rises on the second rising edge
-of CKP after the retiming edge, which is the first rising edge of CKP that
-comes 40 ps or more after SYNCB rises. The bench releases SYNCB 40 ps after
-and 40 ps before each edge of CKP, in both halves of the clock period, at
-ss_cold and ff_hot with a 2 GHz clock and at tt with 100 MHz (lo_sync), and
-each release gives the second edge. A release closer than 40 ps to a rising
-edge of CKP was not simulated, so it may be retimed on that edge or on the
-next one. SYNCB falling holds the LO again from the next rising edge.
+The host launches SYNCB on a falling edge of CKP, so that SYNCB rises about
+half a clock period before the rising edge of CKP on which lockin_lo
+retimes it. LOIP then rises on the second rising edge of CKP after the
+retiming edge. A release 40 ps before a rising edge of CKP at ss_cold with
+a 2 GHz clock was seen to be retimed on that edge or on the next one; when
+it is retimed on the next one, the LO starts a clock period late, and both
+channels are inverted. No bench measures the retimer's setup time, the
+least lead of SYNCB over a rising edge of CKP that retimes it, so none is
+stated. The bench releases SYNCB 40 ps after and 40 ps before each edge of
+CKP, in both halves of the clock period, at ss_cold and ff_hot with a 2 GHz
+clock and at tt with 100 MHz (lo_sync), and in each release LOIP rises on
+the second rising edge after the retiming edge; lo_sync counts from the
+rising edge on which SYNCB was retimed, so it does not show which edge that
+was. SYNCB falling holds the LO again from the next rising edge.
 
 With a stopped clock (CKP high or low) the LO pins sit static at the rails,
 every gate inside lockin_lo is at a rail, lockin_lo draws no current, and
