@@ -506,8 +506,12 @@ says so and the item stands in ``signoff/pending``.
        ngspice's transient fallback, because the bench clock starts at
        mid-rail.
      - minor
-     - Open: the clock to start at a rail.
-     - lo_clock_start in ``signoff/pending``.
+     - The bench clock starts at its rails (CKP low, CKN high) and each
+       deck with lockin_lo states the retimer's slave in hold with .ic
+       (doc/failures.md, LO generator 11).
+     - No operating point of lo, channel_lo or phase1g_lo needed source
+       stepping or the transient fallback (their run logs in the
+       ``.ci/run`` on a clean clone of f211b0c).
    * - D26
      - The hold state is kept by contention, and its margin to the NAND's
        threshold is shown at tt only.

@@ -21,18 +21,53 @@ adds the on-chip LO generator lockin_lo on transistors, which divides a
 clock at twice the LO frequency into the four LO phases and starts them at
 a fixed phase after a SYNCB launched on a falling edge of the clock (CKP),
 and the internal-LO variant lockin_top_lo, with the benches lo, phase1g_lo
-and channel_lo (design review D17, E2, E3 and E8-E10). Release 0.4.1 brought the kit's antenna rules on the drawn pair
-(`make antenna`) and phase1g's numerical error within 0.03 %.
+and channel_lo (design review D17, E2, E3 and E8-E10). Release 0.4.1
+brought the kit's antenna rules on the drawn pair (`make antenna`) and
+phase1g's numerical error within 0.03 %.
 
 Release 0.6 is under way: lockin_lo is to get an on-chip quadrature loop,
 so that the internal LO holds 0.5 deg on every mismatch sample at every
 corner. Its actuator is sized (a footer under each latch's NMOS stacks,
-`python3 sizing/size_lo_loop.py`) and its detector, pump and hold are
-planned in [doc/lo_loop.md](doc/lo_loop.md). The loop itself, its rows,
-its fault, the hold margin at every corner, the bench clock's start at a
-rail and the 130 core-minute CI budget are not built yet and stand in
-`signoff/pending`, which CI prints. The cells, benches and rows below are
-those of release 0.5.
+`python3 sizing/size_lo_loop.py`), its detector, pump and hold are planned
+in [doc/lo_loop.md](doc/lo_loop.md), and a first cut did not acquire
+(doc/failures.md, LO generator 13). The loop, its rows and its fault, the
+hold's margin at ff_hot and the 130 core-minute CI budget stand in
+`signoff/pending`, which CI prints. Built in 0.6 so far: the bench clock
+starts at its rails with the retimer's slave stated in hold (D25); `make
+lo-static` reads the hold's forced latch nodes against their NAND
+thresholds at every corner and on the 8 samples (D26); phase1g and
+phase1g_lo step at 31.25 ps with chgtol 1e-13 (doc/failures.md, CI time
+11). The cells, benches and rows below, and the datasheet's tables, are
+those of release 0.5 and of its run (8f1ae8a).
+
+`.ci/run` on a clean clone of f211b0c with an empty HOME and 8 cores,
+2026-12-25, exits 0 in 4146 s and takes 414.4 core-minutes (24741.7 s
+user, 122.3 s system of its children). `signoff run signoff/lockin.toml`
+ends `SIGNOFF OPEN` on lo_quad_mc alone (3.3323 deg at tt sample 6),
+`signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, the six planted
+faults are caught with the readings given below, `make antenna` reads 0
+errors and pytest passes (300). No operating point of lo, channel_lo or
+phase1g_lo in it needed source stepping or ngspice's transient fallback
+(their run logs). Its rows read as in the tables below, but for the three
+of phase1g and phase1g_lo, which step at 31.25 ps now:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest |
+|---|---|---|---|---|---|---|
+| phase_var | at most 3 | 0.025868 | % | ss_cold | 0.014398 | 0.025868 |
+| phase_var_mc | at most 3 | 0.63701 | % | tt sample 5 | 0.17202 | 0.63701 |
+| phase_var_lo | at most 3 | 0.03668 | % | ss_cold | 0.030457 | 0.03668 |
+
+and for three lo rows in their fifth figure (lo_quad 0.04599 deg,
+lo_quad_mc's least 0.026007 deg, lo_quad_skew 0.057358 deg). The numerical
+errors of the three rows come from single runs of the same decks, which
+read the same figures (doc/failures.md, CI time 11: 0.0072-0.0266 % on
+phase1g's eleven runs, 0.0156 % at tt and 0.0116 % at ss_cold for
+phase1g_lo, each within 0.03 %); this run's own runs were not run at half
+their step. Benches whose decks did not change ran 2.8 to 3.3 times their
+run minutes of 8f1ae8a's run (channel 51.6 against 18.1, offset 73.1
+against 23.1, gain_error 20.1 against 6.1, pair_flatness 6.4 against 2.1),
+so the machine ran about three times slower that day; phase1g took 91.6
+run minutes and phase1g_lo 27.6 (ci_budget in `signoff/pending`).
 
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
