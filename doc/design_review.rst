@@ -448,7 +448,11 @@ says so and the item stands in ``signoff/pending``.
      - The cure of D20 costs no more than the 20 ps step: phase1g's eleven
        runs took 55.4 core-minutes in CI (57.2 in release 0.4), so the
        datasheet's phase_var figures are CI's own, each with its error.
-     - errors 0.0074-0.0249 % on all eleven runs of the ``.ci/run`` on a clean clone of 8d46460, each within 0.03 % (``make phase1g-steps STEP_RUNS=...``); CI's core-minutes (README, CPU time of CI).
+     - errors 0.0072-0.0266 % on all eleven runs of the ``.ci/run`` on a
+       clean clone of f211b0c at 31.25 ps (doc/phase1g_steps.md), and
+       0.0074-0.0249 % at 20.833 ps on those of 8d46460, each within 0.03 %
+       (``python3 -m lockin.step_error --runs ...``); CI's core-minutes
+       (README, Run of f211b0c and CPU time of CI).
    * - E7
      - A scalar half-step comparison hides an error at right angles to the
        true pattern, and f(h) - f(h/2) is 0.75 of an error in h^2.
@@ -462,11 +466,15 @@ says so and the item stands in ``signoff/pending``.
    * - E8
      - phase1g_lo cannot inherit a cure built on the bench LO's edges.
      - serious
-     - No source at the LO pins: phase1g_lo steps at 25 ps, ten steps to a
-       quarter LO period, where the step stays at its limit once the LO
-       runs; 41.7 ps broke the grid at lockin_lo's edges (doc/failures.md).
-       Its error is measured as phase1g's, at half the step.
-     - Errors against half the step 0.0030 % at tt and 0.0054 % at ss_cold on the two runs of the ``.ci/run`` on a clean clone of 8f1ae8a (doc/phase1g_lo_steps.md); phase1g_lo took 11.4 core-minutes in CI.
+     - No source at the LO pins: phase1g_lo steps at 31.25 ps with chgtol
+       1e-13, eight steps to a quarter LO period (25 ps in release 0.5);
+       41.7 ps broke the grid at lockin_lo's edges (doc/failures.md). Its
+       error is measured as phase1g's, at half the step.
+     - Errors against half the step 0.0156 % at tt and 0.0116 % at ss_cold
+       on the two runs of the ``.ci/run`` on a clean clone of f211b0c
+       (doc/phase1g_lo_steps.md), 0.0030 % and 0.0054 % at 25 ps on those
+       of 8f1ae8a; phase1g_lo took 27.6 run minutes in the first run and
+       11.4 in the second, whose machine ran about three times faster.
    * - E9
      - supply_current_lo judged at 200 MHz hides the variant's worst case at
        1 GHz, where lockin_lo draws most.
@@ -482,9 +490,9 @@ says so and the item stands in ``signoff/pending``.
      - moderate
      - 4 ps with the 2 GHz clock and 10 ps with 100 MHz (20 ps moved a
        crossing by 0.41 ps at tt, doc/failures.md, LO generator 7).
-     - doc/lo_steps.md (``python3 -m lockin.lo_steps``): every LO crossing
-       of the window within 0.049 ps of the run at half the step, at tt and
-       ss_cold, at both clocks.
+     - doc/lo_steps.md (``python3 -m lockin.lo_steps`` on f211b0c): every
+       LO crossing of the window within 0.049 ps of the run at half the
+       step, at tt and ss_cold, at both clocks.
    * - D23
      - lockin_lo fails under mismatch: 0.47-3.33 deg at tt, 0.52-9.72 deg
        at ss_cold, 0.55-2.18 deg at ff_hot on the 8 samples at 1 GHz.

@@ -37,37 +37,9 @@ starts at its rails with the retimer's slave stated in hold (D25); `make
 lo-static` reads the hold's forced latch nodes against their NAND
 thresholds at every corner and on the 8 samples (D26); phase1g and
 phase1g_lo step at 31.25 ps with chgtol 1e-13 (doc/failures.md, CI time
-11). The cells, benches and rows below, and the datasheet's tables, are
-those of release 0.5 and of its run (8f1ae8a).
-
-`.ci/run` on a clean clone of f211b0c with an empty HOME and 8 cores,
-2026-12-25, exits 0 in 4146 s and takes 414.4 core-minutes (24741.7 s
-user, 122.3 s system of its children). `signoff run signoff/lockin.toml`
-ends `SIGNOFF OPEN` on lo_quad_mc alone (3.3323 deg at tt sample 6),
-`signoff run signoff/psd_pair.toml` ends `SIGNOFF PASS`, the six planted
-faults are caught with the readings given below, `make antenna` reads 0
-errors and pytest passes (300). No operating point of lo, channel_lo or
-phase1g_lo in it needed source stepping or ngspice's transient fallback
-(their run logs). Its rows read as in the tables below, but for the three
-of phase1g and phase1g_lo, which step at 31.25 ps now:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest |
-|---|---|---|---|---|---|---|
-| phase_var | at most 3 | 0.025868 | % | ss_cold | 0.014398 | 0.025868 |
-| phase_var_mc | at most 3 | 0.63701 | % | tt sample 5 | 0.17202 | 0.63701 |
-| phase_var_lo | at most 3 | 0.03668 | % | ss_cold | 0.030457 | 0.03668 |
-
-and for three lo rows in their fifth figure (lo_quad 0.04599 deg,
-lo_quad_mc's least 0.026007 deg, lo_quad_skew 0.057358 deg). The numerical
-errors of the three rows come from single runs of the same decks, which
-read the same figures (doc/failures.md, CI time 11: 0.0072-0.0266 % on
-phase1g's eleven runs, 0.0156 % at tt and 0.0116 % at ss_cold for
-phase1g_lo, each within 0.03 %); this run's own runs were not run at half
-their step. Benches whose decks did not change ran 2.8 to 3.3 times their
-run minutes of 8f1ae8a's run (channel 51.6 against 18.1, offset 73.1
-against 23.1, gain_error 20.1 against 6.1, pair_flatness 6.4 against 2.1),
-so the machine ran about three times slower that day; phase1g took 91.6
-run minutes and phase1g_lo 27.6 (ci_budget in `signoff/pending`).
+11). The run of the tree as it stands, from which the datasheet's tables
+and curves come, is in "Run of f211b0c" below; the sections from "Results"
+on describe release 0.5 and its run (8f1ae8a).
 
 ```
  RFP --Cc--+--------------+                 +--[biquad I]-- OIP/OIN
@@ -83,6 +55,125 @@ run minutes and phase1g_lo 27.6 (ci_budget in `signoff/pending`).
  CKP/CKN (2 f_LO) --> [lockin_lo: crossing receiver, retimed SYNCB, divide-by-2,
  SYNCB ------------->  overlapping NAND pairs, tapered drivers] --> LOIP/LOIN, LOQP/LOQN
 ```
+
+## Run of f211b0c
+
+Run: `.ci/run` on a clean clone of f211b0c with an empty HOME and 8 cores,
+2026-12-25: the tree of release 0.6 so far, whose cells and rows are
+release 0.5's. It exits 0 in 4146 s (69.1 min) and takes 414.4
+core-minutes (24741.7 s user, 122.3 s system of its children), 75 %
+occupancy (core-minutes over 8 x wall). Both limits of the CI budget are
+missed, 414.4 against 130 core-minutes and 69.1 against 30 minutes, and
+ci_budget stands in `signoff/pending`. `signoff run signoff/lockin.toml`
+ends `SIGNOFF OPEN` on lo_quad_mc alone (3.3323 deg at tt sample 6, in
+`signoff/pending`), `signoff run signoff/psd_pair.toml` ends `SIGNOFF
+PASS`, the six planted faults are caught with the readings of release 0.5
+("Results" below), `make antenna` reads 0 errors and pytest passes (300).
+No operating point of lo, channel_lo or phase1g_lo needed source stepping
+or ngspice's transient fallback (their run logs). The rows read as in
+release 0.5's tables below, but for the three of phase1g and phase1g_lo,
+which step at 31.25 ps now:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest |
+|---|---|---|---|---|---|---|
+| phase_var | at most 3 | 0.025868 | % | ss_cold | 0.014398 | 0.025868 |
+| phase_var_mc | at most 3 | 0.63701 | % | tt sample 5 | 0.17202 | 0.63701 |
+| phase_var_lo | at most 3 | 0.03668 | % | ss_cold | 0.030457 | 0.03668 |
+
+and for three lo rows in their fifth figure (lo_quad 0.04599 deg,
+lo_quad_mc's least 0.026007 deg, lo_quad_skew 0.057358 deg).
+
+Numerical error. Each of the run's eleven phase1g runs and two phase1g_lo
+runs was run again at half its step after the run (`python3 -m
+lockin.step_error --runs build/signoff/lockin`, with `--bench phase1g_lo
+--corners tt,ss_cold --samples 0` for the second, in the clone). The error
+is the largest change of any of the eight window magnitudes and of the
+complex 2phi component, times 4/3 (design review E7); each window's
+magnitude at h and at h/2 is in [doc/phase1g_steps.md](doc/phase1g_steps.md)
+and [doc/phase1g_lo_steps.md](doc/phase1g_lo_steps.md), written by that
+command. phase1g:
+
+| run | step, ps | phase_var at h, % | at h/2, % | error, % | window part | 2phi part | common gain h vs h/2, % | CPU at h/2, s | within 0.03 % |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 31.25 | 0.0144 | 0.0148 | 0.0091 | 0.0091 | 0.0009 | +0.0726 | 881 | yes |
+| ss_cold | 31.25 | 0.0259 | 0.0257 | 0.0072 | 0.0072 | 0.0014 | +0.1282 | 811 | yes |
+| tt | 31.25 | 0.0178 | 0.0175 | 0.0086 | 0.0086 | 0.0030 | +0.1086 | 874 | yes |
+| tt_sample_1 | 31.25 | 0.2109 | 0.2050 | 0.0085 | 0.0085 | 0.0082 | +0.1236 | 877 | yes |
+| tt_sample_2 | 31.25 | 0.2650 | 0.2544 | 0.0216 | 0.0216 | 0.0175 | +0.0998 | 851 | yes |
+| tt_sample_3 | 31.25 | 0.2289 | 0.2292 | 0.0113 | 0.0113 | 0.0057 | +0.1033 | 847 | yes |
+| tt_sample_4 | 31.25 | 0.1720 | 0.1676 | 0.0095 | 0.0095 | 0.0075 | +0.1259 | 827 | yes |
+| tt_sample_5 | 31.25 | 0.6370 | 0.6387 | 0.0266 | 0.0266 | 0.0220 | +0.1174 | 826 | yes |
+| tt_sample_6 | 31.25 | 0.2961 | 0.2975 | 0.0101 | 0.0101 | 0.0055 | +0.1030 | 844 | yes |
+| tt_sample_7 | 31.25 | 0.2286 | 0.2258 | 0.0103 | 0.0103 | 0.0030 | +0.1160 | 800 | yes |
+| tt_sample_8 | 31.25 | 0.5166 | 0.5170 | 0.0203 | 0.0203 | 0.0159 | +0.1162 | 801 | yes |
+
+phase1g_lo:
+
+| run | step, ps | phase_var at h, % | at h/2, % | error, % | window part | 2phi part | common gain h vs h/2, % | CPU at h/2, s | within 0.03 % |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 31.25 | 0.0367 | 0.0360 | 0.0116 | 0.0116 | 0.0104 | -0.2078 | 1665 | yes |
+| tt | 31.25 | 0.0305 | 0.0316 | 0.0156 | 0.0156 | 0.0152 | +0.1505 | 1651 | yes |
+
+Every run reads within 0.03 %, the largest error 0.0266 % (phase1g, tt
+sample 5, whose 0 deg window moves 0.0199 % re the mean). The common gain
+moves 0.07-0.13 % between h and h/2 in phase1g and 0.15-0.21 % in
+phase1g_lo, which the phase_var rows do not see. The lo bench at its step
+and at half of it on this tree ([doc/lo_steps.md](doc/lo_steps.md)): every
+LO crossing of the window moves at most 0.049 ps at tt and ss_cold at both
+clocks, within E10's 0.1 ps, and the quadrature error at 1 GHz moves by
+0.023 deg at tt and 0.028 deg at ss_cold, so lo_quad's 1 GHz figures carry
+about 0.031 and 0.038 deg of numerical error (4/3 of the change), against
+its 0.5 deg.
+
+CPU time. The minutes of each bench are the spans of its run folders
+(`python3 lockin/run_times.py build/signoff/NAME`, printed by CI), with up
+to eight runs at once on the 8 cores, so they include time spent waiting
+for a core; a bench's span runs from its first run's start to its last
+run's end, and the cores it held on average are its run minutes over that
+span:
+
+| bench | runs | run minutes | longest run, minutes | bench's span, minutes | cores it held on average | release 0.5 (8f1ae8a), run minutes |
+|---|---|---|---|---|---|---|
+| phase1g | 11 | 91.6 | 8.5 | 16.9 | 5.4 | 39.6 |
+| offset | 8 | 73.1 | 12.1 | 19.3 | 3.8 | 23.1 |
+| lo | 29 | 70.1 | 5.1 | 10.5 | 6.7 | 19.8 |
+| channel | 24 | 51.6 | 2.3 | 6.5 | 7.9 | 18.1 |
+| phase1g_lo | 2 | 27.6 | 14.0 | 15.7 | 1.8 | 11.4 |
+| channel_lo | 7 | 25.3 | 5.5 | 6.2 | 4.1 | 10.2 |
+| gain_error | 3 | 20.1 | 7.0 | 7.1 | 2.8 | 6.1 |
+| startup | 3 | 10.9 | 3.8 | 4.2 | 2.6 | 2.9 |
+| model | 3 | 10.3 | 3.5 | 6.4 | 1.6 | 3.0 |
+| pair_flatness (psd_pair) | 1 | 6.4 | 6.4 | 6.4 | 1.0 | 2.1 |
+| flatness | 1 | 5.4 | 5.4 | 5.4 | 1.0 | 1.7 |
+| settling | 3 | 5.2 | 1.9 | 5.2 | 1.0 | 1.7 |
+| iq_gain, stability, noise | 12 | 1.3 | 0.2 | | | 0.4 |
+| all benches | 107 | 398.9 | | | | 140.1 |
+
+The spec check of lockin took 3548 s and its five faults 486 s after it;
+psd_pair (its checks' seconds summed, 430 s) ran beside lockin, and the
+installs, the tests, `make antenna` and `make extract` took the first 2
+minutes. The benches whose decks did not change ran 2.8 to 3.8 times their
+run minutes of 8f1ae8a's run (channel 2.85, offset 3.16, gain_error 3.30,
+pair_flatness 3.05, startup 3.76; 3.12 for their minutes summed), so this
+machine ran about three times slower than that run's; at 8f1ae8a's speed
+the run would come to about 133 core-minutes, still over the 130. phase1g
+took 2.31 times its minutes of 8f1ae8a's run and phase1g_lo 2.42, that is
+0.74 and 0.78 of what the unchanged benches' 3.12 predicts, where the
+Newton iteration counts of the new step gave 0.74 and 0.86
+(doc/failures.md, CI time 11). On 2 cores at this speed the run would take
+over 200 minutes, past CI's 120.
+
+What was run and what was not, for this run: `.ci/run` as above; after it,
+outside CI, the step errors above, the lo bench at its step and half of it
+(the two `signoff sim` runs that lockin/lo_steps.py names, then `python3
+-m lockin.lo_steps --reuse`: `make lo-steps` as it stands stops when
+signoff sim exits 1 for the rows of modes 1 and 2, which those runs leave
+unmeasured) and runs of the lo_start fixture on the SYNCB release
+at each corner (datasheet, internal LO; doc/failures.md, LO generator 14).
+Not run on this tree: `make lo-static` (last run on commit 4315a5d, whose
+cell and lo_static deck are this tree's), `make crossings`, `make trim`,
+`make size-lo`, the channel_lo step errors on the final cell and the step
+error of the model's pair transient.
 
 ## Results
 
@@ -196,9 +287,9 @@ each (`python3 -m lockin.step_error --runs
 8d46460, after the CI run, 2026-12-24). `make phase1g-steps` on 0469c14, with
 samples 1 and 2 at every corner, read 0.0088-0.0279 %. Each window's
 magnitude at h and at h/2 for every one of the eleven runs, with its change,
-is in [doc/phase1g_steps.md](doc/phase1g_steps.md), written by
-`python3 -m lockin.step_error --runs ... --reuse --markdown
-doc/phase1g_steps.md` from the same runs; the largest change of a window
+was in doc/phase1g_steps.md at commit ff958be (the file now holds the runs
+of f211b0c), written by `python3 -m lockin.step_error --runs ... --reuse
+--markdown doc/phase1g_steps.md` from the same runs; the largest change of a window
 re the mean of the eight is 0.0187 % (tt sample 6, 180 deg), times 4/3 the
 0.0249 % above.
 
@@ -223,8 +314,8 @@ and max, the model's parameters at each corner and the curves, written by
 `doc/plot_datasheet.py` from this run's build folder. After this run only
 documents changed: the datasheet's generated tables and curves copied from
 the run, the reasons in `signoff/pending`, doc/phase1g_lo_steps.md (the
-run's phase1g_lo runs at half their step) and the notes; pytest was run
-after them.
+run's phase1g_lo runs at half their step, as of ff958be) and the notes;
+pytest was run after them.
 
 ## The LO generator and the internal-LO variant (release 0.5)
 
@@ -302,7 +393,7 @@ by at most 0.049 ps at tt and ss_cold, at both clocks, within E10's 0.1 ps
 ten steps to a quarter LO period, and measures its error as phase1g does
 (the largest change of a window magnitude or of the complex 2phi component
 between h and h/2, times 4/3): in the CI run's two runs again at half their step, 0.0030 % at tt and
-0.0054 % at ss_cold, within phase1g's 0.03 % (doc/phase1g_lo_steps.md;
+0.0054 % at ss_cold, within phase1g's 0.03 % (doc/phase1g_lo_steps.md as of ff958be;
 the common gain moved 0.15-0.18 % between the two steps, which phase_var
 does not see). channel_lo steps at 70 ps at
 200 MHz and 50 ps at 1 GHz; against half the step the first cut's figures
@@ -587,7 +678,7 @@ blocks were cut.
   each corner, the LO benches, five faults) and on `signoff/psd_pair.toml`
   (DRC, LVS, extraction, pair_flatness at tt, the layout fault), then
   `make datasheet`. After it, outside CI: the run's two phase1g_lo runs at
-  half their step (doc/phase1g_lo_steps.md). Before it, outside CI: the lo
+  half their step (doc/phase1g_lo_steps.md as of ff958be). Before it, outside CI: the lo
   bench at its step and half of it (`python3 -m lockin.lo_steps`,
   doc/lo_steps.md), `make size-lo`, `make lo-static` at tt, the section
   and attempt runs of the mismatch study (doc/failures.md, LO generator 6),

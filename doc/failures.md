@@ -908,6 +908,20 @@ on copies of the cell with the change described, unless a commit is named.
    current that stops with the clock on both sides), faster and lighter
    detector gates, and a current budget of about 60 uA for the whole loop.
 
+14. **The datasheet's SYNCB rule stood on the retimer's own boundary**
+   (issue 25). The datasheet named the first rising edge of CKP 40 ps or
+   more after SYNCB rises as the retiming edge, on the strength of lo_sync
+   reading 2 for releases 40 ps before and after each edge. Cause: lo_sync
+   counts from the CKP rise before hold fell, whichever rise that was, so a
+   release retimed a clock period late reads 2 as well, and no run swept the
+   release against the edge. Runs of the lo_start fixture with a 1 GHz LO on
+   f211b0c (scratch copy, 4 ps step, 2026-12-25) put the setup at ss_cold
+   between 38 and 37 ps: at 37 ps the LO starts a clock period late, both
+   channels inverted; at tt and ff_hot a 15 ps release still starts on
+   time. Fix: the datasheet states the host's launch on a falling edge of
+   CKP, about half a clock period of setup, and the boundary as measured.
+   lo_sync is unchanged, and no bench measures the setup time.
+
 ## LO from lockin_lo in the 1 GHz fixture (bench phase1g_lo)
 
 1. **A 41.7 ps step read phase_var 0.54 % where 20.833 ps read 0.027 %**

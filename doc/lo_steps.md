@@ -1,7 +1,7 @@
 <!-- written by python3 -m lockin.lo_steps; do not edit -->
 # The lo bench at its step and at half of it
 
-Run: python3 -m lockin.lo_steps, runs at 2 GHz on the tree of 5794f74 and at 100 MHz on that of f980ea6, 2026-12-24, whose lockin_lo has the devices of the final commit. Each LO crossing of both pairs in the measured window is compared
+Run: python3 -m lockin.lo_steps --reuse after the two signoff sim runs that lockin/lo_steps.py names (2 GHz: 4p and 2p; 100 MHz: 10p and 5p), in a clean clone of f211b0c after its CI run, 2026-12-25. Each LO crossing of both pairs in the measured window is compared
 between the two runs, at most 0.1 ps asked (design review E10).
 
 | corner | clock | step h | largest crossing move h to h/2, ps | quadrature change, deg | crossing level at h, h/2 | within 0.1 ps |

@@ -1,23 +1,23 @@
 <!-- written by python3 -m lockin.step_error; do not edit -->
 # phase1g_lo at its step and at half of it
 
-Run: the two phase1g_lo runs of .ci/run on a clean clone of 8f1ae8a, at half their step (python3 -m lockin.step_error --bench phase1g_lo --runs ... in that clone after the run), 2026-12-24. The error is the largest change of a window's magnitude re the
+Run: the two phase1g_lo runs of .ci/run on a clean clone of f211b0c, at half their step (python3 -m lockin.step_error --bench phase1g_lo --runs ... in that clone after the run), 2026-12-25. The error is the largest change of a window's magnitude re the
 mean of the eight, or of their complex 2phi component, between h and h/2, times 4/3.
 
 | run | step, ps | phase_var at h, % | at h/2, % | error, % | window part | 2phi part | common gain h vs h/2, % | CPU at h/2, s | within 0.03 % |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 25 | 0.0351 | 0.0365 | 0.0054 | 0.0054 | 0.0052 | -0.1756 | 675 | yes |
-| tt | 25 | 0.0315 | 0.0301 | 0.0030 | 0.0028 | 0.0030 | -0.1510 | 691 | yes |
+| ss_cold | 31.25 | 0.0367 | 0.0360 | 0.0116 | 0.0116 | 0.0104 | -0.2078 | 1665 | yes |
+| tt | 31.25 | 0.0305 | 0.0316 | 0.0156 | 0.0156 | 0.0152 | +0.1505 | 1651 | yes |
 
 Each window's magnitude (input phase 0 to 315 deg) at h and at h/2:
 
 | run | | 0 deg | 45 deg | 90 deg | 135 deg | 180 deg | 225 deg | 270 deg | 315 deg |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | at h, V/V | 0.380635 | 0.380724 | 0.380558 | 0.380627 | 0.380825 | 0.380724 | 0.380558 | 0.380626 |
-| | at h/2, V/V | 0.381307 | 0.381408 | 0.381222 | 0.381285 | 0.381500 | 0.381410 | 0.381223 | 0.381280 |
-| | change re mean, % | -0.0006 | -0.0037 | +0.0015 | +0.0031 | -0.0013 | -0.0041 | +0.0011 | +0.0040 |
-| tt | at h, V/V | 0.358781 | 0.358918 | 0.359007 | 0.359000 | 0.358916 | 0.358918 | 0.359007 | 0.358997 |
-| | at h/2, V/V | 0.359329 | 0.359465 | 0.359546 | 0.359538 | 0.359466 | 0.359465 | 0.359544 | 0.359532 |
-| | change re mean, % | -0.0016 | -0.0013 | +0.0013 | +0.0013 | -0.0020 | -0.0014 | +0.0016 | +0.0021 |
+| ss_cold | at h, V/V | 0.380530 | 0.380598 | 0.380441 | 0.380535 | 0.380719 | 0.380592 | 0.380440 | 0.380533 |
+| | at h/2, V/V | 0.381318 | 0.381417 | 0.381236 | 0.381297 | 0.381510 | 0.381418 | 0.381236 | 0.381297 |
+| | change re mean, % | +0.0012 | -0.0068 | -0.0006 | +0.0080 | +0.0005 | -0.0087 | -0.0010 | +0.0074 |
+| tt | at h, V/V | 0.359880 | 0.360047 | 0.360099 | 0.360058 | 0.360017 | 0.360048 | 0.360099 | 0.360055 |
+| | at h/2, V/V | 0.359335 | 0.359466 | 0.359562 | 0.359559 | 0.359471 | 0.359466 | 0.359560 | 0.359555 |
+| | change re mean, % | +0.0011 | +0.0112 | -0.0011 | -0.0117 | +0.0013 | +0.0113 | -0.0007 | -0.0114 |
 
-Largest error: 0.0054 %.
+Largest error: 0.0156 %.
